@@ -1,0 +1,37 @@
+# motif-ram build, one kit at a time: make cells KIT=sky130 or KIT=sg13g2
+KIT ?= sky130
+PYTHON ?= python3
+CELLS := storage_cell
+BUILD := build/$(KIT)
+
+.PHONY: cells gds spice install test signoff signoff-sky130 signoff-sg13g2 pending
+
+cells: gds spice
+
+install:
+	@$(PYTHON) -c "import motif_ram" 2>/dev/null || $(PYTHON) -m pip install -q -e .
+
+gds: install
+	$(PYTHON) -m motif_ram.build --kit $(KIT) --out $(BUILD)/gds
+
+spice: install
+	@mkdir -p $(BUILD)/spice
+	@for cell in $(CELLS); do \
+	  $(PYTHON) xschem/netlist.py $(KIT) xschem/cells/$$cell.sch $(BUILD)/spice/$$cell.spice || exit 1; \
+	done
+
+test:
+	$(MAKE) cells KIT=sky130
+	$(MAKE) cells KIT=sg13g2
+	$(PYTHON) -m pytest -q
+	$(MAKE) -j2 --output-sync=target signoff
+	@$(MAKE) --no-print-directory pending
+
+signoff: signoff-sky130 signoff-sg13g2
+
+signoff-sky130 signoff-sg13g2: signoff-%:
+	signoff run signoff/ram_$*.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending

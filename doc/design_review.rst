@@ -1,0 +1,230 @@
+Design review
+=============
+
+The plan of the macro has been through two design reviews. This table lists
+what each review found, the fix we adopted and the test or run that will show
+the fix holds. The first review ran no simulation, so its figures are hand
+estimates. Steps refer to the section Order of work of the motif-ram
+architecture.
+
+First review
+------------
+
+Every finding of the first review was fixed in the plan. Only B1 is covered so
+far, by the stand-in timing in the budget table. The others are covered when
+the step named in the status column builds the part and its bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - R1
+     - high
+     - M6 precharges the gate of M7 only to VDD less a thick-oxide threshold.
+       On SG13G2 at ss_cold that leaves about 0.2 V on a gate that needs
+       about 0.8 V, so no word line ever rises.
+     - The NOR precharge, the gate of M6 and the precharge of M8 run from
+       VPP (3.3 V on SKY130, 2.5 V on SG13G2). The specification gains rows
+       wordline_high and wordline_low at every corner.
+     - decoder bench, rows wordline_high and wordline_low
+     - planned, step 4 (wl_decoder with the decoder bench)
+   * - R2
+     - high
+     - The dummy word lines fell with VD. After a read of 0 on the left the
+       right dummy kept VR - VT in place of the half level, and the next read
+       of a 1 went either way.
+     - The dummy word lines get their own drivers on port DW, which fall at
+       the end of equalize. The margin bench takes the dummy level from a
+       real equalize and prints it.
+     - margin bench with the dummy level printed at every corner, and the
+       pattern bench
+     - planned, step 4 (dummy word-line drivers), step 5 (margin bench) and
+       step 7 (pattern bench)
+   * - R3
+     - high
+     - The replica bitline idles at VR - VT and moves only 30 to 60 mV, which
+       no logic gate detects. On SG13G2 it even idles below the switching
+       point.
+     - The replica is a charge-transfer path whose node is sized like a latch
+       node and trips once it has fallen by the required signal. The delay
+       trim adds capacitance on that node, and the replica drives both tails.
+     - timing bench, row sense_enable_slack
+     - planned, step 6 (replica, trims and calibration)
+   * - R4
+     - high
+     - With Cs halved the SKY130 latch signal is still far above 20 mV plus
+       3 sigma, so sense_margin misses cap_halved. It also misses a moderate
+       latch mis-size.
+     - We add the fault cap_halved_ratio, which bitline_ratio catches, and
+       size latch_skew from a hand calculation of its offset. A fault that
+       still passes keeps release = true and gets a ``miss:`` row.
+     - fault checks of cap_halved, cap_halved_ratio and latch_skew, and the
+       hand calculation
+     - planned, step 5 (column benches with the three faults)
+   * - R5
+     - medium
+     - A ratio taken from the bitline dip reads high because the transfer
+       device refills the bitline during the dip. A column drawn well inside
+       the limit can then fail.
+     - We measure with the transfer devices held off and compare once with a
+       hand sum of the extracted capacitances.
+     - read bench, row bitline_ratio, and the hand check in the tests
+     - planned, step 5 (read bench)
+   * - B1
+     - high
+     - The pattern short form and three Monte Carlo runs of 40 samples come to
+       about 140 CPU-minutes a kit before DRC, LVS and the other benches. That
+       is far past 60 minutes on two cores.
+     - We time stand-ins on both kits first and aim for 45 minutes on two
+       cores. Runs use KLU and one ngspice start per sample with alterparam,
+       ram16x16 is extracted with capacitance only, and both configurations
+       run side by side.
+     - stand-in timing under taskset -c 0,1, in the budget table
+     - covered
+   * - B2
+     - medium
+     - Calibrating all 64 code pairs at three corners on two kits costs about
+       115 CPU-minutes, and checking every pair against the 40-sample row
+       would take about 38 hours.
+     - Calibration runs at nominal. It picks the level code from eight reads
+       and the delay code by bisection, in one ngspice start per condition,
+       and the 40-sample row checks only the chosen code.
+     - calibrate tests and the timing of make calibrate
+     - planned, step 6 (calibration)
+   * - B3
+     - high
+     - On SG13G2 a 20 fF cell that may droop by 150 mV holds for only about
+       9 us against 0.33 nA of leakage, and less at ff_hot. A larger
+       capacitor would more than double the stretch area.
+     - VWLL is a port on both kits, at -0.2 V on SG13G2 and 0 V on SKY130,
+       and M8 clamps unselected word lines to it. The retention bench holds a
+       0 and a 1 against the worst bitline state and includes the gate
+       current of the capacitor.
+     - retention bench, row retention at 85 C
+     - planned, step 5 (retention bench)
+   * - B4
+     - medium
+     - The full pattern form of about 290 cycles takes about an hour a run,
+       which is past the 30-minute run limit of signoff and leaves no room
+       for five runs a kit in one session.
+     - Read-modify-write cycles bring it down to about 190 cycles, the cycle
+       is shorter, minutes is set on the bench, and the release run starts in
+       the background early in a session.
+     - the full-form run recorded before a release
+     - planned, step 7 (ram16x16 with the pattern bench)
+   * - L2
+     - high
+     - Sense enable stayed on into equalize, so the low latch node drained the
+       shorted bitlines. The dummy then ended up to 250 mV low at ff_hot, by
+       an amount that changes with corner.
+     - Both tails turn off when VD falls, before EQ rises.
+     - margin bench with the dummy level printed at every corner
+     - planned, step 5 (margin bench)
+   * - L3
+     - high
+     - Only the timing bench read the trim codes, and it looked them up by
+       corner name, so the 85 C retention run at ss used the code for
+       -40 C. A stale or incomplete table went unnoticed.
+     - Every bench that depends on TD or TL reads the table, which is keyed
+       by process, supply and temperature and holds the netlist digest. A
+       missing entry, a condition with no passing pair or a stale digest
+       fails the bench.
+     - calibrate tests, one for each of the three failures
+     - planned, step 6 (calibration)
+   * - L5
+     - medium
+     - make test could sign off whatever GDS was left in the build, make macro
+       returned 0 on wrong data, and the structure check passed a GDS in which
+       it found nothing to check.
+     - make test builds both kits first, make macro exits non-zero on a
+       mismatch, and the structure check requires the expected counts and
+       fails on a renamed label.
+     - tests of make macro and of motif_ram.structure
+     - planned, steps 2 and 3 (guard-ring and shield checks) and step 7
+       (make macro)
+
+Second review
+-------------
+
+The second review (Cases from a second review of the plan, on the project
+tracker) raised six cases. It ran no simulation either, and none of the parts
+the cases concern is built yet. Each rule is written into the reason of the
+part's row in signoff/pending, where it stays until the step named below
+builds the part and its bench shows the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+     - status
+   * - S1
+     - high
+     - A long precharge (PRE high for 10 us) lets the charge-transfer device
+       creep into subthreshold. The first read after a long idle then builds
+       only about 9 mV in 15 ns and can lose a stored 0.
+     - The slice idles after equalize with PRE low, and the port table gives a
+       minimum and a maximum PRE width. The read and margin benches add a read
+       after 10 us of idle.
+     - read and margin benches, read after 10 us of idle
+     - not built yet, step 5 (read and margin benches)
+   * - S2
+     - high
+     - Codes chosen per process, supply and temperature cannot be used in
+       practice, because TD and TL are static inputs and the macro has no
+       sensor.
+     - Calibration picks one TD and TL pair per process that passes at every
+       supply and temperature, and every bench of that process uses it. Only
+       the replica trip times stay per condition.
+     - calibrate tests, and every bench that reads TD or TL
+     - not built yet, step 6 (calibration)
+   * - S3
+     - high
+     - The retention bench ages the cell but not the opposite dummy it is
+       compared with. The dummy word lines also have no low rail, and at 0 V
+       on SG13G2 a dummy leaks 0.33 nA.
+     - The bench ages the opposite dummy for the same time in its worst
+       bitline state and takes retention from the difference that remains.
+       The dummy word lines rest on VWLL.
+     - retention bench, row retention, with the dummy aged alongside the cell
+     - not built yet, step 4 (dummy word-line drivers) and step 5 (retention
+       bench)
+   * - S4
+     - high
+     - Every read of the pattern test is merged with a write, so nothing
+       shows that a read on its own restores the cell.
+     - The pattern bench adds read-only cycles with WE low. Each address is
+       read at least twice in a row holding a 0 and again holding a 1, and
+       every read is checked.
+     - pattern bench, rows pattern and pattern_mismatch
+     - not built yet, step 7 (pattern bench)
+   * - S5
+     - medium
+     - In precharge every NOR is high, so each M7 ties its word line to VD
+       while each M8 pulls it to VWLL. With VD low at 0 V on SG13G2 a current
+       flows from VD to VWLL and the word lines sit above -0.2 V.
+     - The port table defines the low level of VD as VWLL. The decoder bench
+       checks every word line and the VWLL current during precharge.
+     - decoder bench, row wordline_low and the VWLL current in precharge
+     - not built yet, step 4 (decoder bench) and step 7 (macro port table)
+   * - S6
+     - medium
+     - In a copy with a planted fault (cap_halved, latch_skew,
+       cap_halved_ratio) the stale-digest check of the calibration table fails
+       before anything is measured. The fault then looks caught even if the
+       bench is blind to it.
+     - A faulted copy keeps the committed codes and updates only the digest.
+       A fault counts as caught only when its bench prints a figure outside
+       the limit.
+     - fault checks of cap_halved, cap_halved_ratio and latch_skew
+     - not built yet, step 5 (faults) and step 6 (calibration digest)

@@ -1,0 +1,1 @@
+"""Layout primitives and blocks of a one-transistor dynamic RAM."""

@@ -1,0 +1,249 @@
+"""Drawing helpers on klayout.db, driven by a kit table."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .kits import Kit, KitError
+
+DBU = 0.001
+
+
+def snap_up(value: float, grid: float) -> float:
+    return math.ceil(round(value / grid, 6)) * grid
+
+
+@dataclass(frozen=True)
+class Rect:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    @property
+    def width(self) -> float:
+        return self.x1 - self.x0
+
+    @property
+    def height(self) -> float:
+        return self.y1 - self.y0
+
+    @property
+    def center(self) -> tuple[float, float]:
+        return ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
+
+    def grown(self, dx: float, dy: float | None = None) -> "Rect":
+        dy = dx if dy is None else dy
+        return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+
+def centered(x: float, y: float, width: float, height: float) -> Rect:
+    return Rect(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+class Drawing:
+    """One layout with one top cell, drawn in um on the kit's layers."""
+
+    def __init__(self, kit: Kit, name: str):
+        self.kit = kit
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(name)
+        self._layers: dict[str, int] = {}
+
+    def layer_index(self, role: str) -> int:
+        if role not in self._layers:
+            layer, datatype = self.kit.layer(role)
+            self._layers[role] = self.layout.layer(layer, datatype)
+        return self._layers[role]
+
+    def _box(self, rect: Rect) -> db.Box:
+        def to_dbu(value: float) -> int:
+            return int(round(value / DBU))
+        return db.Box(to_dbu(rect.x0), to_dbu(rect.y0), to_dbu(rect.x1), to_dbu(rect.y1))
+
+    def rect(self, role: str, rect: Rect) -> Rect:
+        self.cell.shapes(self.layer_index(role)).insert(self._box(rect))
+        return rect
+
+    def label(self, role: str, text: str, x: float, y: float) -> None:
+        trans = db.Trans(int(round(x / DBU)), int(round(y / DBU)))
+        self.cell.shapes(self.layer_index(role)).insert(db.Text(text, trans))
+
+    def write(self, path) -> None:
+        self.layout.write(str(path))
+
+    def area_um2(self) -> float:
+        box = self.cell.bbox()
+        return box.width() * box.height() * DBU * DBU
+
+    def boundary(self, rect: Rect) -> None:
+        self.rect("boundary", rect)
+
+
+# contacts and pads
+
+def pad(drawing: Drawing, role: str, cut: Rect, enclosure: float, end: float, min_area: float,
+        width: float, vertical_end: bool = True, grow: int = 0) -> Rect:
+    """A pad on role around a cut, with its end enclosure along one axis, grown to its
+    minimum width and area. grow = -1 or +1 widens towards -x or +x, 0 on both sides."""
+    grid = drawing.kit.grid
+    if vertical_end:
+        rect = Rect(cut.x0 - enclosure, cut.y0 - end, cut.x1 + enclosure, cut.y1 + end)
+    else:
+        rect = Rect(cut.x0 - end, cut.y0 - enclosure, cut.x1 + end, cut.y1 + enclosure)
+    if rect.height < width:
+        extra = (width - rect.height) / 2
+        rect = Rect(rect.x0, rect.y0 - extra, rect.x1, rect.y1 + extra)
+    needed = max(width, snap_up(min_area / rect.height, grid))
+    if rect.width < needed:
+        extra = needed - rect.width
+        if grow < 0:
+            rect = Rect(rect.x0 - extra, rect.y0, rect.x1, rect.y1)
+        elif grow > 0:
+            rect = Rect(rect.x0, rect.y0, rect.x1 + extra, rect.y1)
+        else:
+            half = snap_up(extra / 2, grid)
+            rect = Rect(rect.x0 - half, rect.y0, rect.x1 + half, rect.y1)
+    return drawing.rect(role, rect)
+
+
+def local_pad(drawing: Drawing, cut: Rect, vertical_end: bool = True, grow: int = 0) -> Rect:
+    """Local metal over a contact."""
+    rule = drawing.kit.rule
+    return pad(drawing, drawing.kit.wiring["local_metal"], cut, rule("local_contact_enclosure"),
+               rule("local_contact_enclosure_end"), rule("local_min_area"), rule("local_width"),
+               vertical_end, grow)
+
+
+def contact(drawing: Drawing, x: float, y: float) -> Rect:
+    size = drawing.kit.rule("contact_size")
+    return drawing.rect("contact", centered(x, y, size, size))
+
+
+def poly_contact(drawing: Drawing, x: float, y: float, grow: int = 0) -> tuple[Rect, Rect]:
+    """Contact on poly with its poly pad, marker and local pad; returns (cut, local pad)."""
+    kit, rule = drawing.kit, drawing.kit.rule
+    cut = contact(drawing, x, y)
+    pad(drawing, "poly", cut, rule("poly_contact_enclosure"), rule("poly_contact_enclosure_end"),
+        0.0, rule("poly_width"))
+    marker = kit.wiring["poly_contact_marker"]
+    if marker:
+        drawing.rect(marker, cut.grown(rule("poly_cut_enclosure")))
+    return cut, local_pad(drawing, cut, grow=grow)
+
+
+def via_stack(drawing: Drawing, x: float, y: float, vertical_end: bool = False) -> Rect:
+    """Cuts from the local layer up to the bitline metal at (x, y); returns the top pad."""
+    rule = drawing.kit.rule
+    top = None
+    for cut_role, below, above in drawing.kit.cuts():
+        size = rule(f"{cut_role}_size")
+        cut = drawing.rect(cut_role, centered(x, y, size, size))
+        pad(drawing, below, cut, rule(f"{cut_role}_enclosure_below"),
+            rule(f"{cut_role}_enclosure_below_end"), rule(f"{below}_min_area"),
+            rule(f"{below}_width"), vertical_end)
+        top = pad(drawing, above, cut, rule(f"{cut_role}_enclosure_above"),
+                  rule(f"{cut_role}_enclosure_above_end"), rule(f"{above}_min_area"),
+                  rule(f"{above}_width"), vertical_end)
+    return top
+
+
+def cut_enclosure_below(kit: Kit, vertical_end: bool) -> tuple[float, float]:
+    """Local-layer enclosure (x, y) that the first cut above the local layer needs."""
+    cut, _, _ = kit.cuts()[0]
+    size = kit.rule(f"{cut}_size")
+    side, end = kit.rule(f"{cut}_enclosure_below"), kit.rule(f"{cut}_enclosure_below_end")
+    return (size / 2 + side, size / 2 + end) if vertical_end else (size / 2 + end, size / 2 + side)
+
+
+# devices
+
+def mosfet(drawing: Drawing, role: str, width: float, length: float, fingers: int = 1,
+           x: float = 0.0, y: float = 0.0, polarity: str = "n", thick: bool = False) -> dict:
+    """A MOSFET with contacted source and drain, fingers side by side along x.
+
+    (x, y) is the lower left corner of the diffusion. Returns the gate, diffusion and
+    source/drain contact rectangles so that callers can wire it."""
+    kit, rule = drawing.kit, drawing.kit.rule
+    if role not in kit.devices:
+        raise KitError(f"kit {kit.name}: no device role '{role}'")
+    if width < rule("diffusion_width") or length < rule("poly_width") or fingers < 1:
+        raise KitError(f"kit {kit.name}: {role} of W={width} L={length} nf={fingers} is below the rules")
+
+    size, to_gate = rule("contact_size"), rule("contact_to_gate")
+    enclosure = rule("diffusion_contact_enclosure_end")
+    terminal = max(size + 2 * to_gate, rule("source_drain_extension"))
+    end_terminal = max(size + to_gate + enclosure, rule("source_drain_extension"))
+    gates, terminals = [], []
+    cursor = x + end_terminal
+    for _ in range(fingers):
+        gates.append(Rect(cursor, y, cursor + length, y + width))
+        cursor += length + terminal
+    cursor += end_terminal - terminal
+    diffusion = drawing.rect("diffusion", Rect(x, y, cursor, y + width))
+
+    # contacts centered between gates and at both ends
+    edges = [x + end_terminal - to_gate - size / 2]
+    edges += [g.x1 + terminal / 2 for g in gates[:-1]]
+    edges += [gates[-1].x1 + to_gate + size / 2]
+    columns = max(1, int((width - 2 * rule("diffusion_contact_enclosure") + rule("contact_space"))
+                         // (size + rule("contact_space"))))
+    pitch = size + rule("contact_space")
+    first = y + width / 2 - (columns - 1) * pitch / 2
+    for cx in edges:
+        cuts = [contact(drawing, cx, first + i * pitch) for i in range(columns)]
+        span = Rect(cuts[0].x0, cuts[0].y0, cuts[-1].x1, cuts[-1].y1)
+        terminals.append(local_pad(drawing, span))
+
+    endcap = rule("poly_endcap")
+    for gate in gates:
+        drawing.rect("poly", Rect(gate.x0, gate.y0 - endcap, gate.x1, gate.y1 + endcap))
+
+    implant = rule("implant_enclosure")
+    if polarity == "n":
+        if kit.wiring["n_device_implant"]:
+            drawing.rect(kit.wiring["n_device_implant"], diffusion.grown(implant))
+    else:
+        drawing.rect("p_implant", diffusion.grown(implant))
+        drawing.rect("nwell", diffusion.grown(rule("nwell_enclosure")))
+    if thick:
+        drawing.rect("thick_oxide", diffusion.grown(rule("thick_oxide_enclosure")))
+    return {"diffusion": diffusion, "gates": gates, "terminals": terminals}
+
+
+def substrate_tap(drawing: Drawing, rect: Rect, implant_rect: Rect | None = None) -> Rect:
+    """A p tap on the substrate over rect, with one contact row and a local pad."""
+    kit, rule = drawing.kit, drawing.kit.rule
+    for role in kit.wiring["tap_layers"]:
+        drawing.rect(role, rect)
+    drawing.rect("p_implant", implant_rect or rect.grown(rule("implant_enclosure")))
+    size, space = rule("contact_size"), rule("contact_space")
+    count = max(1, int((rect.width - 2 * rule("diffusion_contact_enclosure") + space) // (size + space)))
+    pitch = size + space
+    cx0 = rect.center[0] - (count - 1) * pitch / 2
+    cuts = [contact(drawing, cx0 + i * pitch, rect.center[1]) for i in range(count)]
+    span = Rect(cuts[0].x0, cuts[0].y0, cuts[-1].x1, cuts[-1].y1)
+    return local_pad(drawing, span)
+
+
+# wires and pins
+
+def wire(drawing: Drawing, role: str, points: list[tuple[float, float]], width: float) -> None:
+    """A Manhattan path of the given width."""
+    half = width / 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 != x1 and y0 != y1:
+            raise ValueError("wire segments must be horizontal or vertical")
+        drawing.rect(role, Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+
+
+def pin(drawing: Drawing, metal: str, name: str, rect: Rect) -> None:
+    """Port label on metal: the pin shape where the kit has one, and the text."""
+    if f"{metal}_pin" in drawing.kit.layers:
+        drawing.rect(f"{metal}_pin", rect)
+    x, y = rect.center
+    drawing.label(f"{metal}_label", name, x, y)

@@ -1,0 +1,172 @@
+"""Kit tables and their loader."""
+
+from __future__ import annotations
+
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KIT_DIR = Path(__file__).parent
+
+SUPPLIES = ("vdd", "vpp", "vwll")
+DEVICE_ROLES = ("pass", "storage_capacitor", "core_nmos", "core_pmos", "thick_nmos", "thick_pmos")
+RULES = (
+    "diffusion_width", "diffusion_space", "tap_to_diffusion",
+    "poly_width", "poly_space", "poly_endcap", "poly_to_diffusion", "source_drain_extension",
+    "contact_size", "contact_space", "diffusion_contact_enclosure", "diffusion_contact_enclosure_end",
+    "tap_contact_enclosure_end", "contact_to_gate",
+    "poly_contact_enclosure", "poly_contact_enclosure_end", "poly_contact_to_diffusion", "poly_cut_enclosure",
+    "implant_enclosure", "implant_width", "p_implant_to_gate", "diffusion_min_area",
+    "nwell_enclosure", "thick_oxide_enclosure",
+    "local_width", "local_space", "local_contact_enclosure", "local_contact_enclosure_end", "local_min_area",
+)
+LAYERS = ("diffusion", "diffusion_label", "tap", "poly", "contact", "p_implant", "nwell", "thick_oxide", "local", "local_label", "boundary")
+STORAGE_CELL = ("pass_width", "pass_length", "capacitor_width", "capacitor_length")
+CUT_RULES = ("size", "space", "enclosure_below", "enclosure_below_end", "enclosure_above", "enclosure_above_end")
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    signoff_kit: str
+    pdk: str
+    model_prefix: str
+    grid: float
+    supplies: dict
+    layers: dict
+    wiring: dict
+    rules: dict
+    devices: dict
+    storage_cell: dict
+    path: Path = field(compare=False)
+
+    def layer(self, role: str) -> tuple[int, int]:
+        try:
+            return self.layers[role]
+        except KeyError:
+            raise KitError(f"kit {self.name}: no layer '{role}'") from None
+
+    def rule(self, key: str) -> float:
+        try:
+            return self.rules[key]
+        except KeyError:
+            raise KitError(f"kit {self.name}: no rule '{key}'") from None
+
+    def model(self, role: str) -> str:
+        return self.model_prefix + self.devices[role]
+
+    def cuts(self) -> list[tuple[str, str, str]]:
+        """Cuts from the local layer up to the bitline metal, as (cut, below, above)."""
+        below = self.wiring["local_metal"]
+        steps = []
+        for cut, above in self.wiring["up_stack"]:
+            steps.append((cut, below, above))
+            below = above
+        return steps
+
+
+def pdk_path(kit: Kit) -> Path:
+    """The kit's folder under $PDK_ROOT, which must exist."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; point it at the folder that holds " + kit.pdk)
+    path = Path(root) / kit.pdk
+    if not path.is_dir():
+        raise KitError(f"PDK_ROOT={root} has no {kit.pdk} folder")
+    return path
+
+
+def known_kits() -> list[str]:
+    return sorted(p.stem for p in KIT_DIR.glob("*.toml"))
+
+
+def load(name: str, path: Path | None = None) -> Kit:
+    """Load a kit by name, or a table at path (for tests)."""
+    if path is None:
+        if name not in known_kits():
+            raise KitError(f"unknown kit '{name}'; known kits: {', '.join(known_kits())}")
+        path = KIT_DIR / f"{name}.toml"
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"kit table {path}: {error}") from None
+    return _build(table, Path(path))
+
+
+def _number(section: str, key: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"kit table: {section}.{key} is not a number: {value!r}")
+    return float(value)
+
+
+def _section(table: dict, section: str) -> dict:
+    value = table.get(section)
+    if not isinstance(value, dict):
+        raise KitError(f"kit table: missing section [{section}]")
+    return value
+
+
+def _require(section_name: str, section: dict, keys) -> None:
+    for key in keys:
+        if key not in section:
+            raise KitError(f"kit table: missing {section_name}.{key}")
+
+
+def _build(table: dict, path: Path) -> Kit:
+    for key in ("name", "signoff_kit", "pdk", "model_prefix", "grid"):
+        if key not in table:
+            raise KitError(f"kit table: missing {key}")
+    grid = _number("", "grid", table["grid"])
+
+    supplies = _section(table, "supplies")
+    _require("supplies", supplies, SUPPLIES)
+    supplies = {k: _number("supplies", k, v) for k, v in supplies.items()}
+
+    layers = _section(table, "layers")
+    _require("layers", layers, LAYERS)
+    checked = {}
+    for key, value in layers.items():
+        if (not isinstance(value, list) or len(value) != 2
+                or not all(isinstance(v, int) and not isinstance(v, bool) for v in value)):
+            raise KitError(f"kit table: layers.{key} is not [layer, datatype]: {value!r}")
+        checked[key] = tuple(value)
+    layers = checked
+
+    wiring = _section(table, "wiring")
+    _require("wiring", wiring, ("local_metal", "bitline_metal", "up_stack", "tap_layers",
+                                "n_device_implant", "poly_contact_marker"))
+    stack = wiring["up_stack"]
+    if (not isinstance(stack, list) or not stack
+            or not all(isinstance(step, list) and len(step) == 2 for step in stack)):
+        raise KitError(f"kit table: wiring.up_stack is not a list of [cut, metal]: {stack!r}")
+    if stack[-1][1] != wiring["bitline_metal"]:
+        raise KitError("kit table: wiring.up_stack does not end on the bitline metal")
+    for role in [wiring["local_metal"], *(name for step in stack for name in step), *wiring["tap_layers"]]:
+        if role not in layers:
+            raise KitError(f"kit table: wiring names layer '{role}', which [layers] lacks")
+    for role in (wiring["n_device_implant"], wiring["poly_contact_marker"]):
+        if role and role not in layers:
+            raise KitError(f"kit table: wiring names layer '{role}', which [layers] lacks")
+
+    rules = _section(table, "rules")
+    needed = list(RULES)
+    for cut, metal in stack:
+        needed += [f"{cut}_{rule}" for rule in CUT_RULES]
+        needed += [f"{metal}_width", f"{metal}_space", f"{metal}_min_area"]
+    _require("rules", rules, needed)
+    rules = {k: _number("rules", k, v) for k, v in rules.items()}
+
+    devices = _section(table, "devices")
+    _require("devices", devices, DEVICE_ROLES)
+
+    cell = _section(table, "storage_cell")
+    _require("storage_cell", cell, STORAGE_CELL + ("storage_node", "plate", "plate_net", "reason"))
+    cell = {k: (_number("storage_cell", k, v) if k in STORAGE_CELL else v) for k, v in cell.items()}
+
+    return Kit(table["name"], table["signoff_kit"], table["pdk"], table["model_prefix"], grid, supplies,
+               layers, wiring, rules, devices, cell, path)

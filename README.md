@@ -1,0 +1,33 @@
+# motif-ram
+
+motif-ram is a Python library of layout primitives and blocks for a small one-transistor dynamic RAM in plain logic processes. One source builds the same column-sliced macro on SKY130 at 1.8 V and on SG13G2 at 1.2 V. The circuit follows Cherry and Roylance, A One Transistor RAM for MPC Projects (Caltech Conference on VLSI, 1981).
+
+Each bit is a core NMOS pass device and a core NMOS storage capacitor. The capacitor's diffusion is the storage node and its gate is the plate, which sits at VDD, so the channel stays inverted for every stored level from 0 V up to the stored 1 of VR - VT. Two mirrored bits share one bitline contact and one substrate tap, and that pair, storage_cell, is the cell the array places. A column slice puts one charge-transfer sense amplifier between two open bitlines of 64 cells and a dummy each. The word lines come from a bootstrapped NOR decoder on thick-oxide devices.
+
+Layouts are drawn with klayout.db from one table per kit (motif_ram/kits/), which holds the layers, the design rules the generators use, the device of each role and the device sizes. Schematics are kit-neutral xschem sheets with a symbol folder per kit.
+
+## Status
+
+| cell | SKY130 | SG13G2 |
+| --- | --- | --- |
+| storage_cell | DRC, LVS and extraction pass | DRC, LVS and extraction pass |
+
+Everything else in the plan is open and listed in signoff/pending.
+
+## Set-up
+
+You need KLayout with its Python module, xschem, ngspice, Magic, netgen, the kits under `$PDK_ROOT` (sky130A and ihp-sg13g2), Python 3.11 and `signoff`, the sign-off command installed on the design machines. Then:
+
+```
+make cells KIT=sky130     # GDS in build/sky130/gds, netlists in build/sky130/spice
+make cells KIT=sg13g2
+make test                 # builds both kits, runs pytest, signs off both kits, prints signoff/pending
+```
+
+`make test` is what CI runs, through `.ci/run`, which installs the Python packages first.
+
+## Sign-off
+
+`signoff run signoff/ram_sky130.toml` (or ram_sg13g2.toml) runs DRC, LVS, extraction and the specification's benches, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+The specification is signoff/ram_sky130.limits.toml and signoff/ram_sg13g2.limits.toml, locked copies that never change. signoff/pending is the one list of unmet rows, cells, faults and studies, with the reason for each. The findings of the design reviews and what covers them are in doc/design_review.rst, and the simulation time budget is in doc/budget.md.
