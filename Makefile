@@ -4,7 +4,7 @@ PYTHON ?= python3
 CELLS := storage_cell
 BUILD := build/$(KIT)
 
-.PHONY: cells gds spice install test signoff signoff-sky130 signoff-sg13g2 pending
+.PHONY: cells gds spice install test signoff signoff-sky130 signoff-sg13g2 pending storage-cap
 
 cells: gds spice
 
@@ -35,3 +35,8 @@ signoff-sky130 signoff-sg13g2: signoff-%:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# storage capacitance and node leakage of the extracted storage_cell
+storage-cap: gds
+	signoff extract signoff/ram_$(KIT).toml storage_cell --out $(BUILD)/storage_cap/log --to $(BUILD)/storage_cap/net -j 1
+	$(PYTHON) benches/storage_cap.py --kit $(KIT) --netlist $(BUILD)/storage_cap/net/storage_cell.spice --work $(BUILD)/storage_cap/sim

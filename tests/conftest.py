@@ -1,5 +1,34 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+
+PENDING = ROOT / "signoff" / "pending"
+
+
+def miss_rows() -> dict[str, str]:
+    """Own failing test cases listed under miss: in signoff/pending, by test name."""
+    rows = {}
+    for line in PENDING.read_text().splitlines():
+        if line.startswith("miss:") and not line.startswith("miss:*"):
+            key, _, reason = line.partition(" ")
+            rows[key[len("miss:"):]] = reason.strip()
+    return rows
+
+
+def pytest_collection_modifyitems(config, items):
+    # a listed miss still runs, and must still fail: once it passes, strict xfail fails the run
+    # so that its row is dropped
+    rows = miss_rows()
+    names = {item.name for item in items}
+    for item in items:
+        if item.name in rows:
+            item.add_marker(pytest.mark.xfail(reason="miss: " + rows[item.name], strict=True))
+    whole_run = not config.getoption("keyword") and not config.getoption("markexpr") \
+        and all(Path(arg).resolve() in (ROOT / "tests", ROOT) for arg in config.args)
+    stale = sorted(set(rows) - names)
+    if whole_run and stale:
+        raise pytest.UsageError(f"signoff/pending names miss: rows with no test: {', '.join(stale)}")

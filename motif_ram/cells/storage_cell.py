@@ -35,8 +35,9 @@ def geometry(kit: Kit) -> dict:
                          bitline_pad_top + rule("local_space") + rule("local_contact_enclosure_end"))
     contact_bottom = snap_up(contact_bottom, grid)
     contact_top = contact_bottom + size
+    marker = rule("poly_cut_enclosure") if kit.wiring["poly_contact_marker"] else 0.0
     top = contact_top + max(rule("poly_contact_enclosure_end"), rule("local_contact_enclosure_end"),
-                            rule("poly_contact_to_diffusion") - y_diffusion)
+                            rule("poly_contact_to_diffusion") - y_diffusion, marker)
     top = snap_up(top, grid)
 
     # horizontal: bitline contact, word-line gate, storage node, plate
@@ -50,7 +51,8 @@ def geometry(kit: Kit) -> dict:
     plate_start = half_bitline + pass_length + storage_length
     diffusion_end = plate_start + capacitor_length
     plate_end = diffusion_end + endcap
-    right = plate_end + rule("poly_space") / 2
+    n_implant = rule("implant_enclosure") if kit.wiring["n_device_implant"] else 0.0
+    right = diffusion_end + max(endcap, n_implant)
 
     # substrate tap beyond the left plate
     tap_length = snap_up(max(size + 2 * rule("diffusion_contact_enclosure"),
@@ -61,8 +63,9 @@ def geometry(kit: Kit) -> dict:
     implant_right = tap_right + implant
     if implant_right > -(diffusion_end + rule("p_implant_to_gate")) + EPSILON:
         raise KitError(f"kit {kit.name}: tap_to_diffusion leaves the tap implant too close to the plate gate")
-    left = tap_left - max(rule("tap_to_diffusion"), rule("p_implant_to_gate") + implant) + endcap \
-        + rule("poly_space") / 2
+    # the pair tiles by translation, so the next pair's plate lies just beyond the left edge
+    reach = right - diffusion_end
+    left = tap_left - max(rule("tap_to_diffusion") - reach, rule("p_implant_to_gate") + implant - reach, implant)
 
     return {
         "width": width, "y_diffusion": y_diffusion, "y_center": y_center,
@@ -80,7 +83,6 @@ def draw(kit: Kit) -> Drawing:
     rule = kit.rule
     y0, y1 = g["y_diffusion"], g["y_diffusion"] + g["width"]
     yc, yp, top = g["y_center"], g["contact_y"], g["top"]
-    endcap = rule("poly_endcap")
 
     # diffusion strip and its implant
     d.rect("diffusion", Rect(-g["diffusion_end"], y0, g["diffusion_end"], y1))
@@ -93,13 +95,13 @@ def draw(kit: Kit) -> Drawing:
     ports = {}
     for side, word_line in ((-1, "WL0"), (1, "WL1")):
         x_gate = side * (g["half_bitline"] + g["pass_length"] / 2)
-        gate = centered(x_gate, (y0 - endcap + yp) / 2, g["pass_length"], yp - (y0 - endcap))
-        d.rect("poly", gate)
+        # gate and plate lines run the full height so that stacked pairs join them
+        d.rect("poly", centered(x_gate, top / 2, g["pass_length"], top))
         _, wl_pad = poly_contact(d, x_gate, yp, grow=side)
         ports[word_line] = wl_pad
 
         plate_x0, plate_x1 = sorted((side * g["plate_start"], side * g["plate_end"]))
-        d.rect("poly", Rect(plate_x0, y0 - endcap, plate_x1, yp))
+        d.rect("poly", Rect(plate_x0, 0.0, plate_x1, top))
         _, plate_pad = poly_contact(d, (plate_x0 + plate_x1) / 2, yp)
         ports.setdefault("PLATE", []).append(plate_pad)
 

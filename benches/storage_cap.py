@@ -1,0 +1,371 @@
+"""Storage capacitance and storage-node leakage of the extracted storage_cell."""
+
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from motif_ram import kits  # noqa: E402
+
+KIT_DECK = {
+    "sky130": {
+        "library": "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+        "sections": {"tt": "tt", "ff": "ff"},
+        "spiceinit": "sky130A/libs.tech/ngspice/spinit",
+        # stored 1, which is VR - VT at tt
+        "stored_one": 1.1,
+        # oxide of the nfet_01v8 bins, one value for every bin
+        "oxide_file": "sky130A/libs.tech/combined/continuous/models_fet.spice",
+        "oxide_block": r"\.subckt\s+sky130_fd_pr__nfet_01v8\s.*?\.ends",
+        "oxide_pattern": r"\btoxe\s*=\s*([0-9.eE+-]+)",
+    },
+    "sg13g2": {
+        "library": "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+        "sections": {"tt": "mos_tt", "ff": "mos_ff"},
+        "spiceinit": "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+        "stored_one": 0.7,
+        # PSP oxide of sg13_lv_nmos at tt, where the corner factor is 1
+        "oxide_file": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
+        "oxide_block": r".*",
+        "oxide_pattern": r"\btoxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_lv_nmos_toxo'",
+    },
+}
+
+VACUUM_PERMITTIVITY = 8.8541878128e-12
+OXIDE_PERMITTIVITY = 3.9
+FREQUENCY = 1e6
+SWEEP_STEPS = 10
+DROOP = 0.15
+# bitline with the pass device on less off, storage node, plate to storage node
+METHODS = ("bitline", "node", "plate")
+CELL = "storage_cell"
+OPEN_CELL = "storage_cell_open"
+STORAGE_NODES = ("sn0", "sn1")
+
+# ngspice reports these and still exits with status 0
+ERROR_PATTERNS = (
+    re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"\berror:", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"circuit not parsed", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+)
+FIGURE_LINE = re.compile(r"^\s*figure\s+(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def oxide_thickness(text: str, block: str, pattern: str) -> float:
+    """The one oxide thickness in metres that a model file gives for the device."""
+    found = re.search(block, text, re.DOTALL)
+    if not found:
+        raise BenchError("model file: device block not found")
+    values = {float(value) for value in re.findall(pattern, found.group(0))}
+    if not values:
+        raise BenchError("model file: no oxide thickness found")
+    if len(values) > 1:
+        raise BenchError(f"model file: several oxide thicknesses {sorted(values)}")
+    return values.pop()
+
+
+def oxide_capacitance(thickness: float) -> float:
+    """Gate oxide capacitance in fF/um2 for a thickness in metres."""
+    return OXIDE_PERMITTIVITY * VACUUM_PERMITTIVITY / thickness * 1e3
+
+
+def open_subcircuit(netlist: str) -> str:
+    """The extracted cell again under another name, with the storage nodes as ports."""
+    header = re.search(rf"^\.subckt\s+{CELL}\b([^\n]*)$(.*?)^\.ends\b[^\n]*$", netlist,
+                       re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not header:
+        raise BenchError(f"netlist has no subcircuit {CELL}")
+    ports, body = header.group(1).split(), header.group(2)
+    nets = {token.lower() for line in body.splitlines() for token in line.split()[1:]}
+    for node in STORAGE_NODES:
+        if node not in nets:
+            raise BenchError(f"netlist: storage node {node} not found in {CELL}")
+        if node in (port.lower() for port in ports):
+            raise BenchError(f"netlist: storage node {node} is already a port of {CELL}")
+    return f".subckt {OPEN_CELL} {' '.join(ports + list(STORAGE_NODES))}{body}.ends {OPEN_CELL}\n"
+
+
+def sweep_levels(stored_one: float, steps: int = SWEEP_STEPS) -> list[float]:
+    """Bias points from a stored 0 to a stored 1, with the half level among them."""
+    if steps < 2 or steps % 2:
+        raise BenchError("the sweep needs an even number of steps to hold the half level")
+    return [round(stored_one * step / steps, 6) for step in range(steps + 1)]
+
+
+def millivolts(level: float) -> int:
+    return int(round(level * 1000))
+
+
+def average_capacitance(levels: list[float], values: list[float]) -> float:
+    """Charge from a stored 0 to a stored 1 over the swing, by the trapezoid rule."""
+    if len(levels) != len(values) or len(levels) < 2:
+        raise BenchError("average capacitance needs matching levels and values, two or more")
+    charge = sum((high - low) * (first + second) / 2
+                 for low, high, first, second in zip(levels, levels[1:], values, values[1:]))
+    swing = levels[-1] - levels[0]
+    if swing <= 0:
+        raise BenchError("average capacitance needs rising levels")
+    return charge / swing
+
+
+def parse_figures(output: str, expected: list[str]) -> dict[str, float]:
+    """Figures that a deck echoed, which must all be present, once, and finite."""
+    for pattern in ERROR_PATTERNS:
+        found = pattern.search(output)
+        if found:
+            line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())]
+            raise BenchError(f"ngspice reported an error: {line.strip()}")
+    figures: dict[str, float] = {}
+    for name, text in FIGURE_LINE.findall(output):
+        if name in figures:
+            raise BenchError(f"figure {name} reported twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"figure {name}: cannot read '{text}'") from None
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name}: not a finite number '{text}'")
+        figures[name] = value
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise BenchError(f"missing figures: {', '.join(missing)}")
+    return figures
+
+
+def droop_time(capacitance_ff: float, current_pa: float, direction: int) -> float:
+    """Time in us for the node to move DROOP volts, or inf when the current holds the level.
+
+    direction is -1 for a stored 1, which fails by falling, and +1 for a stored 0.
+    """
+    if capacitance_ff <= 0:
+        raise BenchError(f"storage capacitance {capacitance_ff} fF is not positive")
+    harmful = current_pa * direction
+    if harmful <= 0:
+        return math.inf
+    return capacitance_ff * 1e-15 * DROOP / (harmful * 1e-12) * 1e6
+
+
+def spec_corner(kit: kits.Kit, name: str) -> dict:
+    path = ROOT / "signoff" / f"ram_{kit.name}.limits.toml"
+    table = tomllib.loads(path.read_text())
+    for corner in table.get("corner", []):
+        if corner.get("name") == name:
+            return corner
+    raise BenchError(f"{path.name}: no corner {name}")
+
+
+class Deck:
+    def __init__(self, title: str, syntax: dict, section: str, temperature: float):
+        self.lines = [f"* {title}", f".lib {syntax['library']} {section}",
+                      f".include {CELL}.spice", f".include {OPEN_CELL}.spice",
+                      f".temp {temperature:g}"]
+        self.control: list[str] = []
+        self.expected: list[str] = []
+
+    def add(self, line: str):
+        self.lines.append(line)
+
+    def report(self, name: str, expression: str):
+        vector = f"f_{len(self.expected)}"
+        self.control.append(f"let {vector} = {expression}")
+        self.control.append(f'echo "figure {name} = $&{vector}"')
+        self.expected.append(name)
+
+    def text(self) -> str:
+        return "\n".join(self.lines + [".control", *self.control, ".endc", ".end"]) + "\n"
+
+
+def capacitance(source: str) -> str:
+    """Capacitance in fF seen by an AC source of 1 V."""
+    return f"-imag(i({source}))/(2*pi*{FREQUENCY:g})*1e15"
+
+
+def capacitance_deck(kit: kits.Kit, syntax: dict, corner: dict, stored_one: float) -> Deck:
+    vdd, vwll = corner["vdd"], corner["params"]["vwll"]
+    deck = Deck(f"storage_cell capacitance, {kit.name} {corner['name']}", syntax,
+                syntax["sections"][corner["process"]], corner["temp"])
+    deck.add(f"Vdd vdd 0 {vdd:g}")
+    deck.add(f"Vwll vwll 0 {vwll:g}")
+    levels = sweep_levels(stored_one)
+    for level in levels:
+        mv = millivolts(level)
+        # through the bitline, pass device on and off
+        deck.add(f"Vbl_on{mv} bl_on{mv} 0 DC {level:g} AC 1")
+        deck.add(f"Xon{mv} bl_on{mv} vdd vwll vdd 0 {CELL}")
+        deck.add(f"Vbl_off{mv} bl_off{mv} 0 DC {level:g} AC 1")
+        deck.add(f"Xoff{mv} bl_off{mv} vwll vwll vdd 0 {CELL}")
+        # on the storage node itself, pass device off
+        deck.add(f"Vsn{mv} sn{mv} 0 DC {level:g} AC 1")
+        deck.add(f"Vbl_node{mv} bl_node{mv} 0 {level:g}")
+        deck.add(f"Xnode{mv} bl_node{mv} vwll vwll vdd 0 sn{mv} 0 {OPEN_CELL}")
+        # plate to storage node alone, the part that the gate oxide sets
+        deck.add(f"Vplate{mv} plate{mv} 0 DC {vdd:g} AC 1")
+        deck.add(f"Vsn_plate{mv} sn_plate{mv} 0 {level:g}")
+        deck.add(f"Vbl_plate{mv} bl_plate{mv} 0 {level:g}")
+        deck.add(f"Xplate{mv} bl_plate{mv} vwll vwll plate{mv} 0 sn_plate{mv} 0 {OPEN_CELL}")
+    deck.control.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+    for level in levels:
+        mv = millivolts(level)
+        deck.report(f"cs_bitline_{mv}mv_ff", f"{capacitance(f'vbl_on{mv}')} - {capacitance(f'vbl_off{mv}')}")
+        deck.report(f"cs_node_{mv}mv_ff", capacitance(f"vsn{mv}"))
+        deck.report(f"cs_plate_{mv}mv_ff", f"-({capacitance(f'vsn_plate{mv}')})")
+    return deck
+
+
+def leakage_cases(vdd: float, vwll: float, stored_one: float) -> list[dict]:
+    """Storage node, bitline, word line and plate of each leakage case."""
+    cases = []
+    for state, node, bitline in (("one", stored_one, 0.0), ("zero", 0.0, stored_one)):
+        cases.append({"name": state, "node": node, "bitline": bitline, "word_line": vwll, "plate": vdd})
+        # plate at the node level, which removes the capacitor's gate current
+        cases.append({"name": f"{state}_plate_at_node", "node": node, "bitline": bitline,
+                      "word_line": vwll, "plate": node})
+        if vwll != 0.0:
+            cases.append({"name": f"{state}_word_line_ground", "node": node, "bitline": bitline,
+                          "word_line": 0.0, "plate": vdd})
+    return cases
+
+
+def leakage_deck(kit: kits.Kit, syntax: dict, corner: dict, stored_one: float) -> Deck:
+    vdd, vwll = corner["vdd"], corner["params"]["vwll"]
+    deck = Deck(f"storage_cell leakage, {kit.name} {corner['name']}", syntax,
+                syntax["sections"][corner["process"]], corner["temp"])
+    deck.add(f"Vwll vwll 0 {vwll:g}")
+    cases = leakage_cases(vdd, vwll, stored_one)
+    for case in cases:
+        name = case["name"]
+        deck.add(f"Vsn_{name} sn_{name} 0 DC {case['node']:g} AC 1")
+        deck.add(f"Vbl_{name} bl_{name} 0 {case['bitline']:g}")
+        deck.add(f"Vwl_{name} wl_{name} 0 {case['word_line']:g}")
+        deck.add(f"Vplate_{name} plate_{name} 0 {case['plate']:g}")
+        # SN1 held at 0, which has no path to SN0
+        deck.add(f"X{name} bl_{name} wl_{name} vwll plate_{name} 0 sn_{name} 0 {OPEN_CELL}")
+    # current that flows into the storage node from the cell, in pA
+    deck.control.append("op")
+    for case in cases:
+        deck.report(f"leak_{case['name']}_pa", f"i(vsn_{case['name']})*1e12")
+    deck.control.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+    for state in ("one", "zero"):
+        deck.report(f"cs_{state}_ff", capacitance(f"vsn_{state}"))
+    return deck
+
+
+def write_spiceinit(syntax: dict, root: Path, pdk: str, folder: Path):
+    """Copy the kit's ngspice init beside the decks, with one thread."""
+    text = (root / syntax["spiceinit"]).read_text().replace("$PDK/", pdk + "/")
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
+def run_deck(folder: Path, name: str, deck: Deck) -> dict[str, float]:
+    path = folder / f"{name}.spice"
+    path.write_text(deck.text())
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with status {result.returncode}")
+    try:
+        return parse_figures(output, deck.expected)
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def measure(kit: kits.Kit, netlist: Path, work: Path, stored_one: float, jobs: int) -> list[tuple[str, float]]:
+    syntax = KIT_DECK[kit.name]
+    text = netlist.read_text()
+    if kit.model("storage_capacitor").lower() not in text.lower():
+        raise BenchError(f"{netlist} does not use {kit.model('storage_capacitor')}; is it from kit {kit.name}?")
+    root = kits.pdk_path(kit).parent
+    work.mkdir(parents=True, exist_ok=True)
+    (work / f"{CELL}.spice").write_text(text)
+    (work / f"{OPEN_CELL}.spice").write_text(open_subcircuit(text))
+    write_spiceinit(syntax, root, kit.pdk, work)
+
+    typical, hot = spec_corner(kit, "tt"), spec_corner(kit, "ff_hot")
+    decks = {"capacitance": capacitance_deck(kit, syntax, typical, stored_one),
+             "leakage": leakage_deck(kit, syntax, hot, stored_one)}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(run_deck, work, name, deck) for name, deck in decks.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    cap, leak = results["capacitance"], results["leakage"]
+
+    # hand value from the drawn gate
+    thickness = oxide_thickness((root / syntax["oxide_file"]).read_text(),
+                                syntax["oxide_block"], syntax["oxide_pattern"])
+    cell = kit.storage_cell
+    gate_area = cell["capacitor_width"] * cell["capacitor_length"]
+    hand = oxide_capacitance(thickness) * gate_area
+
+    # capacitance at tt by method, at the named levels and averaged over the swing
+    levels = sweep_levels(stored_one)
+    named = {"zero": levels[0], "half": levels[len(levels) // 2], "one": levels[-1]}
+    figures = [("stored_one_v", stored_one), ("half_level_v", named["half"])]
+    for method in METHODS:
+        figures += [(f"cs_{method}_{label}_ff", cap[f"cs_{method}_{millivolts(level)}mv_ff"])
+                    for label, level in named.items()]
+        values = [cap[f"cs_{method}_{millivolts(level)}mv_ff"] for level in levels]
+        figures.append((f"cs_{method}_average_ff", average_capacitance(levels, values)))
+    figures += [("oxide_thickness_nm", thickness * 1e9),
+                ("oxide_capacitance_ff_per_um2", oxide_capacitance(thickness)),
+                ("gate_area_um2", gate_area), ("cs_hand_ff", hand)]
+    figures += [(f"cs_{method}_zero_over_hand", cap[f"cs_{method}_0mv_ff"] / hand) for method in METHODS]
+    for level in levels:
+        mv = millivolts(level)
+        figures += [(f"sweep_{mv}mv_cs_{method}_ff", cap[f"cs_{method}_{mv}mv_ff"]) for method in METHODS]
+
+    # leakage at ff_hot, positive into the storage node
+    figures += [("hot_cs_one_ff", leak["cs_one_ff"]), ("hot_cs_zero_ff", leak["cs_zero_ff"])]
+    for state, direction in (("one", -1), ("zero", 1)):
+        total = leak[f"leak_{state}_pa"]
+        figures += [(f"hot_leak_{state}_pa", total),
+                    (f"hot_leak_{state}_plate_at_node_pa", leak[f"leak_{state}_plate_at_node_pa"]),
+                    (f"hot_gate_{state}_pa", total - leak[f"leak_{state}_plate_at_node_pa"]),
+                    (f"hot_droop_{state}_us", droop_time(leak[f"cs_{state}_ff"], total, direction))]
+        name = f"leak_{state}_word_line_ground_pa"
+        if name in leak:
+            figures += [(f"hot_{name}", leak[name]),
+                        (f"hot_droop_{state}_word_line_ground_us",
+                         droop_time(leak[f"cs_{state}_ff"], leak[name], direction))]
+    return figures
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kit", required=True, choices=sorted(KIT_DECK))
+    parser.add_argument("--netlist", type=Path, required=True, help="extracted storage_cell.spice of this kit")
+    parser.add_argument("--work", type=Path, required=True, help="folder for the decks and ngspice logs")
+    parser.add_argument("--stored-one", type=float, help="stored 1 level in V (default per kit)")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    args = parser.parse_args(argv)
+
+    kit = kits.load(args.kit)
+    stored_one = args.stored_one if args.stored_one is not None else KIT_DECK[kit.name]["stored_one"]
+    try:
+        figures = measure(kit, args.netlist, args.work, stored_one, args.jobs)
+    except (BenchError, kits.KitError, OSError) as error:
+        print(f"storage_cap: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
