@@ -228,3 +228,41 @@ builds the part and its bench shows the case.
        the limit.
      - fault checks of cap_halved, cap_halved_ratio and latch_skew
      - not built yet, step 5 (faults) and step 6 (calibration digest)
+
+Found while building
+--------------------
+
+These came out of the first measurements of the drawn storage cell, which are
+in the design note Storage cell, section Plate tunnelling on SG13G2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+     - status
+   * - C1
+     - high
+     - On SG13G2 the thin plate oxide tunnels. With the plate at VDD a stored
+       0 charges up by 150 mV in 0.42 us at ff_hot, against 10 us of
+       retention. A larger capacitor does not help, because the current
+       scales with the gate area too.
+     - Open. A thin-oxide plate at a lower voltage gives up most of the
+       stored 1. A thick-oxide capacitor with its plate on VPP holds both
+       levels at about twice the pair area, and its model has no gate
+       current, so it needs foundry data first. The retention step chooses.
+     - hold test of the storage cell at ff_hot, and later the retention
+       bench
+     - open, listed as a miss in signoff/pending
+   * - C2
+     - low
+     - Magic extracts the one-terminal capacitor with extra storage-node
+       junction on both kits, about 0.1 to 0.2 fF with its leakage.
+     - None on our side, because the extraction is the sign-off tool's. The
+       storage-capacitance bench reports the node value with it included.
+     - storage-capacitance bench
+     - open, listed as tool rows in signoff/pending
