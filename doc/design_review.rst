@@ -85,8 +85,11 @@ the step named in the status column builds the part and its bench.
        cores. Runs use KLU and one ngspice start per sample with alterparam,
        ram16x16 is extracted with capacitance only, and both configurations
        run side by side.
-     - stand-in timing under taskset -c 0,1, in the budget table
-     - covered
+     - stand-in timing, one ngspice thread per run pinned to one core, in
+       the budget table
+     - covered by measurement. The projection from it is about 71 minutes
+       on two cores, past the limit, so the benches of steps 5 to 7 must
+       shorten their cycles and starts
    * - B2
      - medium
      - Calibrating all 64 code pairs at three corners on two kits costs about

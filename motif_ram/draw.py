@@ -208,8 +208,11 @@ def mosfet(drawing: Drawing, role: str, width: float, length: float, fingers: in
         if kit.wiring["n_device_implant"]:
             drawing.rect(kit.wiring["n_device_implant"], diffusion.grown(implant))
     else:
-        drawing.rect("p_implant", diffusion.grown(implant))
-        drawing.rect("nwell", diffusion.grown(rule("nwell_enclosure")))
+        prefix = "thick_" if thick else ""
+        drawing.rect("p_implant", diffusion.grown(rule(f"{prefix}p_device_implant_enclosure")))
+        well = drawing.rect("nwell", diffusion.grown(rule(f"{prefix}nwell_enclosure")))
+        if thick:
+            drawing.rect("thick_oxide", well.grown(rule("thick_oxide_nwell_enclosure")))
     if thick:
         drawing.rect("thick_oxide", diffusion.grown(rule("thick_oxide_enclosure")))
     return {"diffusion": diffusion, "gates": gates, "terminals": terminals}
@@ -221,6 +224,25 @@ def substrate_tap(drawing: Drawing, rect: Rect, implant_rect: Rect | None = None
     for role in kit.wiring["tap_layers"]:
         drawing.rect(role, rect)
     drawing.rect("p_implant", implant_rect or rect.grown(rule("implant_enclosure")))
+    return _contact_row(drawing, rect)
+
+
+def well_tap(drawing: Drawing, rect: Rect, thick: bool = False) -> Rect:
+    """An n tap in its own n-well over rect, with one contact row and a local pad.
+    A tap in the well of thick-oxide devices is thick too."""
+    kit, rule = drawing.kit, drawing.kit.rule
+    for role in kit.wiring["tap_layers"]:
+        drawing.rect(role, rect)
+    if kit.wiring["n_device_implant"]:
+        drawing.rect(kit.wiring["n_device_implant"], rect.grown(rule("implant_enclosure")))
+    well = drawing.rect("nwell", rect.grown(rule("thick_nwell_enclosure" if thick else "well_tap_nwell_enclosure")))
+    if thick:
+        drawing.rect("thick_oxide", well.grown(rule("thick_oxide_nwell_enclosure")))
+    return _contact_row(drawing, rect)
+
+
+def _contact_row(drawing: Drawing, rect: Rect) -> Rect:
+    rule = drawing.kit.rule
     size, space = rule("contact_size"), rule("contact_space")
     count = max(1, int((rect.width - 2 * rule("diffusion_contact_enclosure") + space) // (size + space)))
     pitch = size + space

@@ -18,7 +18,9 @@ RULES = (
     "tap_contact_enclosure_end", "contact_to_gate",
     "poly_contact_enclosure", "poly_contact_enclosure_end", "poly_contact_to_diffusion", "poly_cut_enclosure",
     "implant_enclosure", "implant_width", "p_implant_to_gate", "diffusion_min_area",
-    "nwell_enclosure", "thick_oxide_enclosure",
+    "nwell_enclosure", "thick_oxide_enclosure", "p_device_implant_enclosure",
+    "well_tap_nwell_enclosure", "thick_nwell_enclosure", "thick_p_device_implant_enclosure",
+    "thick_oxide_nwell_enclosure", "thick_poly_width",
     "local_width", "local_space", "local_contact_enclosure", "local_contact_enclosure_end", "local_min_area",
 )
 LAYERS = ("diffusion", "diffusion_label", "tap", "poly", "contact", "p_implant", "nwell", "thick_oxide", "local", "local_label", "boundary")
