@@ -348,14 +348,7 @@ def main(argv=None) -> int:
     parser.add_argument("--work", type=Path, required=True, help="folder for the decks and ngspice logs")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     args = parser.parse_args(argv)
-    try:
-        figures = measure(args.work, args.jobs)
-    except (BenchError, kits.KitError, OSError) as error:
-        print(f"plate_oxide: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.4g}")
-    return 0
+    return storage_cap.print_figures("plate_oxide", lambda: measure(args.work, args.jobs))
 
 
 if __name__ == "__main__":

@@ -357,10 +357,15 @@ def main(argv=None) -> int:
 
     kit = kits.load(args.kit)
     stored_one = args.stored_one if args.stored_one is not None else KIT_DECK[kit.name]["stored_one"]
+    return print_figures("storage_cap", lambda: measure(kit, args.netlist, args.work, stored_one, args.jobs))
+
+
+def print_figures(program: str, run) -> int:
+    """Print the figures of a measurement as name = value, or its error and exit status 1."""
     try:
-        figures = measure(kit, args.netlist, args.work, stored_one, args.jobs)
+        figures = run()
     except (BenchError, kits.KitError, OSError) as error:
-        print(f"storage_cap: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = {value:.4g}")

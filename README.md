@@ -10,9 +10,9 @@ Layouts are drawn with klayout.db from one table per kit (motif_ram/kits/), whic
 
 | cell | SKY130 | SG13G2 |
 | --- | --- | --- |
-| storage_cell | DRC, LVS and extraction pass | DRC, LVS and extraction pass |
+| storage_cell | DRC, LVS and extraction pass | DRC, LVS and extraction pass, but the plate oxide tunnels (a miss in signoff/pending) |
 
-Everything else in the plan is open and listed in signoff/pending.
+Everything else in the plan is open and listed in signoff/pending. The storage cell's design and figures are in doc/storage_cell.md.
 
 ## Set-up
 
@@ -22,6 +22,7 @@ You need KLayout with its Python module, xschem, ngspice, Magic, netgen, the kit
 make cells KIT=sky130     # GDS in build/sky130/gds, netlists in build/sky130/spice
 make cells KIT=sg13g2
 make test                 # builds both kits, runs pytest, signs off both kits, prints signoff/pending
+make storage-cap KIT=sg13g2   # storage capacitance and node leakage of the extracted cell
 ```
 
 `make test` is what CI runs, through `.ci/run`, which installs the Python packages first.
