@@ -2,6 +2,14 @@
 
 CI builds and signs off both kits on two cores (taskset -c 0,1). It must finish within 60 minutes, and we aim for 45. Every ngspice run uses one thread and the KLU solver, and signoff shares the two cores among runs. Most of the time goes into ngspice, so we keep two figures per kit here: the CPU time of one ngspice start, which every Monte Carlo sample pays, and the CPU time of one 40 ns read cycle. Each later issue measures the time of every bench it adds and keeps these tables up to date.
 
+## CI today
+
+| run | wall time on two cores |
+| --- | --- |
+| .ci/run on a fresh clone, with an empty HOME, under taskset -c 0,1 | 44 s |
+
+That run (on 2026-12-20) builds storage_cell on both kits, runs pytest (14 s, of which the hold test of the storage cell is most, with four short ngspice runs a kit) and signs off both kits side by side (DRC, LVS and extraction of storage_cell, about 20 s).
+
 ## Stand-ins
 
 Until the real column and ram16x16 exist, we time stand-ins that benches/standin.py writes from the kit tables. They use the kit's devices at the planned sizes (pass device 0.42 / 0.15 um and capacitor 0.42 / 1.0 um on SKY130, 0.3 / 0.13 um and 0.3 / 0.6 um on SG13G2, as in the kit tables, amplifier devices 1 um wide at the kit's minimum gate length, thick-oxide drivers 1 um wide at 0.5 um on SKY130 and 0.45 um on SG13G2), so the transistor count and the device kinds match the planned column and macro. They are not meant to read a stored value correctly, and their storage nodes start at the operating point.
