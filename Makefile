@@ -9,7 +9,7 @@ BUILD := build/$(KIT)
 cells: gds spice
 
 install:
-	@$(PYTHON) -c "import motif_ram" 2>/dev/null || $(PYTHON) -m pip install -q -e .
+	@$(PYTHON) -m pip show -q motif-ram >/dev/null 2>&1 || $(PYTHON) -m pip install -q -e .
 
 gds: install
 	$(PYTHON) -m motif_ram.build --kit $(KIT) --out $(BUILD)/gds
