@@ -47,7 +47,7 @@ We probed three ways out with `python3 benches/plate_oxide.py --work build/plate
 | thin oxide, plate at 0.8 V | 0.67 of today, half value at 0.47 V | 75 pA | 8.9 us |
 | thin oxide, plate at 0.6 V | 0.46 of today, half value at 0.29 V | 19.5 pA | 36.7 us |
 | thick oxide (sg13_hv_nmos, 7.43 nm), plate at VPP | 5.45 fF/um2, stays inverted (0.93 of its 0 V value at 0.7 V) | 0 pA, the model has no gate current | no droop in the model |
-| thin PMOS, for comparison | | about 0.1 of the NMOS per um2 | about 5 us, from Cox and the measured current per um2 |
+| thin PMOS, for comparison | | about 0.1 of the NMOS per um2 | about 6 us, from Cox (17.5 fF/um2) and 415 pA/um2 at 1.32 V |
 
 A lower plate buys retention only by giving up the stored 1: at the 0.78 V that just reaches 10 us, the signal of a stored 1 is about 0.38 of today's. The thick-oxide capacitor on VPP is the only option here that holds both levels, but it needs about 0.51 um2 of gate for 2.8 fF, and the ThickGateOx edge must keep 0.34 um from the thin pass gate, so the pair grows to about 6.99 by 0.895 um, twice today's area. A scratch layout of that geometry passed the kit's KLayout rules on the front-end layers. The model of sg13_hv_nmos has gate tunnelling switched off, so its zero current is the model's answer and wants a check against foundry data before we build on it.
 
