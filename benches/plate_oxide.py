@@ -14,15 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import storage_cap  # noqa: E402
 from storage_cap import BenchError, oxide_capacitance, run_deck, spec_corner  # noqa: E402
 
-from motif_ram import kits  # noqa: E402
+from motif_ram import kits, simulation  # noqa: E402
 from motif_ram.cells import storage_cell  # noqa: E402
 
 KIT = "sg13g2"
-LIBRARIES = {
-    "thin": "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
-    "thick": "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib",
-}
-SECTIONS = {"tt": "mos_tt", "ff": "mos_ff"}
 PARAMETER_FILES = {
     "sg13g2_lv_nmos_psp": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
     "sg13g2_lv_pmos_psp": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
@@ -72,8 +67,8 @@ def trapezoid(xs: list[float], ys: list[float]) -> float:
 
 
 class Deck:
-    def __init__(self, title: str, section: str, temperature: float):
-        self.lines = [f"* {title}"] + [f".lib {library} {section}" for library in LIBRARIES.values()]
+    def __init__(self, title: str, process: str, temperature: float):
+        self.lines = [f"* {title}", *simulation.library_lines(kits.load(KIT), process)]
         self.lines.append(f".temp {temperature:g}")
         self.operating_point: list[str] = []
         self.small_signal: list[str] = []
@@ -121,7 +116,7 @@ def devices(model_thin: str, model_thick: str) -> dict[str, tuple[str, float, fl
 
 def swing_deck(probes: dict, plates: dict[str, list[float]], sweeps: dict[str, list[float]], corner: dict) -> Deck:
     """Storage-node capacitance over the stored range, and gate C-V, at tt."""
-    deck = Deck(f"plate oxide capacitance, {corner['name']}", SECTIONS[corner["process"]], corner["temp"])
+    deck = Deck(f"plate oxide capacitance, {corner['name']}", corner["process"], corner["temp"])
     for name, (model, width, length) in probes.items():
         for plate in plates[name]:
             for node in levels(STORED_ONE, SWING_STEPS):
@@ -140,7 +135,7 @@ def swing_deck(probes: dict, plates: dict[str, list[float]], sweeps: dict[str, l
 def leakage_deck(probes: dict, plates: dict[str, list[float]], corner: dict, gate_bias: list[float],
                  pmos: str) -> Deck:
     """Current into the storage node and its capacitance near a stored 0 and at a stored 1, at ff_hot."""
-    deck = Deck(f"plate oxide leakage, {corner['name']}", SECTIONS[corner["process"]], corner["temp"])
+    deck = Deck(f"plate oxide leakage, {corner['name']}", corner["process"], corner["temp"])
     nodes = levels(DROOP, DROOP_STEPS) + [STORED_ONE]
     for name, (model, width, length) in probes.items():
         for plate in plates[name]:
@@ -235,7 +230,7 @@ def measure(work: Path, jobs: int) -> list[tuple[str, float]]:
     gate_bias = [vdd_typical, vdd_hot]
 
     work.mkdir(parents=True, exist_ok=True)
-    storage_cap.write_spiceinit(storage_cap.KIT_DECK[KIT], root, kit.pdk, work)
+    simulation.write_spiceinit(kit, work)
     decks = {"swing": swing_deck(probes, plates_typical, sweeps, typical),
              "leakage": leakage_deck({name: probes[name] for name in plates_hot}, plates_hot, hot, gate_bias, pmos)}
     with ThreadPoolExecutor(max_workers=jobs) as pool:

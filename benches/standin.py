@@ -3,31 +3,23 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from motif_ram import kits  # noqa: E402
+from motif_ram import kits, simulation  # noqa: E402
 
 # Device cards and model loading per kit. The SKY130 models set scale=1u, so its
 # sizes are written in um and its areas in um2, while SG13G2 takes metres.
 KIT_DECK = {
     "sky130": {
-        "libraries": ["$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"],
-        "spiceinit": "sky130A/libs.tech/ngspice/spinit",
-        "pdk": "sky130A",
         "length_unit": "",
         "area_unit": "",
         "card": "X{name} {drain} {gate} {source} {body} {model} w={width} l={length}"
                 " ad={area} as={area} pd={perimeter} ps={perimeter} nf=1 mult=1",
     },
     "sg13g2": {
-        "libraries": ["$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
-                      "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt"],
-        "spiceinit": "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
-        "pdk": "ihp-sg13g2",
         "length_unit": "u",
         "area_unit": "p",
         "card": "X{name} {drain} {gate} {source} {body} {model} w={width} l={length}"
@@ -145,8 +137,8 @@ def pulse(low: float, high: float, start: float, end: float) -> str:
 
 def header(deck: Deck, title: str):
     deck.add(f"* {title}")
-    for library in deck.syntax["libraries"]:
-        deck.add(f".lib {library}")
+    for line in simulation.library_lines(deck.kit, "tt"):
+        deck.add(line)
     deck.add(".options klu")
 
 
@@ -233,14 +225,6 @@ def write_deck(kit_name: str, block: str, cycles: int, out: Path) -> tuple[Path,
     return path, deck.transistors
 
 
-def write_spiceinit(kit_name: str, out: Path):
-    """Copy the kit's ngspice init beside the decks, with one thread."""
-    syntax = KIT_DECK[kit_name]
-    source = Path(os.environ["PDK_ROOT"]) / syntax["spiceinit"]
-    text = source.read_text().replace("$PDK/", syntax["pdk"] + "/")
-    (out / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--kit", required=True)
@@ -251,10 +235,10 @@ def main(argv=None) -> int:
 
     try:
         path, transistors = write_deck(args.kit, args.block, args.cycles, args.out)
+        simulation.write_spiceinit(kits.load(args.kit), args.out)
     except kits.KitError as error:
         print(f"standin: {error}", file=sys.stderr)
         return 2
-    write_spiceinit(args.kit, args.out)
     print(f"{path} transistors={transistors}")
     return 0
 

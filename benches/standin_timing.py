@@ -15,6 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import standin  # noqa: E402
+from motif_ram import kits, simulation  # noqa: E402
 
 # Budget items per kit. Layout checks keep fixed estimates in minutes, and every
 # simulation run costs one ngspice start and some read cycles of a stand-in.
@@ -53,7 +54,7 @@ def run(deck: Path, repeat: int, core: str) -> float:
 def write_decks(kit: str, out: Path, cycles: list[int]) -> dict:
     folder = out / kit
     folder.mkdir(parents=True, exist_ok=True)
-    standin.write_spiceinit(kit, folder)
+    simulation.write_spiceinit(kits.load(kit), folder)
     decks = {}
     for block, count in [("start", 0)] + [(block, n) for block in standin.BLOCKS for n in cycles]:
         decks[(kit, block, count)] = standin.write_deck(kit, block, count or 1, folder)

@@ -14,13 +14,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from motif_ram import kits  # noqa: E402
+from motif_ram import kits, simulation  # noqa: E402
 
 KIT_DECK = {
     "sky130": {
-        "library": "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
-        "sections": {"tt": "tt", "ff": "ff"},
-        "spiceinit": "sky130A/libs.tech/ngspice/spinit",
         # stored 1, which is VR - VT at tt
         "stored_one": 1.1,
         # oxide of the nfet_01v8 bins, one value for every bin
@@ -29,9 +26,6 @@ KIT_DECK = {
         "oxide_pattern": r"\btoxe\s*=\s*([0-9.eE+-]+)",
     },
     "sg13g2": {
-        "library": "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
-        "sections": {"tt": "mos_tt", "ff": "mos_ff"},
-        "spiceinit": "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
         "stored_one": 0.7,
         # PSP oxide of sg13_lv_nmos at tt, where the corner factor is 1
         "oxide_file": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
@@ -172,8 +166,8 @@ def spec_corner(kit: kits.Kit, name: str) -> dict:
 
 
 class Deck:
-    def __init__(self, title: str, syntax: dict, section: str, temperature: float):
-        self.lines = [f"* {title}", f".lib {syntax['library']} {section}",
+    def __init__(self, title: str, kit: kits.Kit, process: str, temperature: float):
+        self.lines = [f"* {title}", *simulation.library_lines(kit, process),
                       f".include {CELL}.spice", f".include {OPEN_CELL}.spice",
                       f".temp {temperature:g}"]
         self.control: list[str] = []
@@ -197,10 +191,9 @@ def capacitance(source: str) -> str:
     return f"-imag(i({source}))/(2*pi*{FREQUENCY:g})*1e15"
 
 
-def capacitance_deck(kit: kits.Kit, syntax: dict, corner: dict, stored_one: float) -> Deck:
+def capacitance_deck(kit: kits.Kit, corner: dict, stored_one: float) -> Deck:
     vdd, vwll = corner["vdd"], corner["params"]["vwll"]
-    deck = Deck(f"storage_cell capacitance, {kit.name} {corner['name']}", syntax,
-                syntax["sections"][corner["process"]], corner["temp"])
+    deck = Deck(f"storage_cell capacitance, {kit.name} {corner['name']}", kit, corner["process"], corner["temp"])
     deck.add(f"Vdd vdd 0 {vdd:g}")
     deck.add(f"Vwll vwll 0 {vwll:g}")
     levels = sweep_levels(stored_one)
@@ -243,10 +236,9 @@ def leakage_cases(vdd: float, vwll: float, stored_one: float) -> list[dict]:
     return cases
 
 
-def leakage_deck(kit: kits.Kit, syntax: dict, corner: dict, stored_one: float) -> Deck:
+def leakage_deck(kit: kits.Kit, corner: dict, stored_one: float) -> Deck:
     vdd, vwll = corner["vdd"], corner["params"]["vwll"]
-    deck = Deck(f"storage_cell leakage, {kit.name} {corner['name']}", syntax,
-                syntax["sections"][corner["process"]], corner["temp"])
+    deck = Deck(f"storage_cell leakage, {kit.name} {corner['name']}", kit, corner["process"], corner["temp"])
     deck.add(f"Vwll vwll 0 {vwll:g}")
     cases = leakage_cases(vdd, vwll, stored_one)
     for case in cases:
@@ -265,12 +257,6 @@ def leakage_deck(kit: kits.Kit, syntax: dict, corner: dict, stored_one: float) -
     for state in ("one", "zero"):
         deck.report(f"cs_{state}_ff", capacitance(f"vsn_{state}"))
     return deck
-
-
-def write_spiceinit(syntax: dict, root: Path, pdk: str, folder: Path):
-    """Copy the kit's ngspice init beside the decks, with one thread."""
-    text = (root / syntax["spiceinit"]).read_text().replace("$PDK/", pdk + "/")
-    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
 
 
 def run_deck(folder: Path, name: str, deck: Deck) -> dict[str, float]:
@@ -296,11 +282,11 @@ def measure(kit: kits.Kit, netlist: Path, work: Path, stored_one: float, jobs: i
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{CELL}.spice").write_text(text)
     (work / f"{OPEN_CELL}.spice").write_text(open_subcircuit(text))
-    write_spiceinit(syntax, root, kit.pdk, work)
+    simulation.write_spiceinit(kit, work)
 
     typical, hot = spec_corner(kit, "tt"), spec_corner(kit, "ff_hot")
-    decks = {"capacitance": capacitance_deck(kit, syntax, typical, stored_one),
-             "leakage": leakage_deck(kit, syntax, hot, stored_one)}
+    decks = {"capacitance": capacitance_deck(kit, typical, stored_one),
+             "leakage": leakage_deck(kit, hot, stored_one)}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(run_deck, work, name, deck) for name, deck in decks.items()}
         results = {name: future.result() for name, future in futures.items()}

@@ -58,6 +58,7 @@ def test_unknown_kit_is_refused_with_the_known_ones():
     ("garbled_value", "rules.poly_space"),
     ("garbled_layer", "layers.poly"),
     ("missing_device", "devices.storage_capacitor"),
+    ("missing_sections", "simulation.sections"),
 ])
 def test_bad_table_is_refused_with_the_key_named(tmp_path, case, named):
     table = edited_table(CASES / f"{case}.toml", tmp_path / "kit.toml")
@@ -83,3 +84,11 @@ def test_pdk_root_without_the_kit_is_named(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kits.KitError, match="no sky130A folder"):
         kits.pdk_path(kits.load("sky130"))
+
+
+def test_model_libraries_follow_the_process():
+    from motif_ram import simulation
+    lines = simulation.library_lines(kits.load("sg13g2"), "ff")
+    assert len(lines) == 2 and all(line.endswith(" mos_ff") for line in lines)
+    with pytest.raises(kits.KitError, match="no model section"):
+        simulation.library_lines(kits.load("sky130"), "xx")

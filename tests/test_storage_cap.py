@@ -3,6 +3,7 @@ import math
 import pytest
 
 from benches import storage_cap
+from motif_ram import kits
 from benches.storage_cap import BenchError
 
 CELL = """* storage_cell, extracted by Magic
@@ -163,17 +164,16 @@ def test_parse_figures_fails(output, message):
 
 # decks
 def test_every_reported_figure_is_echoed():
-    syntax = storage_cap.KIT_DECK["sg13g2"]
     corner = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27, "params": {"vwll": -0.2}}
-    kit = type("Kit", (), {"name": "sg13g2"})()
-    deck = storage_cap.capacitance_deck(kit, syntax, corner, 0.7)
+    kit = kits.load("sg13g2")
+    deck = storage_cap.capacitance_deck(kit, corner, 0.7)
     text = deck.text()
     assert ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" in text
     assert len(deck.expected) == 3 * 11
     for name in deck.expected:
         assert f'echo "figure {name} = $&' in text
     hot = dict(corner, name="ff_hot", process="ff", vdd=1.32, temp=85, params={"vwll": -0.18})
-    deck = storage_cap.leakage_deck(kit, syntax, hot, 0.7)
+    deck = storage_cap.leakage_deck(kit, hot, 0.7)
     assert "mos_ff" in deck.text() and ".temp 85" in deck.text()
     assert "leak_zero_word_line_ground_pa" in deck.expected
 

@@ -44,6 +44,7 @@ class Kit:
     wiring: dict
     rules: dict
     devices: dict
+    simulation: dict
     storage_cell: dict
     path: Path = field(compare=False)
 
@@ -166,9 +167,15 @@ def _build(table: dict, path: Path) -> Kit:
     devices = _section(table, "devices")
     _require("devices", devices, DEVICE_ROLES)
 
+    simulation = _section(table, "simulation")
+    _require("simulation", simulation, ("spiceinit", "libraries", "sections"))
+    if not isinstance(simulation["libraries"], list) or not simulation["libraries"]:
+        raise KitError("kit table: simulation.libraries is not a list of model files")
+    _require("simulation.sections", simulation["sections"], ("tt", "ss", "ff"))
+
     cell = _section(table, "storage_cell")
     _require("storage_cell", cell, STORAGE_CELL + ("storage_node", "plate", "plate_net", "reason"))
     cell = {k: (_number("storage_cell", k, v) if k in STORAGE_CELL else v) for k, v in cell.items()}
 
     return Kit(table["name"], table["signoff_kit"], table["pdk"], table["model_prefix"], grid, supplies,
-               layers, wiring, rules, devices, cell, path)
+               layers, wiring, rules, devices, simulation, cell, path)

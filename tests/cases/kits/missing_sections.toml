@@ -1,0 +1,3 @@
+# SKY130 table without the model sections
+base = "sky130"
+remove = ["simulation.sections"]
