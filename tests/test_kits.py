@@ -59,6 +59,10 @@ def test_unknown_kit_is_refused_with_the_known_ones():
     ("garbled_layer", "layers.poly"),
     ("missing_device", "devices.storage_capacitor"),
     ("missing_sections", "simulation.sections"),
+    ("thin_capacitor_for_thick", "devices.storage_capacitor"),
+    ("missing_plate_supply", "storage_cell.plate_supply"),
+    ("unknown_plate_supply", "storage_cell.plate_supply"),
+    ("unknown_capacitor_oxide", "storage_cell.capacitor_oxide"),
 ])
 def test_bad_table_is_refused_with_the_key_named(tmp_path, case, named):
     table = edited_table(CASES / f"{case}.toml", tmp_path / "kit.toml")

@@ -25,6 +25,8 @@ RULES = (
 )
 LAYERS = ("diffusion", "diffusion_label", "tap", "poly", "contact", "p_implant", "nwell", "thick_oxide", "local", "local_label", "boundary")
 STORAGE_CELL = ("pass_width", "pass_length", "capacitor_width", "capacitor_length")
+# device role that each capacitor oxide names
+CAPACITOR_OXIDE = {"thin": "core_nmos", "thick": "thick_nmos"}
 CUT_RULES = ("size", "space", "enclosure_below", "enclosure_below_end", "enclosure_above", "enclosure_above_end")
 
 
@@ -62,6 +64,10 @@ class Kit:
 
     def model(self, role: str) -> str:
         return self.model_prefix + self.devices[role]
+
+    @property
+    def thick_capacitor(self) -> bool:
+        return self.storage_cell["capacitor_oxide"] == "thick"
 
     def cuts(self) -> list[tuple[str, str, str]]:
         """Cuts from the local layer up to the bitline metal, as (cut, below, above)."""
@@ -174,8 +180,20 @@ def _build(table: dict, path: Path) -> Kit:
     _require("simulation.sections", simulation["sections"], ("tt", "ss", "ff"))
 
     cell = _section(table, "storage_cell")
-    _require("storage_cell", cell, STORAGE_CELL + ("storage_node", "plate", "plate_net", "reason"))
+    _require("storage_cell", cell, STORAGE_CELL + ("storage_node", "plate", "capacitor_oxide", "plate_supply", "reason"))
     cell = {k: (_number("storage_cell", k, v) if k in STORAGE_CELL else v) for k, v in cell.items()}
+    if cell["plate_supply"] not in SUPPLIES:
+        raise KitError(f"kit table: storage_cell.plate_supply is not one of {', '.join(SUPPLIES)}: "
+                       f"{cell['plate_supply']!r}")
+    # the capacitor's device must be the table's own device of that oxide
+    oxide_role = CAPACITOR_OXIDE.get(cell["capacitor_oxide"])
+    if oxide_role is None:
+        raise KitError(f"kit table: storage_cell.capacitor_oxide is not one of {', '.join(CAPACITOR_OXIDE)}: "
+                       f"{cell['capacitor_oxide']!r}")
+    if devices["storage_capacitor"] != devices[oxide_role]:
+        raise KitError(f"kit table: devices.storage_capacitor is {devices['storage_capacitor']!r}, but "
+                       f"storage_cell.capacitor_oxide = {cell['capacitor_oxide']!r} asks for "
+                       f"devices.{oxide_role} ({devices[oxide_role]!r})")
 
     return Kit(table["name"], table["signoff_kit"], table["pdk"], table["model_prefix"], grid, supplies,
                layers, wiring, rules, devices, simulation, cell, path)
