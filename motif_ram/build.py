@@ -1,4 +1,4 @@
-"""Write the GDS of every drawn cell for one kit."""
+"""Write the GDS of every drawn cell for one kit, and the schematics that come from the same data."""
 
 from __future__ import annotations
 
@@ -7,28 +7,33 @@ import sys
 from pathlib import Path
 
 from . import kits
-from .cells import CELLS
+from .cells import CELLS, NETLISTS
 
 
-def build(kit_name: str, out: Path) -> dict[str, float]:
+def build(kit_name: str, out: Path, spice: Path | None = None) -> dict[str, float]:
     kit = kits.load(kit_name)
     kits.pdk_path(kit)
     out.mkdir(parents=True, exist_ok=True)
     areas = {}
-    for name, module in CELLS.items():
-        drawing = module.draw(kit)
+    for name, draw in CELLS.items():
+        drawing = draw(kit)
         drawing.write(out / f"{name}.gds")
         areas[name] = drawing.area_um2()
+    if spice is not None:
+        spice.mkdir(parents=True, exist_ok=True)
+        for name, netlist in NETLISTS.items():
+            (spice / f"{name}.spice").write_text(netlist(kit))
     return areas
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m motif_ram.build")
     parser.add_argument("--kit", required=True)
-    parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--out", required=True, type=Path, help="folder for the GDS")
+    parser.add_argument("--spice", type=Path, help="folder for the schematics written from layout data")
     args = parser.parse_args(argv)
     try:
-        areas = build(args.kit, args.out)
+        areas = build(args.kit, args.out, args.spice)
     except kits.KitError as error:
         print(f"motif_ram.build: {error}", file=sys.stderr)
         return 2

@@ -35,6 +35,10 @@ class Rect:
     def center(self) -> tuple[float, float]:
         return ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
 
+    def transformed(self, trans: db.DTrans) -> "Rect":
+        box = trans * db.DBox(self.x0, self.y0, self.x1, self.y1)
+        return Rect(box.left, box.bottom, box.right, box.top)
+
     def grown(self, dx: float, dy: float | None = None) -> "Rect":
         dy = dx if dy is None else dy
         return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
@@ -52,6 +56,7 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
+        self.pins: list[tuple[str, str, Rect]] = []
         self._layers: dict[str, int] = {}
 
     def layer_index(self, role: str) -> int:
@@ -82,6 +87,23 @@ class Drawing:
 
     def boundary(self, rect: Rect) -> None:
         self.rect("boundary", rect)
+
+    def place(self, child: "Drawing", x: float, y: float, mirror_x: bool = False, mirror_y: bool = False) -> db.DTrans:
+        """Place child as an instance, mirrored about its own axes and then moved by (x, y)."""
+        index = self.layout.cell_by_name(child.cell.name) if self.layout.has_cell(child.cell.name) else None
+        if index is None:
+            copy = self.layout.create_cell(child.cell.name)
+            copy.copy_tree(child.cell)
+            index = copy.cell_index()
+        # mirror_x flips x (M90), mirror_y flips y (M0)
+        if mirror_x and mirror_y:
+            trans = db.DTrans(2, False, x, y)
+        elif mirror_x:
+            trans = db.DTrans(2, True, x, y)
+        else:
+            trans = db.DTrans(0, mirror_y, x, y)
+        self.cell.insert(db.DCellInstArray(index, trans))
+        return trans
 
 
 # contacts and pads
@@ -124,16 +146,16 @@ def contact(drawing: Drawing, x: float, y: float) -> Rect:
     return drawing.rect("contact", centered(x, y, size, size))
 
 
-def poly_contact(drawing: Drawing, x: float, y: float, grow: int = 0) -> tuple[Rect, Rect]:
-    """Contact on poly with its poly pad, marker and local pad; returns (cut, local pad)."""
+def poly_contact(drawing: Drawing, x: float, y: float, grow: int = 0) -> tuple[Rect, Rect, Rect]:
+    """Contact on poly with its poly pad, marker and local pad; returns (cut, poly pad, local pad)."""
     kit, rule = drawing.kit, drawing.kit.rule
     cut = contact(drawing, x, y)
-    pad(drawing, "poly", cut, rule("poly_contact_enclosure"), rule("poly_contact_enclosure_end"),
-        0.0, rule("poly_width"))
+    poly = pad(drawing, "poly", cut, rule("poly_contact_enclosure"), rule("poly_contact_enclosure_end"),
+               0.0, rule("poly_width"))
     marker = kit.wiring["poly_contact_marker"]
     if marker:
         drawing.rect(marker, cut.grown(rule("poly_cut_enclosure")))
-    return cut, local_pad(drawing, cut, grow=grow)
+    return cut, poly, local_pad(drawing, cut, grow=grow)
 
 
 def via_stack(drawing: Drawing, x: float, y: float, vertical_end: bool = False) -> Rect:
@@ -265,6 +287,7 @@ def wire(drawing: Drawing, role: str, points: list[tuple[float, float]], width: 
 
 def pin(drawing: Drawing, metal: str, name: str, rect: Rect) -> None:
     """Port label on metal: the pin shape where the kit has one, and the text."""
+    drawing.pins.append((metal, name, rect))
     if f"{metal}_pin" in drawing.kit.layers:
         drawing.rect(f"{metal}_pin", rect)
     x, y = rect.center

@@ -15,13 +15,18 @@ RULES = (
     "diffusion_width", "diffusion_space", "tap_to_diffusion",
     "poly_width", "poly_space", "poly_endcap", "poly_to_diffusion", "source_drain_extension",
     "contact_size", "contact_space", "diffusion_contact_enclosure", "diffusion_contact_enclosure_end",
-    "tap_contact_enclosure_end", "contact_to_gate",
+    "tap_contact_enclosure", "tap_contact_enclosure_end", "contact_to_gate",
     "poly_contact_enclosure", "poly_contact_enclosure_end", "poly_contact_to_diffusion", "poly_cut_enclosure",
     "implant_enclosure", "implant_width", "p_implant_to_gate", "diffusion_min_area",
     "nwell_enclosure", "thick_oxide_enclosure", "p_device_implant_enclosure",
     "well_tap_nwell_enclosure", "thick_nwell_enclosure", "thick_p_device_implant_enclosure",
     "thick_oxide_nwell_enclosure", "thick_poly_width",
     "local_width", "local_space", "local_contact_enclosure", "local_contact_enclosure_end", "local_min_area",
+)
+# rules that a thick-oxide storage capacitor needs besides RULES
+THICK_CAPACITOR_RULES = (
+    "thick_oxide_gate_enclosure", "thick_oxide_to_thin_gate", "thick_oxide_diffusion_enclosure",
+    "thick_oxide_space", "p_implant_to_thick_gate",
 )
 LAYERS = ("diffusion", "diffusion_label", "tap", "poly", "contact", "p_implant", "nwell", "thick_oxide", "local", "local_label", "boundary")
 STORAGE_CELL = ("pass_width", "pass_length", "capacitor_width", "capacitor_length")
@@ -190,6 +195,8 @@ def _build(table: dict, path: Path) -> Kit:
     if oxide_role is None:
         raise KitError(f"kit table: storage_cell.capacitor_oxide is not one of {', '.join(CAPACITOR_OXIDE)}: "
                        f"{cell['capacitor_oxide']!r}")
+    if cell["capacitor_oxide"] == "thick":
+        _require("rules", rules, THICK_CAPACITOR_RULES)
     if devices["storage_capacitor"] != devices[oxide_role]:
         raise KitError(f"kit table: devices.storage_capacitor is {devices['storage_capacitor']!r}, but "
                        f"storage_cell.capacitor_oxide = {cell['capacitor_oxide']!r} asks for "
