@@ -6,15 +6,20 @@ BUILD := build/$(KIT)
 
 .PHONY: cells gds spice install test signoff signoff-sky130 signoff-sg13g2 pending storage-cap
 
-cells: gds spice
+cells: install gds spice
 
+# Reinstall when the package that Python finds is another checkout's. -P keeps this
+# folder off the path, so that the import finds what is installed.
 install:
-	@$(PYTHON) -m pip show -q motif-ram >/dev/null 2>&1 || $(PYTHON) -m pip install -q -e .
+	@$(PYTHON) -P -c 'import pathlib, sys, motif_ram; \
+	  sys.exit(pathlib.Path(motif_ram.__file__).resolve().parents[1] != pathlib.Path(sys.argv[1]).resolve())' \
+	  '$(CURDIR)' 2>/dev/null || $(PYTHON) -m pip install -q -e .
 
-gds: install
-	$(PYTHON) -m motif_ram.build --kit $(KIT) --out $(BUILD)/gds
+# gds and spice run from this folder and need no install, so a fault's copy can remake them
+gds:
+	$(PYTHON) -m motif_ram.build --kit $(KIT) --out $(BUILD)/gds --spice $(BUILD)/spice
 
-spice: install
+spice:
 	@mkdir -p $(BUILD)/spice
 	@for cell in $(CELLS); do \
 	  $(PYTHON) xschem/netlist.py $(KIT) xschem/cells/$$cell.sch $(BUILD)/spice/$$cell.spice || exit 1; \

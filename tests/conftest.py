@@ -32,3 +32,19 @@ def pytest_collection_modifyitems(config, items):
     stale = sorted(set(rows) - names)
     if whole_run and stale:
         raise pytest.UsageError(f"signoff/pending names miss: rows with no test: {', '.join(stale)}")
+
+
+@pytest.fixture(scope="session", params=["sky130", "sg13g2"])
+def extracted(request, tmp_path_factory):
+    """storage_cell of one kit extracted by signoff: (kit, netlist, log folder)."""
+    import subprocess
+
+    from motif_ram import kits
+    kit = kits.load(request.param)
+    work = tmp_path_factory.mktemp(f"extract_{kit.name}")
+    gds = ROOT / "build" / kit.name / "gds" / "storage_cell.gds"
+    assert gds.is_file(), f"{gds} is missing; run make cells KIT={kit.name} first"
+    subprocess.run(["signoff", "extract", f"signoff/ram_{kit.name}.toml", "storage_cell",
+                    "--out", str(work / "log"), "--to", str(work / "net"), "-j", "1"],
+                   cwd=ROOT, check=True, capture_output=True)
+    return kit, work / "net" / "storage_cell.spice", work / "log"

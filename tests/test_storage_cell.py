@@ -98,3 +98,33 @@ def test_unequal_pass_and_capacitor_widths_are_refused():
     wide = kits.Kit(**{**kit.__dict__, "storage_cell": cell})
     with pytest.raises(kits.KitError, match="widths must be equal"):
         storage_cell.geometry(wide)
+
+
+def test_pitch_is_an_even_number_of_grid_steps(built):
+    kit, _ = built
+    g = storage_cell.geometry(kit)
+    for length in (g["right"] - g["left"], g["top"]):
+        steps = length / kit.grid
+        assert abs(steps - round(steps)) < 1e-6 and round(steps) % 2 == 0, length
+
+
+def test_thick_oxide_covers_the_capacitors_only(built):
+    kit, layout = built
+    top = layout.top_cell()
+    diffusion = db.Region(top.shapes(layout.find_layer(*kit.layer("diffusion"))))
+    poly = db.Region(top.shapes(layout.find_layer(*kit.layer("poly"))))
+    index = layout.find_layer(*kit.layer("thick_oxide"))
+    thick = db.Region(top.shapes(index)) if index is not None else db.Region()
+    gates = list((diffusion & poly).each())
+    capacitors = [g for g in gates if round(g.bbox().width() * layout.dbu, 3) == kit.storage_cell["capacitor_length"]]
+    passes = [g for g in gates if g not in capacitors]
+    assert len(capacitors) == 2 and len(passes) == 2
+    if not kit.thick_capacitor:
+        assert thick.is_empty()
+        return
+    enclosure = round(kit.rule("thick_oxide_gate_enclosure") / layout.dbu)
+    spacing = round(kit.rule("thick_oxide_to_thin_gate") / layout.dbu)
+    for gate in capacitors:
+        assert (db.Region(gate).sized(enclosure) - thick).is_empty()
+    for gate in passes:
+        assert (db.Region(gate).sized(spacing - 1) & thick).is_empty()
