@@ -6,16 +6,14 @@ import argparse
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import storage_cap  # noqa: E402
-from storage_cap import BenchError, oxide_capacitance, run_deck, spec_corner  # noqa: E402
+from storage_cap import oxide_capacitance, spec_corner  # noqa: E402
 
 from motif_ram import kits, simulation  # noqa: E402
-from motif_ram.cells import storage_cell  # noqa: E402
+from motif_ram.simulation import BenchError, capacitance, millivolts, print_figures, small_signal  # noqa: E402
 
 KIT = "sg13g2"
 PARAMETER_FILES = {
@@ -23,7 +21,6 @@ PARAMETER_FILES = {
     "sg13g2_lv_pmos_psp": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
     "sg13g2_hv_nmos_psp": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_parm.lib",
 }
-FREQUENCY = 1e6
 DROOP = 0.15
 RETENTION_US = 10.0
 STORED_ONE = 0.7
@@ -32,6 +29,9 @@ TARGET_CS_FF = 2.8
 SWING_STEPS = 20
 DROOP_STEPS = 10
 LOWER_PLATES = (0.6, 0.7, 0.8, 0.9, 1.0)
+# width and length of the thin capacitor that the first storage_cell drew, which the probe
+# compares against
+THIN_CELL = (0.3, 0.6)
 # wide enough that overlap and edge terms stay small per um2
 AREA_SIDE = 4.0
 THICK_CELL_LENGTHS = (0.45, 1.0, 2.0, 3.0)
@@ -54,10 +54,6 @@ def model_number(block: str, name: str) -> float:
     return float(found.group(1))
 
 
-def millivolts(level: float) -> int:
-    return int(round(level * 1000))
-
-
 def levels(top: float, steps: int, bottom: float = 0.0) -> list[float]:
     return [round(bottom + (top - bottom) * step / steps, 6) for step in range(steps + 1)]
 
@@ -66,39 +62,12 @@ def trapezoid(xs: list[float], ys: list[float]) -> float:
     return sum((x1 - x0) * (y0 + y1) / 2 for x0, x1, y0, y1 in zip(xs, xs[1:], ys, ys[1:]))
 
 
-class Deck:
-    def __init__(self, title: str, process: str, temperature: float):
-        self.lines = [f"* {title}", *simulation.library_lines(kits.load(KIT), process)]
-        self.lines.append(f".temp {temperature:g}")
-        self.operating_point: list[str] = []
-        self.small_signal: list[str] = []
-        self.expected: list[str] = []
-
-    def add(self, line: str):
-        self.lines.append(line)
-
-    def report(self, name: str, expression: str, analysis: str = "ac"):
-        vector = f"f_{len(self.expected)}"
-        target = self.small_signal if analysis == "ac" else self.operating_point
-        target.append(f"let {vector} = {expression}")
-        target.append(f'echo "figure {name} = $&{vector}"')
-        self.expected.append(name)
-
-    def text(self) -> str:
-        control = ["set num_threads=1", "op", *self.operating_point,
-                   f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", *self.small_signal]
-        return "\n".join(self.lines + [".control", *control, ".endc", ".end"]) + "\n"
-
-    def capacitor(self, tag: str, model: str, width: float, length: float,
-                  node: float, plate: float, node_ac: bool, plate_ac: bool):
-        """Gate on the plate, both diffusions on the node, body on ground."""
-        self.add(f"Vn_{tag} n_{tag} 0 DC {node:g}" + (" AC 1" if node_ac else ""))
-        self.add(f"Vp_{tag} p_{tag} 0 DC {plate:g}" + (" AC 1" if plate_ac else ""))
-        self.add(f"X{tag} n_{tag} p_{tag} n_{tag} 0 {model} w={width:g}u l={length:g}u ng=1 m=1 {TOKEN_JUNCTION}")
-
-
-def capacitance(source: str) -> str:
-    return f"-imag(i({source}))/(2*pi*{FREQUENCY:g})*1e15"
+def capacitor(deck: simulation.Deck, tag: str, model: str, width: float, length: float,
+              node: float, plate: float, node_ac: bool, plate_ac: bool):
+    """Gate on the plate, both diffusions on the node, body on ground."""
+    deck.add(f"Vn_{tag} n_{tag} 0 DC {node:g}" + (" AC 1" if node_ac else ""))
+    deck.add(f"Vp_{tag} p_{tag} 0 DC {plate:g}" + (" AC 1" if plate_ac else ""))
+    deck.add(f"X{tag} n_{tag} p_{tag} n_{tag} 0 {model} w={width:g}u l={length:g}u ng=1 m=1 {TOKEN_JUNCTION}")
 
 
 def devices(model_thin: str, model_thick: str) -> dict[str, tuple[str, float, float]]:
@@ -106,7 +75,7 @@ def devices(model_thin: str, model_thick: str) -> dict[str, tuple[str, float, fl
     cell = kits.load(KIT).storage_cell
     table = {
         "thin_area": (model_thin, AREA_SIDE, AREA_SIDE),
-        "thin_cell": (model_thin, cell["capacitor_width"], cell["capacitor_length"]),
+        "thin_cell": (model_thin, *THIN_CELL),
         "thick_area": (model_thick, AREA_SIDE, AREA_SIDE),
     }
     for length in THICK_CELL_LENGTHS:
@@ -114,42 +83,43 @@ def devices(model_thin: str, model_thick: str) -> dict[str, tuple[str, float, fl
     return table
 
 
-def swing_deck(probes: dict, plates: dict[str, list[float]], sweeps: dict[str, list[float]], corner: dict) -> Deck:
+def swing_deck(kit: kits.Kit, probes: dict, plates: dict[str, list[float]], sweeps: dict[str, list[float]],
+               corner: dict) -> simulation.Deck:
     """Storage-node capacitance over the stored range, and gate C-V, at tt."""
-    deck = Deck(f"plate oxide capacitance, {corner['name']}", corner["process"], corner["temp"])
+    deck = simulation.Deck(f"plate oxide capacitance, {corner['name']}", kit, corner["process"], corner["temp"])
     for name, (model, width, length) in probes.items():
         for plate in plates[name]:
             for node in levels(STORED_ONE, SWING_STEPS):
                 tag = f"{name}_p{millivolts(plate)}_n{millivolts(node)}"
-                deck.capacitor(tag, model, width, length, node, plate, node_ac=True, plate_ac=False)
-                deck.report(f"cs_{tag}", capacitance(f"vn_{tag}"))
+                capacitor(deck, tag, model, width, length, node, plate, node_ac=True, plate_ac=False)
+                deck.report(f"cs_{tag}", capacitance(f"vn_{tag}"), small_signal())
     for name, gate_levels in sweeps.items():
         model, width, length = probes[name]
         for gate in gate_levels:
             tag = f"cv_{name}_g{millivolts(gate)}".replace("-", "m")
-            deck.capacitor(tag, model, width, length, 0.0, gate, node_ac=False, plate_ac=True)
-            deck.report(f"cgg_{tag}", capacitance(f"vp_{tag}"))
+            capacitor(deck, tag, model, width, length, 0.0, gate, node_ac=False, plate_ac=True)
+            deck.report(f"cgg_{tag}", capacitance(f"vp_{tag}"), small_signal())
     return deck
 
 
-def leakage_deck(probes: dict, plates: dict[str, list[float]], corner: dict, gate_bias: list[float],
-                 pmos: str) -> Deck:
+def leakage_deck(kit: kits.Kit, probes: dict, plates: dict[str, list[float]], corner: dict, gate_bias: list[float],
+                 pmos: str) -> simulation.Deck:
     """Current into the storage node and its capacitance near a stored 0 and at a stored 1, at ff_hot."""
-    deck = Deck(f"plate oxide leakage, {corner['name']}", corner["process"], corner["temp"])
+    deck = simulation.Deck(f"plate oxide leakage, {corner['name']}", kit, corner["process"], corner["temp"])
     nodes = levels(DROOP, DROOP_STEPS) + [STORED_ONE]
     for name, (model, width, length) in probes.items():
         for plate in plates[name]:
             for node in nodes:
                 tag = f"{name}_p{millivolts(plate)}_n{millivolts(node)}"
-                deck.capacitor(tag, model, width, length, node, plate, node_ac=True, plate_ac=False)
+                capacitor(deck, tag, model, width, length, node, plate, node_ac=True, plate_ac=False)
                 deck.report(f"in_{tag}", f"i(vn_{tag})*1e12", "op")
-                deck.report(f"cs_{tag}", capacitance(f"vn_{tag}"))
+                deck.report(f"cs_{tag}", capacitance(f"vn_{tag}"), small_signal())
     # thin NMOS and PMOS in inversion, diffusions and body on ground
     model_thin, _, _ = probes["thin_area"]
     for label, model, sign in (("nmos", model_thin, 1), ("pmos", pmos, -1)):
         for bias in gate_bias:
             tag = f"gate_{label}_{millivolts(bias)}"
-            deck.capacitor(tag, model, AREA_SIDE, AREA_SIDE, 0.0, sign * bias, node_ac=False, plate_ac=False)
+            capacitor(deck, tag, model, AREA_SIDE, AREA_SIDE, 0.0, sign * bias, node_ac=False, plate_ac=False)
             deck.report(f"ig_{tag}", f"abs(i(vp_{tag}))*1e12", "op")
     return deck
 
@@ -184,39 +154,13 @@ def interpolate(xs: list[float], ys: list[float], target: float) -> float:
     return x1 + (x1 - x0) * (target - y1) / (y1 - y0)
 
 
-def thick_pair(kit: kits.Kit, thick_length: float) -> dict[str, float]:
-    """Pair length with a thick-oxide plate gate on the same diffusion strip as the thin pass gate."""
-    g = storage_cell.geometry(kit)
-    rule = kit.rule
-    old_storage = g["plate_start"] - g["half_bitline"] - g["pass_length"]
-    # thin pass gate, ThickGateOx edge, thick plate gate
-    new_storage = rule("thick_oxide_to_thin_gate") + rule("thick_oxide_gate_enclosure")
-    # tap between facing plates of neighbouring pairs, inside one merged ThickGateOx
-    old_pitch = g["right"] - g["left"]
-    old_gap = old_pitch - 2 * g["diffusion_end"]
-    tap_length = g["tap"].x1 - g["tap"].x0
-    implant = rule("implant_enclosure")
-    new_gap = max(old_gap, 2 * max(rule("tap_to_diffusion"), rule("p_implant_to_thick_gate") + implant) + tap_length)
-    length = max(thick_length, rule("thick_poly_width"))
-    # ThickGateOx from the thin gate's edge across the plate and tap to the next pair's plate
-    inner_space = 2 * (g["half_bitline"] + g["pass_length"] + rule("thick_oxide_to_thin_gate"))
-    region = 2 * (rule("thick_oxide_gate_enclosure") + length) + new_gap
-    if inner_space < rule("thick_oxide_space") or region < rule("thick_oxide_width"):
-        raise BenchError("thick-oxide pair: ThickGateOx space or width below the rule")
-    pitch = old_pitch + 2 * (new_storage - old_storage) + 2 * (length - kit.storage_cell["capacitor_length"]) \
-        + (new_gap - old_gap)
-    return {"old_pitch_um": old_pitch, "height_um": g["top"], "old_storage_um": old_storage,
-            "new_storage_um": new_storage, "old_tap_gap_um": old_gap, "new_tap_gap_um": new_gap,
-            "thick_length_um": length, "pitch_um": pitch, "area_ratio": pitch / old_pitch}
-
-
 def measure(work: Path, jobs: int) -> list[tuple[str, float]]:
     kit = kits.load(KIT)
     root = kits.pdk_path(kit).parent
     typical, hot = spec_corner(kit, "tt"), spec_corner(kit, "ff_hot")
     vdd_typical, vdd_hot = typical["vdd"], hot["vdd"]
     vpp_typical, vpp_hot = typical["params"]["vpp"], hot["params"]["vpp"]
-    thin, thick = kit.model("storage_capacitor"), kit.model("thick_nmos")
+    thin, thick = kit.model("core_nmos"), kit.model("thick_nmos")
     pmos = kit.model("core_pmos")
     probes = devices(thin, thick)
     thin_names = ("thin_area", "thin_cell")
@@ -231,11 +175,10 @@ def measure(work: Path, jobs: int) -> list[tuple[str, float]]:
 
     work.mkdir(parents=True, exist_ok=True)
     simulation.write_spiceinit(kit, work)
-    decks = {"swing": swing_deck(probes, plates_typical, sweeps, typical),
-             "leakage": leakage_deck({name: probes[name] for name in plates_hot}, plates_hot, hot, gate_bias, pmos)}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_deck, work, name, deck) for name, deck in decks.items()}
-        results = {name: future.result() for name, future in futures.items()}
+    decks = {"swing": swing_deck(kit, probes, plates_typical, sweeps, typical),
+             "leakage": leakage_deck(kit, {name: probes[name] for name in plates_hot}, plates_hot, hot, gate_bias,
+                                     pmos)}
+    results = simulation.run_decks(decks, work, jobs)
     swing, leak = results["swing"], results["leakage"]
 
     # model oxide and gate-current switches
@@ -303,7 +246,6 @@ def measure(work: Path, jobs: int) -> list[tuple[str, float]]:
                     (f"thick_{label}_area_um2", target / per_um2),
                     (f"thick_{label}_length_at_cell_width_um", length),
                     (f"thick_{label}_gate_at_cell_width_um2", length * cell_width)]
-        figures += [(f"layout_{label}_{name}", value) for name, value in thick_pair(kit, length).items()]
 
     # current into the node at ff_hot and the droop of a stored 0
     droop_nodes = levels(DROOP, DROOP_STEPS)
@@ -343,7 +285,7 @@ def main(argv=None) -> int:
     parser.add_argument("--work", type=Path, required=True, help="folder for the decks and ngspice logs")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     args = parser.parse_args(argv)
-    return storage_cap.print_figures("plate_oxide", lambda: measure(args.work, args.jobs))
+    return print_figures("plate_oxide", lambda: measure(args.work, args.jobs))
 
 
 if __name__ == "__main__":

@@ -54,43 +54,34 @@ AMPLIFIER_WIDTH = 1.0
 TAIL_WIDTH = 2.0
 DRIVER_WIDTH = 1.0
 REFERENCE_BELOW_VDD = 0.2
+TEMPERATURE = 27.0
 
 
-class Deck:
-    def __init__(self, kit: kits.Kit):
-        if kit.name not in KIT_DECK:
-            raise kits.KitError(f"kit {kit.name}: no stand-in device cards")
-        self.kit = kit
-        self.syntax = KIT_DECK[kit.name]
-        self.lines: list[str] = []
-        self.transistors = 0
-
-    def device(self, name, role, drain, gate, source, body, width, length):
-        syntax = self.syntax
-        extension = self.kit.rule("source_drain_extension")
-        area = round(width * extension, 6)
-        perimeter = round(2 * (width + extension), 6)
-        self.lines.append(syntax["card"].format(
-            name=name, drain=drain, gate=gate, source=source, body=body,
-            model=self.kit.model(role),
-            width=f"{width:g}{syntax['length_unit']}", length=f"{length:g}{syntax['length_unit']}",
-            area=f"{area:g}{syntax['area_unit']}", perimeter=f"{perimeter:g}{syntax['length_unit']}"))
-        self.transistors += 1
-
-    def add(self, line: str):
-        self.lines.append(line)
+def device(deck: simulation.Deck, name, role, drain, gate, source, body, width, length):
+    kit = deck.kit
+    syntax = KIT_DECK[kit.name]
+    extension = kit.rule("source_drain_extension")
+    area = round(width * extension, 6)
+    perimeter = round(2 * (width + extension), 6)
+    deck.add(syntax["card"].format(
+        name=name, drain=drain, gate=gate, source=source, body=body, model=kit.model(role),
+        width=f"{width:g}{syntax['length_unit']}", length=f"{length:g}{syntax['length_unit']}",
+        area=f"{area:g}{syntax['area_unit']}", perimeter=f"{perimeter:g}{syntax['length_unit']}"))
 
 
-def add_cell(deck: Deck, name: str, bitline: str, word_line: str):
+def transistors(deck: simulation.Deck) -> int:
+    return sum(line.startswith("X") for line in deck.circuit)
+
+
+def add_cell(deck: simulation.Deck, name: str, bitline: str, word_line: str):
     cell = deck.kit.storage_cell
     storage = f"s_{name}"
-    deck.device(f"p_{name}", "pass", bitline, word_line, storage, "0",
-                cell["pass_width"], cell["pass_length"])
-    deck.device(f"c_{name}", "storage_capacitor", storage, "vdd", storage, "0",
-                cell["capacitor_width"], cell["capacitor_length"])
+    device(deck, f"p_{name}", "pass", bitline, word_line, storage, "0", cell["pass_width"], cell["pass_length"])
+    device(deck, f"c_{name}", "storage_capacitor", storage, cell["plate_supply"], storage, "0",
+           cell["capacitor_width"], cell["capacitor_length"])
 
 
-def add_bitline(deck: Deck, prefix: str, side: str, cells: int, word_lines: list[str], dummy_line: str):
+def add_bitline(deck: simulation.Deck, prefix: str, side: str, cells: int, word_lines: list[str], dummy_line: str):
     pieces = max(1, cells // CELLS_PER_PIECE)
     capacitance = BITLINE_CAPACITANCE_PER_CELL * cells / pieces
     resistance = BITLINE_RESISTANCE_PER_CELL * cells / pieces
@@ -109,25 +100,25 @@ def add_bitline(deck: Deck, prefix: str, side: str, cells: int, word_lines: list
     return nodes[0]
 
 
-def add_amplifier(deck: Deck, prefix: str, left: str, right: str):
+def add_amplifier(deck: simulation.Deck, prefix: str, left: str, right: str):
     length = deck.kit.rule("poly_width")
     first, second, tail = f"{prefix}n1", f"{prefix}n2", f"{prefix}tail"
 
     # charge transfer
-    deck.device(f"t1_{prefix}", "core_nmos", first, "vr", left, "0", AMPLIFIER_WIDTH, length)
-    deck.device(f"t2_{prefix}", "core_nmos", second, "vr", right, "0", AMPLIFIER_WIDTH, length)
+    device(deck, f"t1_{prefix}", "core_nmos", first, "vr", left, "0", AMPLIFIER_WIDTH, length)
+    device(deck, f"t2_{prefix}", "core_nmos", second, "vr", right, "0", AMPLIFIER_WIDTH, length)
 
     # latch
-    deck.device(f"ln1_{prefix}", "core_nmos", first, second, tail, "0", AMPLIFIER_WIDTH, length)
-    deck.device(f"ln2_{prefix}", "core_nmos", second, first, tail, "0", AMPLIFIER_WIDTH, length)
-    deck.device(f"lp1_{prefix}", "core_pmos", first, second, "vdd", "vdd", AMPLIFIER_WIDTH, length)
-    deck.device(f"lp2_{prefix}", "core_pmos", second, first, "vdd", "vdd", AMPLIFIER_WIDTH, length)
+    device(deck, f"ln1_{prefix}", "core_nmos", first, second, tail, "0", AMPLIFIER_WIDTH, length)
+    device(deck, f"ln2_{prefix}", "core_nmos", second, first, tail, "0", AMPLIFIER_WIDTH, length)
+    device(deck, f"lp1_{prefix}", "core_pmos", first, second, "vdd", "vdd", AMPLIFIER_WIDTH, length)
+    device(deck, f"lp2_{prefix}", "core_pmos", second, first, "vdd", "vdd", AMPLIFIER_WIDTH, length)
 
     # precharge, tail and equalize
-    deck.device(f"pc1_{prefix}", "core_pmos", first, "pre_b", "vdd", "vdd", AMPLIFIER_WIDTH, length)
-    deck.device(f"pc2_{prefix}", "core_pmos", second, "pre_b", "vdd", "vdd", AMPLIFIER_WIDTH, length)
-    deck.device(f"tail_{prefix}", "core_nmos", tail, "se", "0", "0", TAIL_WIDTH, length)
-    deck.device(f"eq_{prefix}", "core_nmos", left, "eq", right, "0", AMPLIFIER_WIDTH, length)
+    device(deck, f"pc1_{prefix}", "core_pmos", first, "pre_b", "vdd", "vdd", AMPLIFIER_WIDTH, length)
+    device(deck, f"pc2_{prefix}", "core_pmos", second, "pre_b", "vdd", "vdd", AMPLIFIER_WIDTH, length)
+    device(deck, f"tail_{prefix}", "core_nmos", tail, "se", "0", "0", TAIL_WIDTH, length)
+    device(deck, f"eq_{prefix}", "core_nmos", left, "eq", right, "0", AMPLIFIER_WIDTH, length)
 
 
 def pulse(low: float, high: float, start: float, end: float) -> str:
@@ -135,33 +126,25 @@ def pulse(low: float, high: float, start: float, end: float) -> str:
             f"{end - start - EDGE:g}n {CYCLE:g}n)")
 
 
-def header(deck: Deck, title: str):
-    deck.add(f"* {title}")
-    for line in simulation.library_lines(deck.kit, "tt"):
-        deck.add(line)
-    deck.add(".options klu")
-
-
-def start_deck(kit: kits.Kit) -> Deck:
-    deck = Deck(kit)
-    header(deck, f"motif-ram start stand-in, {kit.name}")
+def start_deck(kit: kits.Kit) -> simulation.Deck:
+    deck = simulation.Deck(f"motif-ram start stand-in, {kit.name}", kit, "tt", TEMPERATURE)
     deck.add(f"Vdd vdd 0 {kit.supplies['vdd']:g}")
     cell = kit.storage_cell
-    deck.device("p0", "pass", "vdd", "vdd", "0", "0", cell["pass_width"], cell["pass_length"])
-    deck.add(".op")
-    deck.add(".end")
+    device(deck, "p0", "pass", "vdd", "vdd", "0", "0", cell["pass_width"], cell["pass_length"])
+    deck.report("supply_current_ua", "-i(vdd)*1e6", "op")
     return deck
 
 
-def block_deck(kit: kits.Kit, block: str, cycles: int) -> Deck:
+def block_deck(kit: kits.Kit, block: str, cycles: int) -> simulation.Deck:
     shape = BLOCKS[block]
     cells = shape["cells"]
     vdd, vpp, vwll = (kit.supplies[name] for name in ("vdd", "vpp", "vwll"))
-    deck = Deck(kit)
-    header(deck, f"motif-ram {block} stand-in, {kit.name}, {cycles} cycles of {CYCLE:g} ns")
+    deck = simulation.Deck(f"motif-ram {block} stand-in, {kit.name}, {cycles} cycles of {CYCLE:g} ns",
+                           kit, "tt", TEMPERATURE)
 
     # supplies and phases
     deck.add(f"Vdd vdd 0 {vdd:g}")
+    deck.add(f"Vpp vpp 0 {vpp:g}")
     deck.add(f"Vwll vwll 0 {vwll:g}")
     deck.add(f"Vr vr 0 {vdd - REFERENCE_BELOW_VDD:g}")
     deck.add(f"Vpre pre_b 0 {pulse(vdd, 0, 0, PRECHARGE_END)}")
@@ -171,7 +154,6 @@ def block_deck(kit: kits.Kit, block: str, cycles: int) -> Deck:
     # word lines, the first left row and the right dummy selected
     rows = cells * 2
     if shape["drivers"]:
-        deck.add(f"Vpp vpp 0 {vpp:g}")
         thick = kit.rule("thick_poly_width")
         for line in [f"wl{row}" for row in range(rows)] + ["dwl", "dwr"]:
             driver_input = f"in_{line}"
@@ -182,8 +164,8 @@ def block_deck(kit: kits.Kit, block: str, cycles: int) -> Deck:
             else:
                 driver_input = "vpp"
             # The driver pulls up to VDD, because the word line must not pass VDD on core pass devices.
-            deck.device(f"dp_{line}", "thick_pmos", line, driver_input, "vdd", "vdd", DRIVER_WIDTH, thick)
-            deck.device(f"dn_{line}", "thick_nmos", line, driver_input, "vwll", "0", DRIVER_WIDTH, thick)
+            device(deck, f"dp_{line}", "thick_pmos", line, driver_input, "vdd", "vdd", DRIVER_WIDTH, thick)
+            device(deck, f"dn_{line}", "thick_nmos", line, driver_input, "vwll", "0", DRIVER_WIDTH, thick)
         word_lines = [f"wl{row}" for row in range(rows)]
         dummy_lines = ("dwl", "dwr")
     else:
@@ -200,16 +182,15 @@ def block_deck(kit: kits.Kit, block: str, cycles: int) -> Deck:
         add_amplifier(deck, prefix, left, right)
 
     deck.add(".save v(c0n1) v(c0n2) v(c0bll0) v(c0blr0) v(wl0)")
-    deck.add(f".tran {TIME_STEP:g}n {CYCLE * cycles:g}n")
-    deck.add(".control")
-    deck.add("run")
-    deck.add(".endc")
-    deck.add(".end")
+    # time reached, which shows that the transient ran to its end
+    deck.report("end_ns", "time[length(time)-1]*1e9", f"tran {TIME_STEP:g}n {CYCLE * cycles:g}n")
     return deck
 
 
-def make_deck(kit_name: str, block: str, cycles: int = 1) -> Deck:
+def make_deck(kit_name: str, block: str, cycles: int = 1) -> simulation.Deck:
     kit = kits.load(kit_name)
+    if kit.name not in KIT_DECK:
+        raise kits.KitError(f"kit {kit.name}: no stand-in device cards")
     if block == "start":
         return start_deck(kit)
     if block not in BLOCKS:
@@ -221,8 +202,8 @@ def write_deck(kit_name: str, block: str, cycles: int, out: Path) -> tuple[Path,
     deck = make_deck(kit_name, block, cycles)
     out.mkdir(parents=True, exist_ok=True)
     path = out / ("start.spice" if block == "start" else f"{block}-{cycles}.spice")
-    path.write_text("\n".join(deck.lines) + "\n")
-    return path, deck.transistors
+    path.write_text(deck.text())
+    return path, transistors(deck)
 
 
 def main(argv=None) -> int:
@@ -234,12 +215,12 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        path, transistors = write_deck(args.kit, args.block, args.cycles, args.out)
+        path, count = write_deck(args.kit, args.block, args.cycles, args.out)
         simulation.write_spiceinit(kits.load(args.kit), args.out)
     except kits.KitError as error:
         print(f"standin: {error}", file=sys.stderr)
         return 2
-    print(f"{path} transistors={transistors}")
+    print(f"{path} transistors={count}")
     return 0
 
 

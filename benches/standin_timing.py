@@ -5,9 +5,7 @@ from __future__ import annotations
 import argparse
 import os
 import queue
-import re
 import statistics
-import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -35,34 +33,37 @@ LIMIT_MINUTES = 60
 CORES = 2
 
 
-def run(deck: Path, repeat: int, core: str) -> float:
-    """Run one deck pinned to one core and return its CPU seconds."""
-    log = deck.with_suffix(f".{repeat}.log")
-    with log.open("w") as output:
-        process = subprocess.Popen(["taskset", "-c", core, "ngspice", "-b", deck.name],
-                                   cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    text = log.read_text()
-    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^Error", text, re.MULTILINE):
-        raise RuntimeError(f"{deck}: ngspice failed, see {log}")
-    # ngspice falls back to Sparse 1.3 quietly if the option is not taken
-    if "Using KLU as Direct Linear Solver" not in text:
-        raise RuntimeError(f"{deck}: ngspice did not use KLU, see {log}")
-    return usage.ru_utime + usage.ru_stime
-
-
 def write_decks(kit: str, out: Path, cycles: list[int]) -> dict:
+    """The stand-in decks of one kit by (kit, block, cycles), with their folder and transistor count."""
     folder = out / kit
     folder.mkdir(parents=True, exist_ok=True)
     simulation.write_spiceinit(kits.load(kit), folder)
     decks = {}
     for block, count in [("start", 0)] + [(block, n) for block in standin.BLOCKS for n in cycles]:
-        decks[(kit, block, count)] = standin.write_deck(kit, block, count or 1, folder)
+        deck = standin.make_deck(kit, block, count or 1)
+        decks[(kit, block, count)] = (deck, folder, standin.transistors(deck))
     return decks
 
 
+def check_end(name: str, end_ns: float, cycles: int):
+    """Fail a transient that did not stop at the end of its last cycle."""
+    if abs(end_ns - cycles * standin.CYCLE) > standin.TIME_STEP:
+        raise simulation.BenchError(f"{name}: the transient stopped at {end_ns:g} ns, "
+                                    f"not at the end of cycle {cycles}")
+
+
+def timed(key: tuple, deck: simulation.Deck, folder: Path, repeat: int, core: str) -> float:
+    """CPU seconds of one run pinned to one core."""
+    kit, block, cycles = key
+    name = f"{block}-{cycles}.{repeat}"
+    result = simulation.run(deck, folder, name, core)
+    if block != "start":
+        check_end(f"{kit} {name}", result.figures["end_ns"], cycles)
+    return result.cpu_seconds
+
+
 def run_all(jobs: list, cores: list[str]) -> dict:
-    """Run (key, deck, repeat) jobs with one worker per core, each pinned to its core."""
+    """Run (key, deck, folder, repeat) jobs with one worker per core, each pinned to its core."""
     pending = queue.Queue()
     for job in jobs:
         pending.put(job)
@@ -72,16 +73,16 @@ def run_all(jobs: list, cores: list[str]) -> dict:
     def worker(core: str):
         while True:
             try:
-                key, deck, repeat = pending.get_nowait()
+                key, deck, folder, repeat = pending.get_nowait()
             except queue.Empty:
                 return
             try:
-                seconds = run(deck, repeat, core)
-            except RuntimeError as error:
+                seconds = timed(key, deck, folder, repeat, core)
+            except simulation.BenchError as error:
                 failures.append(str(error))
                 continue
             results.setdefault(key, []).append(seconds)
-            print(f"{deck.parent.name}/{deck.name} core={core} cpu={seconds:.2f}", flush=True)
+            print(f"{key[0]}/{key[1]}-{key[2]}.{repeat} core={core} cpu={seconds:.2f}", flush=True)
 
     threads = [threading.Thread(target=worker, args=(core,)) for core in cores]
     for thread in threads:
@@ -110,7 +111,7 @@ def main(argv=None) -> int:
     decks = {}
     for kit in args.kits:
         decks.update(write_decks(kit, args.out, [few, many]))
-    jobs = [(key, path, repeat) for key, (path, _) in decks.items() for repeat in range(args.repeats)]
+    jobs = [(key, deck, folder, repeat) for key, (deck, folder, _) in decks.items() for repeat in range(args.repeats)]
     # longest runs first, so the two workers finish together
     jobs.sort(key=lambda job: (job[0][1] == "start", -job[0][2]))
 
@@ -131,7 +132,7 @@ def main(argv=None) -> int:
         print(f"{kit}.start_seconds = {figures[('median', kit, 'start')]:.2f}"
               f" (minimum {min(spread):.2f}, maximum {max(spread):.2f})")
         for block in standin.BLOCKS:
-            print(f"{kit}.{block}_transistors = {decks[(kit, block, few)][1]}")
+            print(f"{kit}.{block}_transistors = {decks[(kit, block, few)][2]}")
             print(f"{kit}.{block}_seconds_per_cycle = {figures[('median', kit, block)]:.2f}"
                   f" (from minimums {figures[('minimum', kit, block)]:.2f})")
 

@@ -5,16 +5,15 @@ from __future__ import annotations
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from motif_ram import kits, simulation  # noqa: E402
+from motif_ram.simulation import BenchError, capacitance, millivolts, print_figures, small_signal  # noqa: E402
 
 KIT_DECK = {
     "sky130": {
@@ -27,16 +26,15 @@ KIT_DECK = {
     },
     "sg13g2": {
         "stored_one": 0.7,
-        # PSP oxide of sg13_lv_nmos at tt, where the corner factor is 1
-        "oxide_file": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
+        # PSP oxide of the thick-oxide capacitor sg13_hv_nmos at tt, where the corner factor is 1
+        "oxide_file": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_parm.lib",
         "oxide_block": r".*",
-        "oxide_pattern": r"\btoxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_lv_nmos_toxo'",
+        "oxide_pattern": r"\btoxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_nmos_toxo'",
     },
 }
 
 VACUUM_PERMITTIVITY = 8.8541878128e-12
 OXIDE_PERMITTIVITY = 3.9
-FREQUENCY = 1e6
 SWEEP_STEPS = 10
 DROOP = 0.15
 # bitline with the pass device on less off, storage node, plate to storage node
@@ -44,23 +42,6 @@ METHODS = ("bitline", "node", "plate")
 CELL = "storage_cell"
 OPEN_CELL = "storage_cell_open"
 STORAGE_NODES = ("sn0", "sn1")
-
-# ngspice reports these and still exits with status 0
-ERROR_PATTERNS = (
-    re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE),
-    re.compile(r"\berror:", re.IGNORECASE),
-    re.compile(r"no such vector", re.IGNORECASE),
-    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
-    re.compile(r"circuit not parsed", re.IGNORECASE),
-    re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
-)
-FIGURE_LINE = re.compile(r"^\s*figure\s+(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    pass
-
 
 def oxide_thickness(text: str, block: str, pattern: str) -> float:
     """The one oxide thickness in metres that a model file gives for the device."""
@@ -103,10 +84,6 @@ def sweep_levels(stored_one: float, steps: int = SWEEP_STEPS) -> list[float]:
     return [round(stored_one * step / steps, 6) for step in range(steps + 1)]
 
 
-def millivolts(level: float) -> int:
-    return int(round(level * 1000))
-
-
 def average_capacitance(levels: list[float], values: list[float]) -> float:
     """Charge from a stored 0 to a stored 1 over the swing, by the trapezoid rule."""
     if len(levels) != len(values) or len(levels) < 2:
@@ -117,30 +94,6 @@ def average_capacitance(levels: list[float], values: list[float]) -> float:
     if swing <= 0:
         raise BenchError("average capacitance needs rising levels")
     return charge / swing
-
-
-def parse_figures(output: str, expected: list[str]) -> dict[str, float]:
-    """Figures that a deck echoed, which must all be present, once, and finite."""
-    for pattern in ERROR_PATTERNS:
-        found = pattern.search(output)
-        if found:
-            line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())]
-            raise BenchError(f"ngspice reported an error: {line.strip()}")
-    figures: dict[str, float] = {}
-    for name, text in FIGURE_LINE.findall(output):
-        if name in figures:
-            raise BenchError(f"figure {name} reported twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"figure {name}: cannot read '{text}'") from None
-        if not math.isfinite(value):
-            raise BenchError(f"figure {name}: not a finite number '{text}'")
-        figures[name] = value
-    missing = [name for name in expected if name not in figures]
-    if missing:
-        raise BenchError(f"missing figures: {', '.join(missing)}")
-    return figures
 
 
 def droop_time(capacitance_ff: float, current_pa: float, direction: int) -> float:
@@ -165,82 +118,68 @@ def spec_corner(kit: kits.Kit, name: str) -> dict:
     raise BenchError(f"{path.name}: no corner {name}")
 
 
-class Deck:
-    def __init__(self, title: str, kit: kits.Kit, process: str, temperature: float):
-        self.lines = [f"* {title}", *simulation.library_lines(kit, process),
-                      f".include {CELL}.spice", f".include {OPEN_CELL}.spice",
-                      f".temp {temperature:g}"]
-        self.control: list[str] = []
-        self.expected: list[str] = []
-
-    def add(self, line: str):
-        self.lines.append(line)
-
-    def report(self, name: str, expression: str):
-        vector = f"f_{len(self.expected)}"
-        self.control.append(f"let {vector} = {expression}")
-        self.control.append(f'echo "figure {name} = $&{vector}"')
-        self.expected.append(name)
-
-    def text(self) -> str:
-        return "\n".join(self.lines + [".control", *self.control, ".endc", ".end"]) + "\n"
+def supplies(corner: dict) -> dict[str, float]:
+    """Level of each supply at a corner."""
+    return {"vdd": corner["vdd"], "vpp": corner["params"]["vpp"], "vwll": corner["params"]["vwll"]}
 
 
-def capacitance(source: str) -> str:
-    """Capacitance in fF seen by an AC source of 1 V."""
-    return f"-imag(i({source}))/(2*pi*{FREQUENCY:g})*1e15"
+def cell_deck(title: str, kit: kits.Kit, corner: dict) -> simulation.Deck:
+    """A deck at a corner with the extracted cell, its open copy and the supplies."""
+    deck = simulation.Deck(f"{title}, {kit.name} {corner['name']}", kit, corner["process"], corner["temp"])
+    deck.add(f".include {CELL}.spice")
+    deck.add(f".include {OPEN_CELL}.spice")
+    for name, level in supplies(corner).items():
+        deck.add(f"V{name} {name} 0 {level:g}")
+    return deck
 
 
-def capacitance_deck(kit: kits.Kit, corner: dict, stored_one: float) -> Deck:
-    vdd, vwll = corner["vdd"], corner["params"]["vwll"]
-    deck = Deck(f"storage_cell capacitance, {kit.name} {corner['name']}", kit, corner["process"], corner["temp"])
-    deck.add(f"Vdd vdd 0 {vdd:g}")
-    deck.add(f"Vwll vwll 0 {vwll:g}")
+def capacitance_deck(kit: kits.Kit, corner: dict, stored_one: float) -> simulation.Deck:
+    plate = kit.storage_cell["plate_supply"]
+    deck = cell_deck("storage_cell capacitance", kit, corner)
     levels = sweep_levels(stored_one)
     for level in levels:
         mv = millivolts(level)
         # through the bitline, pass device on and off
         deck.add(f"Vbl_on{mv} bl_on{mv} 0 DC {level:g} AC 1")
-        deck.add(f"Xon{mv} bl_on{mv} vdd vwll vdd 0 {CELL}")
+        deck.add(f"Xon{mv} bl_on{mv} vdd vwll {plate} 0 {CELL}")
         deck.add(f"Vbl_off{mv} bl_off{mv} 0 DC {level:g} AC 1")
-        deck.add(f"Xoff{mv} bl_off{mv} vwll vwll vdd 0 {CELL}")
+        deck.add(f"Xoff{mv} bl_off{mv} vwll vwll {plate} 0 {CELL}")
         # on the storage node itself, pass device off
         deck.add(f"Vsn{mv} sn{mv} 0 DC {level:g} AC 1")
         deck.add(f"Vbl_node{mv} bl_node{mv} 0 {level:g}")
-        deck.add(f"Xnode{mv} bl_node{mv} vwll vwll vdd 0 sn{mv} 0 {OPEN_CELL}")
+        deck.add(f"Xnode{mv} bl_node{mv} vwll vwll {plate} 0 sn{mv} 0 {OPEN_CELL}")
         # plate to storage node alone, the part that the gate oxide sets
-        deck.add(f"Vplate{mv} plate{mv} 0 DC {vdd:g} AC 1")
+        deck.add(f"Vplate{mv} plate{mv} 0 DC {supplies(corner)[plate]:g} AC 1")
         deck.add(f"Vsn_plate{mv} sn_plate{mv} 0 {level:g}")
         deck.add(f"Vbl_plate{mv} bl_plate{mv} 0 {level:g}")
         deck.add(f"Xplate{mv} bl_plate{mv} vwll vwll plate{mv} 0 sn_plate{mv} 0 {OPEN_CELL}")
-    deck.control.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
     for level in levels:
         mv = millivolts(level)
-        deck.report(f"cs_bitline_{mv}mv_ff", f"{capacitance(f'vbl_on{mv}')} - {capacitance(f'vbl_off{mv}')}")
-        deck.report(f"cs_node_{mv}mv_ff", capacitance(f"vsn{mv}"))
-        deck.report(f"cs_plate_{mv}mv_ff", f"-({capacitance(f'vsn_plate{mv}')})")
+        deck.report(f"cs_bitline_{mv}mv_ff", f"{capacitance(f'vbl_on{mv}')} - {capacitance(f'vbl_off{mv}')}",
+                    small_signal())
+        deck.report(f"cs_node_{mv}mv_ff", capacitance(f"vsn{mv}"), small_signal())
+        deck.report(f"cs_plate_{mv}mv_ff", f"-({capacitance(f'vsn_plate{mv}')})", small_signal())
     return deck
 
 
-def leakage_cases(vdd: float, vwll: float, stored_one: float) -> list[dict]:
-    """Storage node, bitline, word line and plate of each leakage case."""
+def leakage_cases(plate: float, vwll: float, stored_one: float) -> list[dict]:
+    """Storage node, bitline, word line and plate of each leakage case, with the plate supply at plate."""
     cases = []
     for state, node, bitline in (("one", stored_one, 0.0), ("zero", 0.0, stored_one)):
-        cases.append({"name": state, "node": node, "bitline": bitline, "word_line": vwll, "plate": vdd})
+        cases.append({"name": state, "node": node, "bitline": bitline, "word_line": vwll, "plate": plate})
         # plate at the node level, which removes the capacitor's gate current
         cases.append({"name": f"{state}_plate_at_node", "node": node, "bitline": bitline,
                       "word_line": vwll, "plate": node})
         if vwll != 0.0:
             cases.append({"name": f"{state}_word_line_ground", "node": node, "bitline": bitline,
-                          "word_line": 0.0, "plate": vdd})
+                          "word_line": 0.0, "plate": plate})
     return cases
 
 
-def leakage_deck(kit: kits.Kit, corner: dict, stored_one: float) -> Deck:
-    vdd, vwll = corner["vdd"], corner["params"]["vwll"]
-    deck = Deck(f"storage_cell leakage, {kit.name} {corner['name']}", kit, corner["process"], corner["temp"])
-    deck.add(f"Vwll vwll 0 {vwll:g}")
-    cases = leakage_cases(vdd, vwll, stored_one)
+def leakage_deck(kit: kits.Kit, corner: dict, stored_one: float) -> simulation.Deck:
+    levels = supplies(corner)
+    deck = cell_deck("storage_cell leakage", kit, corner)
+    cases = leakage_cases(levels[kit.storage_cell["plate_supply"]], levels["vwll"], stored_one)
     for case in cases:
         name = case["name"]
         deck.add(f"Vsn_{name} sn_{name} 0 DC {case['node']:g} AC 1")
@@ -250,27 +189,11 @@ def leakage_deck(kit: kits.Kit, corner: dict, stored_one: float) -> Deck:
         # SN1 held at 0, which has no path to SN0
         deck.add(f"X{name} bl_{name} wl_{name} vwll plate_{name} 0 sn_{name} 0 {OPEN_CELL}")
     # current that flows into the storage node from the cell, in pA
-    deck.control.append("op")
     for case in cases:
-        deck.report(f"leak_{case['name']}_pa", f"i(vsn_{case['name']})*1e12")
-    deck.control.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+        deck.report(f"leak_{case['name']}_pa", f"i(vsn_{case['name']})*1e12", "op")
     for state in ("one", "zero"):
-        deck.report(f"cs_{state}_ff", capacitance(f"vsn_{state}"))
+        deck.report(f"cs_{state}_ff", capacitance(f"vsn_{state}"), small_signal())
     return deck
-
-
-def run_deck(folder: Path, name: str, deck: Deck) -> dict[str, float]:
-    path = folder / f"{name}.spice"
-    path.write_text(deck.text())
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.out").write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with status {result.returncode}")
-    try:
-        return parse_figures(output, deck.expected)
-    except BenchError as error:
-        raise BenchError(f"{name}: {error}") from None
 
 
 def measure(kit: kits.Kit, netlist: Path, work: Path, stored_one: float, jobs: int) -> list[tuple[str, float]]:
@@ -287,9 +210,7 @@ def measure(kit: kits.Kit, netlist: Path, work: Path, stored_one: float, jobs: i
     typical, hot = spec_corner(kit, "tt"), spec_corner(kit, "ff_hot")
     decks = {"capacitance": capacitance_deck(kit, typical, stored_one),
              "leakage": leakage_deck(kit, hot, stored_one)}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_deck, work, name, deck) for name, deck in decks.items()}
-        results = {name: future.result() for name, future in futures.items()}
+    results = simulation.run_decks(decks, work, jobs)
     cap, leak = results["capacitance"], results["leakage"]
 
     # hand value from the drawn gate
@@ -344,18 +265,6 @@ def main(argv=None) -> int:
     kit = kits.load(args.kit)
     stored_one = args.stored_one if args.stored_one is not None else KIT_DECK[kit.name]["stored_one"]
     return print_figures("storage_cap", lambda: measure(kit, args.netlist, args.work, stored_one, args.jobs))
-
-
-def print_figures(program: str, run) -> int:
-    """Print the figures of a measurement as name = value, or its error and exit status 1."""
-    try:
-        figures = run()
-    except (BenchError, kits.KitError, OSError) as error:
-        print(f"{program}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.4g}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -87,9 +87,9 @@ the step named in the status column builds the part and its bench.
        run side by side.
      - stand-in timing, one ngspice thread per run pinned to one core, in
        the budget table
-     - covered by measurement. The projection from it is about 71 minutes
-       on two cores, past the limit, so the benches of steps 5 to 7 must
-       shorten their cycles and starts
+     - covered by measurement. The projection from it, with the models
+       loaded by section (P1), is about 64 minutes on two cores, past the
+       limit, so the benches of steps 5 to 7 must shorten their cycles
    * - B2
      - medium
      - Calibrating all 64 code pairs at three corners on two kits costs about
@@ -235,8 +235,10 @@ builds the part and its bench shows the case.
 Found while building
 --------------------
 
-These came out of the first measurements of the drawn storage cell, which are
-in the design note Storage cell, section Plate tunnelling on SG13G2.
+These came out of the first measurements of the drawn storage cell and of the
+simulation budget, and out of a reuse check of the storage cell kept apart
+from the project (C3). The storage cell's are in the design note Storage cell,
+and the budget's in the budget table.
 
 .. list-table::
    :header-rows: 1
@@ -254,13 +256,15 @@ in the design note Storage cell, section Plate tunnelling on SG13G2.
        0 charges up by 150 mV in 0.42 us at ff_hot, against 10 us of
        retention. A larger capacitor does not help, because the current
        scales with the gate area too.
-     - Open. A thin-oxide plate at a lower voltage gives up most of the
-       stored 1. A thick-oxide capacitor with its plate on VPP holds both
-       levels at about twice the pair area, and its model has no gate
-       current, so it needs foundry data first. The retention step chooses.
-     - hold test of the storage cell at ff_hot, and later the retention
-       bench
-     - open, listed as a miss in signoff/pending
+     - The SG13G2 capacitor is the thick-oxide sg13_hv_nmos with its plate
+       on VPP. The kit table names the oxide and the plate supply, and the
+       loader refuses a thin device where the table asks for thick oxide.
+       The pair grows from 3.08 to 7.68 um2.
+     - hold test of the storage cell at ff_hot on both kits, and later the
+       retention bench
+     - fixed. The hold test gives 68 us for a stored 0 and 59 us for a
+       stored 1 at ff_hot. The model of sg13_hv_nmos carries no gate
+       current, which we have not compared with foundry data
    * - C2
      - low
      - Magic extracts the one-terminal capacitor with extra storage-node
@@ -268,4 +272,29 @@ in the design note Storage cell, section Plate tunnelling on SG13G2.
      - None on our side, because the extraction is the sign-off tool's. The
        storage-capacitance bench reports the node value with it included.
      - storage-capacitance bench
-     - open, listed as tool rows in signoff/pending
+     - open as a caveat in the design note Storage cell. signoff found
+       nothing failing under the two tool rows, so they left
+       signoff/pending
+   * - C3
+     - medium
+     - The storage cell failed DRC when mirrored (y with upper or lower edges
+       meeting, x with plate against plate or tap against tap), and on
+       SKY130 Magic attached the storage-node texts to a node of their own.
+       The SG13G2 pitch was an odd number of grid steps.
+     - Every shape at an edge runs onto it or keeps half its spacing, the
+       pitch is an even number of grid steps, and the texts sit on the
+       diffusion drawing layer.
+     - tiles storage_tile, storage_tile_mirrored and storage_row_mirrored,
+       signed off on both kits, and the label and pitch tests
+     - fixed
+   * - P1
+     - medium
+     - The stand-in timing charged about 6.7 s for every SKY130 ngspice
+       start, because the decks loaded the whole combined library with
+       ``.lib``. That put the CI projection at 71 minutes on two cores.
+     - Every deck loads the models as the sign-off tool writes them, the
+       section's own lines with nested calls written out, through
+       motif_ram.simulation.
+     - model-line tests, and the start cost in the budget table
+     - fixed. A start costs 0.43 CPU s on SKY130 and 0.06 s on SG13G2. The
+       projection is 64 minutes on two cores, still past the limit

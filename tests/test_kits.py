@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -92,7 +93,12 @@ def test_pdk_root_without_the_kit_is_named(monkeypatch, tmp_path):
 
 def test_model_libraries_follow_the_process():
     from motif_ram import simulation
-    lines = simulation.library_lines(kits.load("sg13g2"), "ff")
-    assert len(lines) == 2 and all(line.endswith(" mos_ff") for line in lines)
+    typical = "\n".join(simulation.model_lines(kits.load("sg13g2"), "tt"))
+    fast = "\n".join(simulation.model_lines(kits.load("sg13g2"), "ff"))
+    assert re.search(r"^\.param sg13g2_lv_nmos_ctl\s*=\s*1\.2080$", typical, re.MULTILINE)
+    assert re.search(r"^\.param sg13g2_lv_nmos_ctl\s*=\s*1\.4310$", fast, re.MULTILINE)
+    fast = simulation.model_lines(kits.load("sky130"), "ff")
+    assert any(line.endswith("/continuous/parameters_fet_ff.spice") for line in fast)
+    assert not any(line.endswith("_tt.spice") for line in fast)
     with pytest.raises(kits.KitError, match="no model section"):
-        simulation.library_lines(kits.load("sky130"), "xx")
+        simulation.model_lines(kits.load("sky130"), "xx")

@@ -3,7 +3,6 @@ import math
 import pytest
 
 from benches import plate_oxide
-from motif_ram import kits
 
 
 def test_droop_matches_the_hand_value():
@@ -37,12 +36,3 @@ def test_model_number_reads_or_fails():
     with pytest.raises(plate_oxide.BenchError):
         plate_oxide.model_number("+ tox = 2e-9", "toxo")
 
-
-def test_thick_pair_grows_the_pitch():
-    pair = plate_oxide.thick_pair(kits.load("sg13g2"), 1.86)
-    assert pair["pitch_um"] > pair["old_pitch_um"]
-
-
-def test_thick_pair_needs_the_kit_rules():
-    with pytest.raises(kits.KitError):
-        plate_oxide.thick_pair(kits.load("sky130"), 1.86)

@@ -1,10 +1,11 @@
 import math
+import re
 
 import pytest
 
 from benches import storage_cap
 from motif_ram import kits
-from benches.storage_cap import BenchError
+from motif_ram.simulation import BenchError
 
 CELL = """* storage_cell, extracted by Magic
 .subckt storage_cell BL WL0 WL1 PLATE VSS
@@ -43,7 +44,8 @@ def test_oxide_thickness_fails_when_absent(text, message):
 @pytest.mark.parametrize("kit, text, value", [
     ("sky130", ".subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1\n+ epsrox = 3.9 toxe = 4.148E-9\n.ends\n"
                ".subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b\n+ toxe = 4.2e-9\n.ends\n", 4.148e-9),
-    ("sg13g2", "+ toxo = '2.2404e-09*sg13g2_lv_nmos_toxo'\n+ toxo = '1.9704e-09*sg13g2_lv_pmos_toxo'\n", 2.2404e-9),
+    ("sg13g2", "+ toxo = '7.4256e-09*sg13g2_hv_nmos_toxo'\n+ toxo = '6.945e-09*sg13g2_hv_pmos_toxo'\n"
+               "+ toxo = '2.2404e-09*sg13g2_lv_nmos_toxo'\n", 7.4256e-9),
 ])
 def test_oxide_thickness_reads_the_kit_model_form(kit, text, value):
     assert storage_cap.oxide_thickness(text, KIT_BLOCK[kit], KIT_PATTERN[kit]) == value
@@ -138,44 +140,48 @@ def test_leakage_cases_add_a_grounded_word_line_only_below_ground():
     assert cases["zero_word_line_ground"]["word_line"] == 0.0
 
 
-# parsing ngspice output
-def test_parse_figures():
-    output = "Circuit: deck\nfigure cs_one_ff = 2.69\n figure leak_one_pa = -1.3e+01\nfigure gate_pa = 0\n"
-    figures = storage_cap.parse_figures(output, ["cs_one_ff", "leak_one_pa", "gate_pa"])
-    assert figures == {"cs_one_ff": 2.69, "leak_one_pa": -13.0, "gate_pa": 0.0}
-
-
-@pytest.mark.parametrize("output, message", [
-    ("figure a = 1\n", "missing figures: b"),
-    ("figure a = 1\nfigure b = \n", "missing figures: b"),
-    ("figure a = 1\nfigure b = 1.2.3\n", "cannot read"),
-    ("figure a = 1\nfigure b = nan\n", "not a finite"),
-    ("figure a = 1\nfigure b = inf\n", "not a finite"),
-    ("figure a = 1\nfigure a = 2\nfigure b = 1\n", "twice"),
-    ("Error: unknown subckt: x1\nfigure a = 1\nfigure b = 1\n", "unknown subckt"),
-    ("figure a = 1\nfigure b = 1\nError: &f_1: no such variable.\n", "no such variable"),
-    ("vector i(vx): no such vector\nfigure a = 1\nfigure b = 1\n", "no such vector"),
-    ("doAnalyses: TRAN:  Timestep too small\nfigure a = 1\nfigure b = 1\n", "Timestep too small"),
-])
-def test_parse_figures_fails(output, message):
-    with pytest.raises(BenchError, match=message):
-        storage_cap.parse_figures(output, ["a", "b"])
-
-
 # decks
+TYPICAL = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27, "params": {"vpp": 2.5, "vwll": -0.2}}
+HOT = {"name": "ff_hot", "process": "ff", "vdd": 1.32, "temp": 85, "params": {"vpp": 2.75, "vwll": -0.18}}
+
+
+def plates(deck) -> dict[str, str]:
+    """The node on the plate port of each cell instance."""
+    return {line.split()[0]: line.split()[4] for line in deck.circuit if line.startswith("X")}
+
+
 def test_every_reported_figure_is_echoed():
-    corner = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27, "params": {"vwll": -0.2}}
     kit = kits.load("sg13g2")
-    deck = storage_cap.capacitance_deck(kit, corner, 0.7)
+    deck = storage_cap.capacitance_deck(kit, TYPICAL, 0.7)
     text = deck.text()
-    assert ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" in text
+    assert not re.search(r"^\s*\.lib\b", text, re.IGNORECASE | re.MULTILINE) and "sg13g2_hv_nmos_ctl" in text
     assert len(deck.expected) == 3 * 11
     for name in deck.expected:
         assert f'echo "figure {name} = $&' in text
-    hot = dict(corner, name="ff_hot", process="ff", vdd=1.32, temp=85, params={"vwll": -0.18})
-    deck = storage_cap.leakage_deck(kit, hot, 0.7)
-    assert "mos_ff" in deck.text() and ".temp 85" in deck.text()
+    deck = storage_cap.leakage_deck(kit, HOT, 0.7)
+    assert ".temp 85" in deck.text()
     assert "leak_zero_word_line_ground_pa" in deck.expected
+
+
+@pytest.mark.parametrize("kit, plate", [("sg13g2", "vpp"), ("sky130", "vdd")])
+def test_capacitance_deck_puts_the_plate_on_the_plate_supply(kit, plate):
+    corner = dict(TYPICAL, vdd=1.8, params={"vpp": 3.3, "vwll": 0.0}) if kit == "sky130" else TYPICAL
+    deck = storage_cap.capacitance_deck(kits.load(kit), corner, 0.7)
+    found = plates(deck)
+    assert {found[f"X{method}0"] for method in ("on", "off", "node")} == {plate}
+    assert f"V{plate} {plate} 0 {storage_cap.supplies(corner)[plate]:g}" in deck.circuit
+    assert f"Vplate0 plate0 0 DC {storage_cap.supplies(corner)[plate]:g} AC 1" in deck.circuit
+
+
+def test_leakage_deck_puts_the_plate_on_vpp_on_sg13g2():
+    deck = storage_cap.leakage_deck(kits.load("sg13g2"), HOT, 0.7)
+    assert "Vplate_one plate_one 0 2.75" in deck.circuit
+    assert "Vplate_zero_word_line_ground plate_zero_word_line_ground 0 2.75" in deck.circuit
+    assert "Vplate_one_plate_at_node plate_one_plate_at_node 0 0.7" in deck.circuit
+
+
+def test_supplies_of_a_corner():
+    assert storage_cap.supplies(HOT) == {"vdd": 1.32, "vpp": 2.75, "vwll": -0.18}
 
 
 def test_netlist_of_another_kit_fails(tmp_path):

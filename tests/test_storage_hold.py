@@ -1,10 +1,7 @@
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
-
-from motif_ram import kits
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -13,17 +10,11 @@ import storage_cap  # noqa: E402
 HOLD_US = 10.0
 
 
-@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
-def figures(request, tmp_path_factory):
-    kit = kits.load(request.param)
+@pytest.fixture(scope="module")
+def figures(extracted, tmp_path_factory):
+    kit, netlist, _ = extracted
     work = tmp_path_factory.mktemp(f"hold_{kit.name}")
-    gds = ROOT / "build" / kit.name / "gds" / "storage_cell.gds"
-    assert gds.is_file(), f"{gds} is missing; run make cells KIT={kit.name} first"
-    subprocess.run(["signoff", "extract", f"signoff/ram_{kit.name}.toml", "storage_cell",
-                    "--out", str(work / "log"), "--to", str(work / "net"), "-j", "1"],
-                   cwd=ROOT, check=True, capture_output=True)
-    measured = storage_cap.measure(kit, work / "net" / "storage_cell.spice", work / "sim",
-                                   storage_cap.KIT_DECK[kit.name]["stored_one"], jobs=2)
+    measured = storage_cap.measure(kit, netlist, work, storage_cap.KIT_DECK[kit.name]["stored_one"], jobs=2)
     return kit, dict(measured)
 
 

@@ -2,7 +2,7 @@
 
 motif-ram is a Python library of layout primitives and blocks for a small one-transistor dynamic RAM in plain logic processes. One source builds the same column-sliced macro on SKY130 at 1.8 V and on SG13G2 at 1.2 V. The circuit follows Cherry and Roylance, A One Transistor RAM for MPC Projects (Caltech Conference on VLSI, 1981).
 
-Each bit is a core NMOS pass device and a core NMOS storage capacitor. The capacitor's diffusion is the storage node and its gate is the plate, which sits at VDD, so the channel stays inverted for every stored level from 0 V up to the stored 1 of VR - VT. Two mirrored bits share one bitline contact and one substrate tap, and that pair, storage_cell, is the cell the array places. A column slice puts one charge-transfer sense amplifier between two open bitlines of 64 cells and a dummy each. The word lines come from a bootstrapped NOR decoder on thick-oxide devices.
+Each bit is a core NMOS pass device and an NMOS storage capacitor. The capacitor's diffusion is the storage node and its gate is the plate, so the channel stays inverted for every stored level from 0 V up to the stored 1 of VR - VT. On SKY130 the capacitor is a core device with its plate on VDD. On SG13G2 it is a thick-oxide device with its plate on VPP, because the core oxide there tunnels a stored 0 away within a microsecond at the hot corner. Two mirrored bits share one bitline contact and one substrate tap, and that pair, storage_cell, is the cell the array places. A column slice puts one charge-transfer sense amplifier between two open bitlines of 64 cells and a dummy each. The word lines come from a bootstrapped NOR decoder on thick-oxide devices.
 
 Layouts are drawn with klayout.db from one table per kit (motif_ram/kits/), which holds the layers, the design rules the generators use, the device of each role and the device sizes. Schematics are kit-neutral xschem sheets with a symbol folder per kit.
 
@@ -10,7 +10,10 @@ Layouts are drawn with klayout.db from one table per kit (motif_ram/kits/), whic
 
 | cell | SKY130 | SG13G2 |
 | --- | --- | --- |
-| storage_cell | DRC, LVS and extraction pass | DRC, LVS and extraction pass, but the plate oxide tunnels (a miss in signoff/pending) |
+| storage_cell | DRC, LVS and extraction pass | DRC, LVS and extraction pass |
+| storage_tile, storage_tile_mirrored, storage_row_mirrored | DRC, LVS and extraction pass | DRC, LVS and extraction pass |
+
+The three tiles place storage_cell instances in each way the array may abut the pair (by translation, mirrored in y and mirrored in x), so that the sign-off covers every junction. The planted fault cell_spacing is caught by DRC on both kits.
 
 Everything else in the plan is open and listed in signoff/pending. The storage cell's design and figures are in doc/storage_cell.md.
 
@@ -19,7 +22,7 @@ Everything else in the plan is open and listed in signoff/pending. The storage c
 You need KLayout with its Python module, xschem, ngspice, Magic, netgen, the kits under `$PDK_ROOT` (sky130A and ihp-sg13g2), Python 3.11 and `signoff`, the sign-off command installed on the design machines. Then:
 
 ```
-make cells KIT=sky130     # GDS in build/sky130/gds, netlists in build/sky130/spice
+make cells KIT=sky130     # GDS in build/sky130/gds, schematic netlists in build/sky130/spice
 make cells KIT=sg13g2
 make test                 # builds both kits, runs pytest, signs off both kits, prints signoff/pending
 make storage-cap KIT=sg13g2   # storage capacitance and node leakage of the extracted cell
