@@ -15,21 +15,30 @@ sys.path.insert(0, str(ROOT))
 from motif_ram import kits, simulation  # noqa: E402
 from motif_ram.simulation import BenchError, capacitance, millivolts, print_figures, small_signal  # noqa: E402
 
+# stored 1 of each kit, which is VR - VT at tt
 KIT_DECK = {
-    "sky130": {
-        # stored 1, which is VR - VT at tt
-        "stored_one": 1.1,
-        # oxide of the nfet_01v8 bins, one value for every bin
-        "oxide_file": "sky130A/libs.tech/combined/continuous/models_fet.spice",
-        "oxide_block": r"\.subckt\s+sky130_fd_pr__nfet_01v8\s.*?\.ends",
-        "oxide_pattern": r"\btoxe\s*=\s*([0-9.eE+-]+)",
+    "sky130": {"stored_one": 1.1},
+    "sg13g2": {"stored_one": 0.7},
+}
+
+# where the model files give the oxide of each capacitor device, found by the kit table's model name
+OXIDE = {
+    # one value for every bin
+    "sky130_fd_pr__nfet_01v8": {
+        "file": "sky130A/libs.tech/combined/continuous/models_fet.spice",
+        "block": r"\.subckt\s+sky130_fd_pr__nfet_01v8\s.*?\.ends",
+        "pattern": r"\btoxe\s*=\s*([0-9.eE+-]+)",
     },
-    "sg13g2": {
-        "stored_one": 0.7,
-        # PSP oxide of the thick-oxide capacitor sg13_hv_nmos at tt, where the corner factor is 1
-        "oxide_file": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_parm.lib",
-        "oxide_block": r".*",
-        "oxide_pattern": r"\btoxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_nmos_toxo'",
+    # PSP oxides at tt, where the corner factor is 1
+    "sg13_lv_nmos": {
+        "file": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
+        "block": r".*",
+        "pattern": r"\btoxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_lv_nmos_toxo'",
+    },
+    "sg13_hv_nmos": {
+        "file": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_parm.lib",
+        "block": r".*",
+        "pattern": r"\btoxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_nmos_toxo'",
     },
 }
 
@@ -197,10 +206,13 @@ def leakage_deck(kit: kits.Kit, corner: dict, stored_one: float) -> simulation.D
 
 
 def measure(kit: kits.Kit, netlist: Path, work: Path, stored_one: float, jobs: int) -> list[tuple[str, float]]:
-    syntax = KIT_DECK[kit.name]
+    model = kit.model("storage_capacitor")
+    if model not in OXIDE:
+        raise BenchError(f"no oxide source for the capacitor device {model}")
+    oxide = OXIDE[model]
     text = netlist.read_text()
-    if kit.model("storage_capacitor").lower() not in text.lower():
-        raise BenchError(f"{netlist} does not use {kit.model('storage_capacitor')}; is it from kit {kit.name}?")
+    if model.lower() not in text.lower():
+        raise BenchError(f"{netlist} does not use {model}; is it from kit {kit.name}?")
     root = kits.pdk_path(kit).parent
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{CELL}.spice").write_text(text)
@@ -214,8 +226,7 @@ def measure(kit: kits.Kit, netlist: Path, work: Path, stored_one: float, jobs: i
     cap, leak = results["capacitance"], results["leakage"]
 
     # hand value from the drawn gate
-    thickness = oxide_thickness((root / syntax["oxide_file"]).read_text(),
-                                syntax["oxide_block"], syntax["oxide_pattern"])
+    thickness = oxide_thickness((root / oxide["file"]).read_text(), oxide["block"], oxide["pattern"])
     cell = kit.storage_cell
     gate_area = cell["capacitor_width"] * cell["capacitor_length"]
     hand = oxide_capacitance(thickness) * gate_area

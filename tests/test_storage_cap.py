@@ -16,8 +16,9 @@ X3 BL WL0 sn0 VSS nmos_core w=0.42 l=0.15
 Cw0 BL PLATE 3.6e-17
 .ends storage_cell
 """
-KIT_BLOCK = {kit: deck["oxide_block"] for kit, deck in storage_cap.KIT_DECK.items()}
-KIT_PATTERN = {kit: deck["oxide_pattern"] for kit, deck in storage_cap.KIT_DECK.items()}
+OXIDE = {kit: storage_cap.OXIDE[kits.load(kit).model("storage_capacitor")] for kit in ("sky130", "sg13g2")}
+KIT_BLOCK = {kit: oxide["block"] for kit, oxide in OXIDE.items()}
+KIT_PATTERN = {kit: oxide["pattern"] for kit, oxide in OXIDE.items()}
 
 
 # oxide thickness from a model file
@@ -189,3 +190,12 @@ def test_netlist_of_another_kit_fails(tmp_path):
     netlist.write_text(CELL)
     assert storage_cap.main(["--kit", "sky130", "--netlist", str(netlist), "--work", str(tmp_path / "work")]) == 1
     assert not (tmp_path / "work").exists()
+
+
+def test_capacitor_without_an_oxide_source_fails(tmp_path):
+    kit = kits.load("sg13g2")
+    other = kits.Kit(**{**kit.__dict__, "devices": dict(kit.devices, storage_capacitor="sg13_hv_pmos")})
+    netlist = tmp_path / "storage_cell.spice"
+    netlist.write_text(CELL)
+    with pytest.raises(BenchError, match="no oxide source"):
+        storage_cap.measure(other, netlist, tmp_path / "work", 0.7, jobs=1)

@@ -6,9 +6,9 @@ CI builds and signs off both kits on two cores (taskset -c 0,1). It must finish 
 
 | run | wall time on two cores |
 | --- | --- |
-| .ci/run on a fresh clone, with an empty HOME, under taskset -c 0,1 | 44 s |
+| .ci/run on a fresh clone, with an empty HOME, under taskset -c 0,1 | 77 s |
 
-That run (on 2026-12-20) builds storage_cell on both kits, runs pytest (14 s, of which the hold test of the storage cell is most, with four short ngspice runs a kit) and signs off both kits side by side (DRC, LVS and extraction of storage_cell, about 20 s).
+That run (on 2026-12-20, at the commit that brought the thick-oxide storage cell) installs the Python packages, builds storage_cell and its three tiles on both kits, runs pytest (8.5 s, of which the extraction and hold test of the storage cell are most) and signs off both kits side by side. Each sign-off runs DRC, LVS and extraction of the four cells and the fault cell_spacing, which rebuilds the GDS in a copy and runs DRC again (10 to 15 s a kit).
 
 ## Stand-ins
 
