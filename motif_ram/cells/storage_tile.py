@@ -36,7 +36,7 @@ def ports(tiling: Tiling) -> list[str]:
             + [f"WL{line}" for line in range(2 * tiling.columns)] + ["PLATE", "VSS"])
 
 
-def nets(tiling: Tiling, column: int, row: int) -> dict[str, str]:
+def nets(column: int, row: int) -> dict[str, str]:
     """Tile nets of the pair at (column, row), by storage_cell port."""
     return {"BL": f"BL{row}", "WL0": f"WL{2 * column}", "WL1": f"WL{2 * column + 1}",
             "PLATE": "PLATE", "VSS": "VSS"}
@@ -58,7 +58,7 @@ def draw(kit: Kit, name: str) -> Drawing:
 
             # every piece of plate and substrate carries its label, the rest one label a net
             for metal, port, rect in pair.pins:
-                net = nets(tiling, column, row)[port]
+                net = nets(column, row)[port]
                 if net in labelled and port not in ("PLATE", "VSS"):
                     continue
                 labelled.add(net)
@@ -74,7 +74,7 @@ def netlist(kit: Kit, name: str) -> str:
              f".subckt {name} {' '.join(ports(tiling))}"]
     for row in range(tiling.rows):
         for column in range(tiling.columns):
-            connected = nets(tiling, column, row)
+            connected = nets(column, row)
             lines.append(f"Xpair_{column}_{row} {' '.join(connected[port] for port in storage_cell.PORTS)} "
                          f"{storage_cell.NAME}")
     lines.append(f".ends {name}")
