@@ -1,7 +1,8 @@
 # motif-ram build, one kit at a time: make cells KIT=sky130 or KIT=sg13g2
 KIT ?= sky130
 PYTHON ?= python3
-CELLS := storage_cell
+CELLS := storage_cell sense_amp column
+BENCHES := read margin retention
 BUILD := build/$(KIT)
 
 .PHONY: cells gds spice install test signoff signoff-sky130 signoff-sg13g2 pending storage-cap
@@ -19,10 +20,15 @@ install:
 gds:
 	$(PYTHON) -m motif_ram.build --kit $(KIT) --out $(BUILD)/gds --spice $(BUILD)/spice
 
+# cell netlists, and the column benches as plain decks beside the stimulus each one includes
 spice:
 	@mkdir -p $(BUILD)/spice
 	@for cell in $(CELLS); do \
 	  $(PYTHON) xschem/netlist.py $(KIT) xschem/cells/$$cell.sch $(BUILD)/spice/$$cell.spice || exit 1; \
+	done
+	@for bench in $(BENCHES); do \
+	  $(PYTHON) xschem/netlist.py $(KIT) xschem/tb/$$bench.sch $(BUILD)/spice/$$bench.spice || exit 1; \
+	  $(PYTHON) benches/column_stimulus.py --kit $(KIT) --bench $$bench --out $(BUILD)/spice/$${bench}_stimulus.spice || exit 1; \
 	done
 
 test:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro has been through two design reviews. This table lists
+The plan of the macro has been through three design reviews. This table lists
 what each review found, the fix we adopted and the test or run that will show
 the fix holds. The first review ran no simulation, so its figures are hand
 estimates. Steps refer to the section Order of work of the motif-ram
@@ -152,14 +152,15 @@ the step named in the status column builds the part and its bench.
      - planned, steps 2 and 3 (guard-ring and shield checks) and step 7
        (make macro)
 
-Second review
--------------
+Second round
+------------
 
-The second review (Cases from a second review of the plan, on the project
-tracker) raised six cases. It ran no simulation either, and none of the parts
-the cases concern is built yet. Each rule is written into the reason of the
-part's row in signoff/pending, where it stays until the step named below
-builds the part and its bench shows the case.
+The second round brings together three sources. A review of the plan against
+the specification (Cases from a second review of the plan, on the project
+tracker) raised S1 to S6, the first measurements of the storage cell raised C1
+and P1, and a review of the plan change that followed them raised D1 to D5.
+Figures marked as estimates are hand calculations, and D1 was checked against
+the kits' simulated thresholds.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +168,7 @@ builds the part and its bench shows the case.
 
    * - id
      - severity
-     - case
+     - failing case
      - fix
      - covered by
      - status
@@ -179,8 +180,10 @@ builds the part and its bench shows the case.
      - The slice idles after equalize with PRE low, and the port table gives a
        minimum and a maximum PRE width. The read and margin benches add a read
        after 10 us of idle.
-     - read and margin benches, read after 10 us of idle
-     - not built yet, step 5 (read and margin benches)
+     - read bench, a read after 10 us of idle with PRE low at every corner,
+       and the cycle with the minimum and maximum PRE width in the column's
+       datasheet
+     - on the schematic (issue 7), and on the extracted column in step 4
    * - S2
      - high
      - Codes chosen per process, supply and temperature cannot be used in
@@ -190,7 +193,8 @@ builds the part and its bench shows the case.
        supply and temperature, and every bench of that process uses it. Only
        the replica trip times stay per condition.
      - calibrate tests, and every bench that reads TD or TL
-     - not built yet, step 6 (calibration)
+     - planned, step 6 (replica, trims and calibration). calibrate is not
+       built yet
    * - S3
      - high
      - The retention bench ages the cell but not the opposite dummy it is
@@ -199,9 +203,10 @@ builds the part and its bench shows the case.
      - The bench ages the opposite dummy for the same time in its worst
        bitline state and takes retention from the difference that remains.
        The dummy word lines rest on VWLL.
-     - retention bench, row retention, with the dummy aged alongside the cell
-     - not built yet, step 4 (dummy word-line drivers) and step 5 (retention
-       bench)
+     - retention bench, row retention, with the opposite dummy aged in its
+       own worst bitline state and the dummy word lines on VWLL in the
+       column's testbenches
+     - on the schematic (issue 7)
    * - S4
      - high
      - Every read of the pattern test is merged with a write, so nothing
@@ -209,8 +214,9 @@ builds the part and its bench shows the case.
      - The pattern bench adds read-only cycles with WE low. Each address is
        read at least twice in a row holding a 0 and again holding a 1, and
        every read is checked.
-     - pattern bench, rows pattern and pattern_mismatch
-     - not built yet, step 7 (pattern bench)
+     - pattern bench, two reads in a row with WE low, rows pattern and
+       pattern_mismatch
+     - planned, step 7 (ram16x16 with the pattern bench)
    * - S5
      - medium
      - In precharge every NOR is high, so each M7 ties its word line to VD
@@ -219,7 +225,7 @@ builds the part and its bench shows the case.
      - The port table defines the low level of VD as VWLL. The decoder bench
        checks every word line and the VWLL current during precharge.
      - decoder bench, row wordline_low and the VWLL current in precharge
-     - not built yet, step 4 (decoder bench) and step 7 (macro port table)
+     - planned, step 5 (wl_decoder with the decoder bench)
    * - S6
      - medium
      - In a copy with a planted fault (cap_halved, latch_skew,
@@ -229,27 +235,10 @@ builds the part and its bench shows the case.
      - A faulted copy keeps the committed codes and updates only the digest.
        A fault counts as caught only when its bench prints a figure outside
        the limit.
-     - fault checks of cap_halved, cap_halved_ratio and latch_skew
-     - not built yet, step 5 (faults) and step 6 (calibration digest)
-
-Found while building
---------------------
-
-These came out of the first measurements of the drawn storage cell and of the
-simulation budget, and out of a reuse check of the storage cell kept apart
-from the project (C3). The storage cell's are in the design note Storage cell,
-and the budget's in the budget table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 8 30 30 17 10
-
-   * - id
-     - severity
-     - case
-     - fix
-     - covered by
-     - status
+     - fault checks of cap_halved, cap_halved_ratio and latch_skew, on a
+       faulted copy that keeps the committed codes and trip times
+     - planned, steps 4 and 6 (faults cap_halved, cap_halved_ratio and
+       latch_skew)
    * - C1
      - high
      - On SG13G2 the thin plate oxide tunnels. With the plate at VDD a stored
@@ -265,6 +254,96 @@ and the budget's in the budget table.
      - fixed. The hold test gives 68 us for a stored 0 and 59 us for a
        stored 1 at ff_hot. The model of sg13_hv_nmos carries no gate
        current, which we have not compared with foundry data
+   * - P1
+     - medium
+     - The stand-in timing charged about 6.7 s for every SKY130 ngspice
+       start, because the decks loaded the whole combined library with
+       ``.lib``. That put the CI projection at 71 minutes on two cores.
+     - Every deck loads the models as the sign-off tool writes them, the
+       section's own lines with nested calls written out, through
+       motif_ram.simulation.
+     - model-line tests, and the start cost in the budget table
+     - fixed. A start costs 0.43 CPU s on SKY130 and 0.06 s on SG13G2. The
+       projection is 64 minutes on two cores, still past the limit
+   * - D1
+     - medium
+     - At ss_cold the gate of M7 precharges to VPP less the threshold of M6
+       with body effect. A hand estimate of 1.27 V for that threshold would
+       stall the SG13G2 word line near half of VD. The kits' simulated
+       thresholds with the source high (0.92 V on SG13G2, 1.25 V on SKY130)
+       leave about 0.5 V and 0.3 V of headroom at the end of the pulse with a
+       coupling of 0.85, so the bootstrap holds, but narrowly.
+     - The decoder bench starts by printing the precharge reached and the gate
+       needed at ss_cold. A pre-boost capacitor on the gate of M7 is the
+       fallback, and the pattern test reads through the real decoder.
+     - decoder bench at ss_cold
+     - planned, step 5 (wl_decoder with the decoder bench)
+   * - D2
+     - high
+     - Calibrated to zero slack against 20 mV plus three sigma of the latch
+       offset alone, the margin row ends up near 10 mV. The transfer pair's
+       mismatch also spreads the signal (about 8 mV sigma, estimate), and
+       the worse read loses half a level step.
+     - The required signal is 20 mV plus three sigma of the margin row's own
+       figure plus half a level step.
+     - the margin bench's figure, then the timing bench. Until calibrate
+       exists, the column's shared cycle file holds the required signal that
+       the retention bench uses
+     - partly. The margin bench's figure exists on the schematic (issue 7),
+       and the timing bench comes in step 6
+   * - D3
+     - high
+     - Counted from the bench definitions, margin samples of five cycles and
+       pattern runs of twenty cycles take both kits to about 72 minutes on
+       two cores.
+     - Each margin sample is one transient that holds a priming half cycle
+       and the offset search. Only the read bench, which runs without
+       mismatch, reads after idle, the pattern short form is sized by count,
+       and the budget table counts cycles before we claim the budget fits.
+     - margin bench with one transient a sample, the counted cycles in the
+       budget table, and the CI time under taskset -c 0,1
+     - on the schematic (issue 7), with the budget counted in the budget
+       table
+   * - D4
+     - medium
+     - If a condition with no passing pair fails every bench, one failing
+       crossing at ff drops the ff pair. That blanks four CI rows that may
+       each pass, and the ff fault checks with them.
+     - calibrate always writes the best pair with a pass flag per condition
+       and fails as a check of its own, listing the failing condition with
+       its figure. The benches still print their figures.
+     - calibrate tests
+     - planned, step 6 (replica, trims and calibration)
+   * - D5
+     - low
+     - With the plate on VPP, a floating SG13G2 storage node rises at
+       power-up towards VPP less the capacitor's threshold, about 1.3 V at tt
+       and 1.7 V at ff_hot (estimate). That is above the core device's 1.2 V
+       until its row is accessed, and the replica's cells start there too.
+     - The datasheet gives the supply order and the start-up sequence. A
+       power-up bench follows them and checks the core-device terminals and
+       the replica's first trip.
+     - power-up bench
+     - planned, with wl_decoder and the replica. No step of the order of work
+       names it yet, so it is not yet scheduled
+
+Found while building
+--------------------
+
+These came out of the first measurements of the drawn storage cell (C2) and
+out of a reuse check of the storage cell kept apart from the project (C3).
+Both are in the design note Storage cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+     - status
    * - C2
      - low
      - Magic extracts the one-terminal capacitor with extra storage-node
@@ -287,14 +366,3 @@ and the budget's in the budget table.
      - tiles storage_tile, storage_tile_mirrored and storage_row_mirrored,
        signed off on both kits, and the label and pitch tests
      - fixed
-   * - P1
-     - medium
-     - The stand-in timing charged about 6.7 s for every SKY130 ngspice
-       start, because the decks loaded the whole combined library with
-       ``.lib``. That put the CI projection at 71 minutes on two cores.
-     - Every deck loads the models as the sign-off tool writes them, the
-       section's own lines with nested calls written out, through
-       motif_ram.simulation.
-     - model-line tests, and the start cost in the budget table
-     - fixed. A start costs 0.43 CPU s on SKY130 and 0.06 s on SG13G2. The
-       projection is 64 minutes on two cores, still past the limit

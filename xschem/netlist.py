@@ -23,9 +23,11 @@ class NetlistError(RuntimeError):
 def kit_table(kit: kits.Kit) -> dict[str, str]:
     """Model names and cell sizes under the keys the schematics name."""
     table = {f"model.{role}": kit.model(role) for role in kit.devices}
-    for key, value in kit.storage_cell.items():
-        if isinstance(value, float):
-            table[f"storage_cell.{key}"] = f"{value:g}"
+    for section in ("storage_cell", "sense_amp", "column"):
+        for key, value in getattr(kit, section).items():
+            if isinstance(value, float):
+                table[f"{section}.{key}"] = f"{value:g}"
+    table["storage_cell.plate_supply"] = kit.storage_cell["plate_supply"]
     return table
 
 
@@ -34,7 +36,7 @@ def tcl_array(name: str, table: dict[str, str]) -> str:
     return f"array set {name} {{{items}}}"
 
 
-def run_xschem(kit: kits.Kit, schematic: Path, out_dir: Path) -> Path:
+def run_xschem(kit: kits.Kit, schematic: Path, out_dir: Path, bench: bool = False) -> Path:
     # xschem runs that start together can exit 1 without a netlist when HOME has no
     # .xschem folder, so we make it first and keep undo in memory
     Path(os.environ.get("HOME") or Path.home(), ".xschem").mkdir(parents=True, exist_ok=True)
@@ -43,7 +45,7 @@ def run_xschem(kit: kits.Kit, schematic: Path, out_dir: Path) -> Path:
         "xschem", "-n", "-s", "-q", "-x", "-r",
         "--rcfile", str(XSCHEM_DIR / "xschemrc"),
         "--preinit", f"set motif_kit {kit.name}; {tcl_array('motif_table', kit_table(kit))}",
-        "--tcl", "set undo_type memory; set top_is_subckt 1",
+        "--tcl", f"set undo_type memory; set top_is_subckt {0 if bench else 1}",
         "-o", str(out_dir), "-N", netlist.name,
         str(schematic),
     ]
@@ -58,19 +60,26 @@ def run_xschem(kit: kits.Kit, schematic: Path, out_dir: Path) -> Path:
     return netlist
 
 
-def clean(text: str, cell: str, kit: kits.Kit) -> str:
-    """Check the subcircuit and drop the comments that name machine paths."""
+def clean(text: str, cell: str, kit: kits.Kit, bench: bool = False) -> str:
+    """Check the subcircuit, or the testbench deck, and drop the comments that name machine paths."""
     lines = [line for line in text.splitlines() if not re.match(r"\*\* (sch|sym)_path:", line)]
-    if not any(re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I) for line in lines):
-        raise NetlistError(f"netlist has no .subckt {cell}")
-    if not any(re.match(r"\.ends\b", line, re.I) for line in lines):
-        raise NetlistError(f"netlist has no .ends for {cell}")
+    if bench:
+        if not any(re.match(r"\.end\s*$", line, re.I) for line in lines):
+            raise NetlistError(f"testbench {cell} has no .end")
+        if not any(re.match(r"x\S*\s", line, re.I) for line in lines):
+            raise NetlistError(f"testbench {cell} instantiates no cell")
+    else:
+        if not any(re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I) for line in lines):
+            raise NetlistError(f"netlist has no .subckt {cell}")
+        if not any(re.match(r"\.ends\b", line, re.I) for line in lines):
+            raise NetlistError(f"netlist has no .ends for {cell}")
     # A failed tcleval in a symbol format leaves a bare '?' or the raw '?1 net' pin list
     for line in lines:
         if line.strip() == "?" or re.search(r"(^|\s)\?\d", line):
             raise NetlistError(f"a device line did not evaluate (role, width or length missing "
                                f"from the instance or from kit {kit.name}): {line!r}")
-    return "\n".join([f"* {cell} for kit {kit.name}", *lines]) + "\n"
+    title = f"* {cell} bench of the column for kit {kit.name}" if bench else f"* {cell} for kit {kit.name}"
+    return "\n".join([title, *lines]) + "\n"
 
 
 def netlist(kit_name: str, schematic: Path, out: Path) -> None:
@@ -80,9 +89,11 @@ def netlist(kit_name: str, schematic: Path, out: Path) -> None:
     schematic = schematic.resolve()
     if not schematic.is_file():
         raise NetlistError(f"no schematic {schematic}")
+    # testbenches live in their own folder and netlist as a whole deck
+    bench = schematic.parent.name == "tb"
     with tempfile.TemporaryDirectory(prefix="netlist_") as scratch:
-        raw = run_xschem(kit, schematic, Path(scratch))
-        text = clean(raw.read_text(), schematic.stem, kit)
+        raw = run_xschem(kit, schematic, Path(scratch), bench)
+        text = clean(raw.read_text(), schematic.stem, kit, bench)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
 

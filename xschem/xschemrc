@@ -19,3 +19,12 @@ proc kit_value {key} {
   global motif_table
   return $motif_table($key)
 }
+
+# Junction cards for kits whose models default to no junction: a diffusion of the
+# given length beyond the gate on each side, or none for a capacitor, which has no diffusion of its own
+proc junction_cards {width length} {
+  if {$length eq "none"} { return "ad=0 as=0 pd=0 ps=0" }
+  set area [format %.4g [expr {$width * $length}]]
+  set perimeter [format %.4g [expr {2 * ($width + $length)}]]
+  return "ad=$area as=$area pd=$perimeter ps=$perimeter"
+}

@@ -30,6 +30,14 @@ THICK_CAPACITOR_RULES = (
 )
 LAYERS = ("diffusion", "diffusion_label", "tap", "poly", "contact", "p_implant", "nwell", "thick_oxide", "local", "local_label", "boundary")
 STORAGE_CELL = ("pass_width", "pass_length", "capacitor_width", "capacitor_length")
+SENSE_AMP = (
+    "transfer_width", "transfer_length", "latch_width", "latch_length", "latch_pmos_width", "latch_pmos_length",
+    "precharge_width", "precharge_length", "small_tail_width", "small_tail_length",
+    "large_tail_width", "large_tail_length", "equalize_width", "equalize_length", "write_width", "write_length",
+    "logic_nmos_width", "logic_pmos_width", "logic_length", "output_nmos_width", "output_pmos_width",
+)
+COLUMN = ("reference_voltage", "sense_delay_tt", "sense_delay_ss", "sense_delay_ff", "bitline_wire_capacitance",
+          "required_signal")
 # device role that each capacitor oxide names
 CAPACITOR_OXIDE = {"thin": "core_nmos", "thick": "thick_nmos"}
 CUT_RULES = ("size", "space", "enclosure_below", "enclosure_below_end", "enclosure_above", "enclosure_above_end")
@@ -53,6 +61,8 @@ class Kit:
     devices: dict
     simulation: dict
     storage_cell: dict
+    sense_amp: dict
+    column: dict
     path: Path = field(compare=False)
 
     def layer(self, role: str) -> tuple[int, int]:
@@ -202,5 +212,17 @@ def _build(table: dict, path: Path) -> Kit:
                        f"storage_cell.capacitor_oxide = {cell['capacitor_oxide']!r} asks for "
                        f"devices.{oxide_role} ({devices[oxide_role]!r})")
 
+    sense_amp = _numbers(table, "sense_amp", SENSE_AMP)
+    column = _numbers(table, "column", COLUMN)
+    for key, value in (*sense_amp.items(), *column.items()):
+        if value <= 0:
+            raise KitError(f"kit table: {key} is not positive: {value!r}")
+
     return Kit(table["name"], table["signoff_kit"], table["pdk"], table["model_prefix"], grid, supplies,
-               layers, wiring, rules, devices, simulation, cell, path)
+               layers, wiring, rules, devices, simulation, cell, sense_amp, column, path)
+
+
+def _numbers(table: dict, name: str, keys) -> dict:
+    section = _section(table, name)
+    _require(name, section, keys)
+    return {key: _number(name, key, value) for key, value in section.items()}

@@ -31,9 +31,9 @@ C {ipin.sym} 100 80 0 0 {name=p3 lab=WL1}
 C {ipin.sym} 300 -170 0 0 {name=p4 lab=PLATE}
 C {iopin.sym} 100 250 2 0 {name=p5 lab=VSS}
 C {nmos_role.sym} 200 -80 2 1 {name=pass0 role=pass width=storage_cell.pass_width length=storage_cell.pass_length}
-C {nmos_role.sym} 360 -170 0 0 {name=capacitor0 role=storage_capacitor width=storage_cell.capacitor_width length=storage_cell.capacitor_length}
+C {nmos_role.sym} 360 -170 0 0 {name=capacitor0 role=storage_capacitor width=storage_cell.capacitor_width length=storage_cell.capacitor_length junction=none}
 C {nmos_role.sym} 200 80 0 0 {name=pass1 role=pass width=storage_cell.pass_width length=storage_cell.pass_length}
-C {nmos_role.sym} 360 170 2 1 {name=capacitor1 role=storage_capacitor width=storage_cell.capacitor_width length=storage_cell.capacitor_length}
+C {nmos_role.sym} 360 170 2 1 {name=capacitor1 role=storage_capacitor width=storage_cell.capacitor_width length=storage_cell.capacitor_length junction=none}
 C {lab_pin.sym} 260 -80 0 1 {name=l1 lab=VSS}
 C {lab_pin.sym} 260 80 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 380 -170 0 1 {name=l3 lab=VSS}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=nmos
-format="tcleval(X@name @pinlist [kit_value model.@role ] L=[kit_value @length ] W=[kit_value @width ] nf=1 m=1)"
-template="name=M1 role=core_nmos"
+format="tcleval(X@name @pinlist [kit_value model.@role ] L=[kit_value @length ] W=[kit_value @width ] [junction_cards [kit_value @width ] @junction ] nf=1 m=1)"
+template="name=M1 role=core_nmos junction=0.29"
 }
 V {}
 S {}

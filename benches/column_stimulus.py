@@ -1,0 +1,350 @@
+#!/usr/bin/env python3
+"""Stimulus of the column benches: sources and event times for a sequence of column cycles."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from motif_ram import kits  # noqa: E402
+
+CYCLE_FILE = Path(__file__).with_name("column_cycle.toml")
+ROWS = 64
+SIDES = {"left": "L", "right": "R"}
+CONTROLS = ("PRE", "EQ", "WE", "DIN", "SENSE_SMALL", "SENSE_LARGE")
+# the window at the start of every sequence in which the margin bench runs its latch-only steps
+LATCH_WINDOW = 3.0
+# hold time of the retention bench, ns
+RETENTION_HOLD = 10000.0
+
+
+class StimulusError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cycle:
+    period: float
+    edge: float
+    word_line_edge: float
+    precharge_width: float
+    precharge_width_min: float
+    precharge_width_max: float
+    word_line_gap: float
+    large_tail_delay: float
+    word_line_fall: float
+    equalize_start: float
+    dummy_fall: float
+
+    @property
+    def word_line_rise(self) -> float:
+        return self.precharge_width + self.word_line_gap
+
+    @property
+    def word_line_half(self) -> float:
+        """Time at which the word line crosses half its swing."""
+        return self.word_line_rise + self.word_line_edge / 2
+
+
+def load_cycle(path: Path = CYCLE_FILE) -> Cycle:
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise StimulusError(f"cycle file {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise StimulusError(f"cycle file {path}: {error}") from None
+    names = [field.name for field in fields(Cycle)]
+    missing = [name for name in names if name not in table]
+    unknown = [name for name in table if name not in names]
+    if missing or unknown:
+        raise StimulusError(f"cycle file {path}: missing {missing or 'nothing'}, unknown {unknown or 'nothing'}")
+    for name, value in table.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise StimulusError(f"cycle file {path}: {name} is not a positive number: {value!r}")
+    cycle = Cycle(**{name: float(table[name]) for name in names})
+    if not cycle.precharge_width_min <= cycle.precharge_width <= cycle.precharge_width_max:
+        raise StimulusError("cycle file: precharge_width lies outside its minimum and maximum")
+    order = [cycle.precharge_width, cycle.word_line_rise, cycle.word_line_fall, cycle.equalize_start,
+             cycle.dummy_fall, cycle.period]
+    if any(later <= earlier for earlier, later in zip(order, order[1:])):
+        raise StimulusError(f"cycle file: the phase edges are out of order: {order}")
+    return cycle
+
+
+@dataclass(frozen=True)
+class Operation:
+    """One column cycle: a read or write of a row, a ratio probe, or an idle time."""
+
+    kind: str
+    side: str = "left"
+    row: int | None = None
+    data: int | None = None
+    label: str = ""
+    duration: float = 0.0
+
+
+def read(side, row, label):
+    return Operation("read", side, row, None, label)
+
+
+def write(side, row, data, label):
+    return Operation("write", side, row, data, label)
+
+
+def ratio(side, row, label):
+    return Operation("ratio", side, row, None, label)
+
+
+def idle(duration, label=""):
+    return Operation("idle", duration=duration, label=label)
+
+
+def hold(side_high, duration, label):
+    """The latch set with the bitline of side_high at VR - VT and the other at 0, for the duration, with every word line low."""
+    return Operation("hold", side_high, None, None, label, duration)
+
+
+class Signal:
+    """A piecewise-linear source built from pulses, with times in ns that may add the corner's sense delay."""
+
+    def __init__(self, low: str, high: str):
+        self.low, self.high = low, high
+        self.pulses: list[tuple[float, float, float, bool]] = []
+
+    def pulse(self, start: float, stop: float, edge: float, sensed: bool = False):
+        self.pulses.append((start, stop, edge, sensed))
+
+    def points(self, sense_delays: tuple[float, float]) -> list[tuple[str, str]]:
+        self.pulses.sort()
+        # both the shortest and the longest sense delay must keep the points in order
+        for delay in sense_delays:
+            times = [0.0]
+            for start, stop, edge, sensed in self.pulses:
+                shift = delay if sensed else 0.0
+                times += [start + shift, start + shift + edge, stop, stop + edge]
+            if any(later <= earlier for earlier, later in zip(times, times[1:])):
+                raise StimulusError(f"pulses overlap at a sense delay of {delay} ns: {self.pulses}")
+        found = [("0", self.low)]
+        for start, stop, edge, sensed in self.pulses:
+            rise = f"{{{start:g}n + sense_delay}}" if sensed else f"{start:g}n"
+            top = f"{{{start + edge:g}n + sense_delay}}" if sensed else f"{start + edge:g}n"
+            found += [(rise, self.low), (top, self.high), (f"{stop:g}n", self.high), (f"{stop + edge:g}n", self.low)]
+        return found
+
+
+def card(name: str, node: str, points: list[tuple[str, str]]) -> str:
+    text = " ".join(f"{time} {level}" for time, level in points)
+    return f"{name} {node} 0 PWL({text})"
+
+
+def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
+    """The sources and event-time parameters of one sequence, as SPICE lines."""
+    logic = {name: Signal("0", "{vdd}") for name in CONTROLS}
+    word = {}
+    for side in SIDES.values():
+        for row in range(ROWS):
+            word[f"WL{side}[{row}]"] = Signal("{vwll}", "{vdd}")
+        word[f"DW{side}"] = Signal("{vwll}", "{vdd}")
+    reference_dips = []
+    events = []
+
+    # latch-only window, then the sequence
+    start = LATCH_WINDOW
+    equalize_from = None
+    sensed = []
+    labels = set()
+    for operation in operations:
+        if operation.label:
+            if operation.label in labels or not operation.label.isidentifier():
+                raise StimulusError(f"operation label {operation.label!r} is not a new name")
+            labels.add(operation.label)
+            events.append((f"t_{operation.label}_start", start))
+        if operation.kind == "idle":
+            if operation.duration <= 0:
+                raise StimulusError("an idle time must be positive")
+            start += operation.duration
+            continue
+        if operation.kind not in ("read", "write", "ratio", "hold"):
+            raise StimulusError(f"unknown operation {operation.kind!r}")
+        if operation.side not in SIDES:
+            raise StimulusError(f"unknown side {operation.side!r}")
+        if operation.row is not None and not 0 <= operation.row < ROWS:
+            raise StimulusError(f"row {operation.row} is outside 0 to {ROWS - 1}")
+        side = SIDES[operation.side]
+        other = SIDES["right" if operation.side == "left" else "left"]
+        rise, fall = start + cycle.word_line_rise, start + cycle.word_line_fall
+        # the bitlines stay shorted, and the transfer gates off, until this cycle starts
+        if equalize_from is not None:
+            logic["EQ"].pulse(equalize_from, start, cycle.edge)
+            equalize_from = None
+
+        if operation.kind == "hold":
+            # precharge, then the write devices set the latch and the tails hold it for the duration
+            if operation.duration <= cycle.word_line_rise:
+                raise StimulusError("a hold must outlast the precharge")
+            logic["PRE"].pulse(start, start + cycle.precharge_width, cycle.edge)
+            end = start + operation.duration
+            logic["WE"].pulse(rise, end, cycle.edge)
+            logic["SENSE_SMALL"].pulse(rise, end, cycle.edge)
+            logic["SENSE_LARGE"].pulse(rise + cycle.large_tail_delay, end, cycle.edge)
+            if operation.side == "left":
+                logic["DIN"].pulse(start + cycle.edge, end, cycle.edge)
+            events += [(f"t_{operation.label}_begin", rise + cycle.large_tail_delay + cycle.edge),
+                       (f"t_{operation.label}_end", end)]
+            # the bitlines are equalized before the next cycle, as after any cycle
+            equalize_from = end + cycle.edge
+            start = end + cycle.period - cycle.equalize_start
+            continue
+
+        if operation.kind == "ratio":
+            # transfer devices off, word line and the opposite dummy word line up, no sense
+            reference_dips.append((start, start + cycle.period - 2 * cycle.edge))
+            if operation.row is not None:
+                word[f"WL{side}[{operation.row}]"].pulse(rise, fall, cycle.word_line_edge)
+            events += [(f"t_{operation.label}_before", rise), (f"t_{operation.label}_after", fall)]
+            start += cycle.period
+            continue
+
+        logic["PRE"].pulse(start, start + cycle.precharge_width, cycle.edge)
+        if operation.row is not None:
+            word[f"WL{side}[{operation.row}]"].pulse(rise, fall, cycle.word_line_edge)
+        word[f"DW{other}"].pulse(rise, start + cycle.dummy_fall, cycle.word_line_edge)
+        logic["SENSE_SMALL"].pulse(start + cycle.word_line_half, fall, cycle.edge, sensed=True)
+        logic["SENSE_LARGE"].pulse(start + cycle.word_line_half + cycle.large_tail_delay, fall, cycle.edge, sensed=True)
+        equalize_from = start + cycle.equalize_start
+        if operation.kind == "write":
+            if operation.data not in (0, 1):
+                raise StimulusError(f"write data must be 0 or 1, not {operation.data!r}")
+            logic["WE"].pulse(rise, fall, cycle.edge)
+            # the right side stores the complement, so DIN follows the left-side level
+            level = operation.data if operation.side == "left" else 1 - operation.data
+            if level:
+                logic["DIN"].pulse(start + cycle.edge, start + cycle.period - 2 * cycle.edge, cycle.edge)
+        if operation.label:
+            sensed.append(operation.label)
+            events += [(f"t_{operation.label}_word", start + cycle.word_line_half),
+                       (f"t_{operation.label}_equalized", start + cycle.dummy_fall + cycle.word_line_edge)]
+        start += cycle.period
+
+    if equalize_from is not None:
+        logic["EQ"].pulse(equalize_from, start, cycle.edge)
+    lines = [f"* stimulus for kit {kit.name}, written by benches/column_stimulus.py from benches/column_cycle.toml",
+             *parameters(kit, cycle)]
+    lines += [f".param {name} = {time:g}n" for name, time in events]
+    lines.append(f".param t_stop = {start:g}n")
+    # A control script cannot read a .param, so each event time also comes in as the level of a source of its own.
+    lines += [f"v_time_{name[2:]} time_{name[2:]} 0 {{{name}}}" for name, _ in events]
+    lines += [f"v_time_{label}_sense time_{label}_sense 0 {{t_{label}_word + sense_delay}}" for label in sensed]
+    lines.append("v_time_period time_period 0 {period}")
+    lines.append("v_required_signal required_signal 0 {required_signal}")
+    delays = (min(kit.column[f"sense_delay_{corner}"] for corner in ("tt", "ss", "ff")),
+              max(kit.column[f"sense_delay_{corner}"] for corner in ("tt", "ss", "ff")))
+    for name, signal in logic.items():
+        lines.append(card(f"v_{name.lower()}", name, latch_window(name, signal.points(delays))))
+    lines.append(card("v_reference", "VR", reference_points(reference_dips, cycle.edge)))
+    for name, signal in word.items():
+        node = name
+        source = "v_" + name.lower().replace("[", "_").replace("]", "")
+        if signal.pulses:
+            lines.append(card(source, node, signal.points(delays)))
+        else:
+            lines.append(f"{source} {node} 0 dc {{vwll}}")
+    return "\n".join(lines) + "\n"
+
+
+def reference_points(dips: list[tuple[float, float]], edge: float) -> list[tuple[str, str]]:
+    """VR at its level but in the latch-only window and in the ratio probes, where it is at 0."""
+    level, off = "{reference_level}", "{reference_level * (1 - latch_only)}"
+    points = [("0", off), (f"{LATCH_WINDOW:g}n", off), (f"{LATCH_WINDOW + edge:g}n", level)]
+    for start, stop in dips:
+        points += [(f"{start:g}n", level), (f"{start + edge:g}n", "0"), (f"{stop:g}n", "0"), (f"{stop + edge:g}n", level)]
+    return points
+
+
+def latch_window(name: str, points: list[tuple[str, str]]) -> list[tuple[str, str]]:
+    """Sources that the latch-only steps of the margin bench set differently at the start of a sequence."""
+    if name == "PRE":
+        # high from 0 in a sequence, low in a latch-only step
+        off = "{vdd * (1 - latch_only)}"
+        return [("0", off), (points[1][0], off), *points[2:]]
+    if name in ("SENSE_SMALL", "SENSE_LARGE"):
+        delay = 0.2 if name == "SENSE_SMALL" else 0.2 + 0.5
+        return [("0", "0"), (f"{delay:g}n", "0"), (f"{delay + 0.2:g}n", "{vdd * latch_only}"),
+                (f"{LATCH_WINDOW - 0.4:g}n", "{vdd * latch_only}"), (f"{LATCH_WINDOW - 0.2:g}n", "0"), *points[1:]]
+    return points
+
+
+def parameters(kit: kits.Kit, cycle: Cycle) -> list[str]:
+    nominal = kit.supplies["vdd"]
+    column = kit.column
+    plate = "{vdd}" if kit.storage_cell["plate_supply"] == "vdd" else "{vpp}"
+    supplies = kit.supplies
+    # A deck learns its corner only through vdd and the corner parameters, and each process corner
+    # of the specification has its own supply, so the sense delay is chosen by the supply.
+    return [
+        # defaults for a run by hand; the sign-off tool sets the corner's own after these
+        f".param vdd = {supplies['vdd']:g} vpp = {supplies['vpp']:g} vwll = {supplies['vwll']:g}",
+        ".param latch_only = 0",
+        f".param reference_level = {column['reference_voltage']:g}",
+        f".param plate_level = {plate}",
+        f".param sense_delay = {{vdd < {0.95 * nominal:.4g} ? {column['sense_delay_ss']:g}n : "
+        f"vdd > {1.05 * nominal:.4g} ? {column['sense_delay_ff']:g}n : {column['sense_delay_tt']:g}n}}",
+        f".param period = {cycle.period:g}n",
+        f".param bitline_wire = {column['bitline_wire_capacitance']:g}f",
+        f".param required_signal = {column['required_signal']:g}m",
+    ]
+
+
+SEQUENCES = {
+    "read": [
+        write("left", 5, 1, "prime"),
+        read("left", 9, "zero"),
+        read("left", 5, "one"),
+        idle(10000.0, "idle_zero"),
+        read("left", 9, "idle_zero_read"),
+        idle(10000.0, "idle_one"),
+        read("left", 5, "idle_one_read"),
+        ratio("left", 9, "ratio_zero"),
+        read("left", 5, "refresh"),
+        ratio("left", 5, "ratio_one"),
+    ],
+    "margin": [
+        write("left", 5, 1, "prime"),
+        read("left", 9, "zero"),
+        read("left", 5, "one"),
+    ],
+    "retention": [
+        write("left", 9, 0, "write_zero"),
+        hold("left", RETENTION_HOLD, "hold_zero"),
+        read("left", 9, "zero"),
+        write("left", 5, 1, "write_one"),
+        hold("right", RETENTION_HOLD, "hold_one"),
+        read("left", 5, "one"),
+    ],
+}
+
+
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--bench", required=True, choices=sorted(SEQUENCES))
+    parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--cycle", type=Path, default=CYCLE_FILE)
+    args = parser.parse_args(argv)
+    try:
+        text = stimulus(kits.load(args.kit), load_cycle(args.cycle), SEQUENCES[args.bench])
+    except (kits.KitError, StimulusError) as error:
+        print(f"column_stimulus.py: {error}", file=sys.stderr)
+        return 1
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
