@@ -36,6 +36,7 @@ test:
 	$(MAKE) cells KIT=sg13g2
 	$(PYTHON) -m pytest -q
 	$(MAKE) -j2 --output-sync=target signoff
+	$(PYTHON) -m pytest -q -m after_signoff
 	@$(MAKE) --no-print-directory pending
 
 signoff: signoff-sky130 signoff-sg13g2

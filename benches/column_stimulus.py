@@ -69,7 +69,8 @@ def load_cycle(path: Path = CYCLE_FILE) -> Cycle:
     cycle = Cycle(**{name: float(table[name]) for name in names})
     if not cycle.precharge_width_min <= cycle.precharge_width <= cycle.precharge_width_max:
         raise StimulusError("cycle file: precharge_width lies outside its minimum and maximum")
-    order = [cycle.precharge_width, cycle.word_line_rise, cycle.word_line_fall, cycle.equalize_start,
+    order = [cycle.precharge_width_max, cycle.precharge_width_max + cycle.word_line_gap, cycle.word_line_fall,
+             cycle.equalize_start,
              cycle.dummy_fall, cycle.period]
     if any(later <= earlier for earlier, later in zip(order, order[1:])):
         raise StimulusError(f"cycle file: the phase edges are out of order: {order}")
@@ -86,14 +87,21 @@ class Operation:
     data: int | None = None
     label: str = ""
     duration: float = 0.0
+    # PRE width of the cycle: the cycle file's nominal, minimum or maximum
+    precharge: str = "nominal"
 
 
-def read(side, row, label):
-    return Operation("read", side, row, None, label)
+def read(side, row, label, precharge="nominal"):
+    return Operation("read", side, row, None, label, precharge=precharge)
 
 
 def write(side, row, data, label):
     return Operation("write", side, row, data, label)
+
+
+def window(side, row, label):
+    """A read with both tails held off, which shows the latch signal as the charge transfer develops it."""
+    return Operation("window", side, row, None, label)
 
 
 def ratio(side, row, label):
@@ -131,9 +139,9 @@ class Signal:
                 raise StimulusError(f"pulses overlap at a sense delay of {delay} ns: {self.pulses}")
         found = [("0", self.low)]
         for start, stop, edge, sensed in self.pulses:
-            rise = f"{{{start:g}n + sense_delay}}" if sensed else f"{start:g}n"
-            top = f"{{{start + edge:g}n + sense_delay}}" if sensed else f"{start + edge:g}n"
-            found += [(rise, self.low), (top, self.high), (f"{stop:g}n", self.high), (f"{stop + edge:g}n", self.low)]
+            rise = f"{{{start:.12g}n + sense_delay}}" if sensed else f"{start:.12g}n"
+            top = f"{{{start + edge:.12g}n + sense_delay}}" if sensed else f"{start + edge:.12g}n"
+            found += [(rise, self.low), (top, self.high), (f"{stop:.12g}n", self.high), (f"{stop + edge:.12g}n", self.low)]
         return found
 
 
@@ -153,6 +161,11 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
     reference_dips = []
     events = []
 
+    # the first cycle precharges from the end of the latch-only window
+    first = next((operation.kind for operation in operations), None)
+    if first not in ("read", "write", "hold", "window"):
+        raise StimulusError(f"a sequence starts with a read, write, window or hold, not {first!r}")
+
     # latch-only window, then the sequence
     start = LATCH_WINDOW
     equalize_from = None
@@ -169,7 +182,7 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
                 raise StimulusError("an idle time must be positive")
             start += operation.duration
             continue
-        if operation.kind not in ("read", "write", "ratio", "hold"):
+        if operation.kind not in ("read", "write", "ratio", "hold", "window"):
             raise StimulusError(f"unknown operation {operation.kind!r}")
         if operation.side not in SIDES:
             raise StimulusError(f"unknown side {operation.side!r}")
@@ -177,7 +190,12 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
             raise StimulusError(f"row {operation.row} is outside 0 to {ROWS - 1}")
         side = SIDES[operation.side]
         other = SIDES["right" if operation.side == "left" else "left"]
-        rise, fall = start + cycle.word_line_rise, start + cycle.word_line_fall
+        widths = {"nominal": cycle.precharge_width, "min": cycle.precharge_width_min, "max": cycle.precharge_width_max}
+        if operation.precharge not in widths:
+            raise StimulusError(f"PRE width {operation.precharge!r} is not one of {', '.join(widths)}")
+        width = widths[operation.precharge]
+        rise, fall = start + width + cycle.word_line_gap, start + cycle.word_line_fall
+        half = rise + cycle.word_line_edge / 2
         # the bitlines stay shorted, and the transfer gates off, until this cycle starts
         if equalize_from is not None:
             logic["EQ"].pulse(equalize_from, start, cycle.edge)
@@ -185,8 +203,8 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
 
         if operation.kind == "hold":
             # precharge, then the write devices set the latch and the tails hold it for the duration
-            if operation.duration <= cycle.word_line_rise:
-                raise StimulusError("a hold must outlast the precharge")
+            if operation.duration <= cycle.word_line_rise + cycle.large_tail_delay + 2 * cycle.edge:
+                raise StimulusError("a hold must outlast the precharge and the start of both tails")
             logic["PRE"].pulse(start, start + cycle.precharge_width, cycle.edge)
             end = start + operation.duration
             logic["WE"].pulse(rise, end, cycle.edge)
@@ -202,7 +220,7 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
             continue
 
         if operation.kind == "ratio":
-            # transfer devices off, word line and the opposite dummy word line up, no sense
+            # transfer devices off and the word line up, with no sense and no dummy
             reference_dips.append((start, start + cycle.period - 2 * cycle.edge))
             if operation.row is not None:
                 word[f"WL{side}[{operation.row}]"].pulse(rise, fall, cycle.word_line_edge)
@@ -210,15 +228,16 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
             start += cycle.period
             continue
 
-        logic["PRE"].pulse(start, start + cycle.precharge_width, cycle.edge)
+        logic["PRE"].pulse(start, start + width, cycle.edge)
         if operation.row is not None:
             word[f"WL{side}[{operation.row}]"].pulse(rise, fall, cycle.word_line_edge)
         word[f"DW{other}"].pulse(rise, start + cycle.dummy_fall, cycle.word_line_edge)
-        logic["SENSE_SMALL"].pulse(start + cycle.word_line_half, fall, cycle.edge, sensed=True)
-        logic["SENSE_LARGE"].pulse(start + cycle.word_line_half + cycle.large_tail_delay, fall, cycle.edge, sensed=True)
+        if operation.kind != "window":
+            logic["SENSE_SMALL"].pulse(half, fall, cycle.edge, sensed=True)
+            logic["SENSE_LARGE"].pulse(half + cycle.large_tail_delay, fall, cycle.edge, sensed=True)
         equalize_from = start + cycle.equalize_start
         if operation.kind == "write":
-            if operation.data not in (0, 1):
+            if type(operation.data) is not int or operation.data not in (0, 1):
                 raise StimulusError(f"write data must be 0 or 1, not {operation.data!r}")
             logic["WE"].pulse(rise, fall, cycle.edge)
             # the right side stores the complement, so DIN follows the left-side level
@@ -227,7 +246,7 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
                 logic["DIN"].pulse(start + cycle.edge, start + cycle.period - 2 * cycle.edge, cycle.edge)
         if operation.label:
             sensed.append(operation.label)
-            events += [(f"t_{operation.label}_word", start + cycle.word_line_half),
+            events += [(f"t_{operation.label}_word", half),
                        (f"t_{operation.label}_equalized", start + cycle.dummy_fall + cycle.word_line_edge)]
         start += cycle.period
 
@@ -235,8 +254,8 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
         logic["EQ"].pulse(equalize_from, start, cycle.edge)
     lines = [f"* stimulus for kit {kit.name}, written by benches/column_stimulus.py from benches/column_cycle.toml",
              *parameters(kit, cycle)]
-    lines += [f".param {name} = {time:g}n" for name, time in events]
-    lines.append(f".param t_stop = {start:g}n")
+    lines += [f".param {name} = {time:.12g}n" for name, time in events]
+    lines.append(f".param t_stop = {start:.12g}n")
     # A control script cannot read a .param, so each event time also comes in as the level of a source of its own.
     lines += [f"v_time_{name[2:]} time_{name[2:]} 0 {{{name}}}" for name, _ in events]
     lines += [f"v_time_{label}_sense time_{label}_sense 0 {{t_{label}_word + sense_delay}}" for label in sensed]
@@ -260,9 +279,13 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
 def reference_points(dips: list[tuple[float, float]], edge: float) -> list[tuple[str, str]]:
     """VR at its level but in the latch-only window and in the ratio probes, where it is at 0."""
     level, off = "{reference_level}", "{reference_level * (1 - latch_only)}"
-    points = [("0", off), (f"{LATCH_WINDOW:g}n", off), (f"{LATCH_WINDOW + edge:g}n", level)]
+    points = [("0", off), (f"{LATCH_WINDOW:.12g}n", off), (f"{LATCH_WINDOW + edge:.12g}n", level)]
+    last = LATCH_WINDOW + edge
     for start, stop in dips:
-        points += [(f"{start:g}n", level), (f"{start + edge:g}n", "0"), (f"{stop:g}n", "0"), (f"{stop + edge:g}n", level)]
+        if start <= last:
+            raise StimulusError(f"a ratio probe at {start} ns comes before VR has settled at {last} ns")
+        last = stop + edge
+        points += [(f"{start:.12g}n", level), (f"{start + edge:.12g}n", "0"), (f"{stop:.12g}n", "0"), (f"{stop + edge:.12g}n", level)]
     return points
 
 
@@ -305,10 +328,14 @@ SEQUENCES = {
         write("left", 5, 1, "prime"),
         read("left", 9, "zero"),
         read("left", 5, "one"),
+        # the first reads after an idle also take the shortest and the longest PRE
         idle(10000.0, "idle_zero"),
-        read("left", 9, "idle_zero_read"),
+        read("left", 9, "idle_zero_read", precharge="min"),
         idle(10000.0, "idle_one"),
-        read("left", 5, "idle_one_read"),
+        read("left", 5, "idle_one_read", precharge="max"),
+        window("left", 9, "window_zero"),
+        window("left", 5, "window_one"),
+        write("left", 9, 0, "rewrite"),
         ratio("left", 9, "ratio_zero"),
         read("left", 5, "refresh"),
         ratio("left", 5, "ratio_one"),

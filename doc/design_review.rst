@@ -1,18 +1,21 @@
 Design review
 =============
 
-The plan of the macro has been through three design reviews. This table lists
-what each review found, the fix we adopted and the test or run that will show
-the fix holds. The first review ran no simulation, so its figures are hand
-estimates. Steps refer to the section Order of work of the motif-ram
+The plan of the macro has been through three design reviews, and the first
+measurements and the building of the storage cell turned up more cases. The
+tables below list each case, the fix we adopted, the test or run that covers
+it and where that stands. The first review ran no simulation, so its figures
+are hand estimates. Steps refer to the section Order of work of the motif-ram
 architecture.
 
 First review
 ------------
 
-Every finding of the first review was fixed in the plan. Only B1 is covered so
-far, by the stand-in timing in the budget table. The others are covered when
-the step named in the status column builds the part and its bench.
+Every finding of the first review was fixed in the plan. B1 is covered by the
+stand-in timing in the budget table. R5, B3 and L2, and R2 in part, are covered
+by the column benches on the schematic, which run again on the extracted column
+in step 4. The others are covered when the step named in the status column
+builds the part and its bench.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +36,7 @@ the step named in the status column builds the part and its bench.
        VPP (3.3 V on SKY130, 2.5 V on SG13G2). The specification gains rows
        wordline_high and wordline_low at every corner.
      - decoder bench, rows wordline_high and wordline_low
-     - planned, step 4 (wl_decoder with the decoder bench)
+     - planned, step 5 (wl_decoder with the decoder bench)
    * - R2
      - high
      - The dummy word lines fell with VD. After a read of 0 on the left the
@@ -44,8 +47,11 @@ the step named in the status column builds the part and its bench.
        real equalize and prints it.
      - margin bench with the dummy level printed at every corner, and the
        pattern bench
-     - planned, step 4 (dummy word-line drivers), step 5 (margin bench) and
-       step 7 (pattern bench)
+     - partly. The margin bench prints the dummy level after a real equalize
+       on the schematic (issue 7), at tt with 40 samples on both kits, and on
+       the extracted column in step 4. The dummy word-line drivers come in
+       step 5 (wl_decoder with the decoder bench) and the pattern bench in
+       step 7 (ram16x16 with the pattern bench)
    * - R3
      - high
      - The replica bitline idles at VR - VT and moves only 30 to 60 mV, which
@@ -66,7 +72,8 @@ the step named in the status column builds the part and its bench.
        still passes keeps release = true and gets a ``miss:`` row.
      - fault checks of cap_halved, cap_halved_ratio and latch_skew, and the
        hand calculation
-     - planned, step 5 (column benches with the three faults)
+     - planned, step 4 (column benches on the extracted column, with the
+       three faults)
    * - R5
      - medium
      - A ratio taken from the bitline dip reads high because the transfer
@@ -75,7 +82,7 @@ the step named in the status column builds the part and its bench.
      - We measure with the transfer devices held off and compare once with a
        hand sum of the extracted capacitances.
      - read bench, row bitline_ratio, and the hand check in the tests
-     - planned, step 5 (read bench)
+     - on the schematic (issue 7), and on the extracted column in step 4
    * - B1
      - high
      - The pattern short form and three Monte Carlo runs of 40 samples come to
@@ -89,7 +96,8 @@ the step named in the status column builds the part and its bench.
        the budget table
      - covered by measurement. The projection from it, with the models
        loaded by section (P1), is about 64 minutes on two cores, past the
-       limit, so the benches of steps 5 to 7 must shorten their cycles
+       limit, so the column benches of steps 2 and 4 and the benches of
+       steps 5 to 7 must shorten their cycles
    * - B2
      - medium
      - Calibrating all 64 code pairs at three corners on two kits costs about
@@ -99,7 +107,7 @@ the step named in the status column builds the part and its bench.
        and the delay code by bisection, in one ngspice start per condition,
        and the 40-sample row checks only the chosen code.
      - calibrate tests and the timing of make calibrate
-     - planned, step 6 (calibration)
+     - planned, step 6 (replica, trims and calibration)
    * - B3
      - high
      - On SG13G2 a 20 fF cell that may droop by 150 mV holds for only about
@@ -110,7 +118,7 @@ the step named in the status column builds the part and its bench.
        0 and a 1 against the worst bitline state and includes the gate
        current of the capacitor.
      - retention bench, row retention at 85 C
-     - planned, step 5 (retention bench)
+     - on the schematic (issue 7), and on the extracted column in step 4
    * - B4
      - medium
      - The full pattern form of about 290 cycles takes about an hour a run,
@@ -128,7 +136,8 @@ the step named in the status column builds the part and its bench.
        an amount that changes with corner.
      - Both tails turn off when VD falls, before EQ rises.
      - margin bench with the dummy level printed at every corner
-     - planned, step 5 (margin bench)
+     - on the schematic (issue 7), at tt with 40 samples on both kits, and on
+       the extracted column in step 4
    * - L3
      - high
      - Only the timing bench read the trim codes, and it looked them up by
@@ -139,7 +148,7 @@ the step named in the status column builds the part and its bench.
        missing entry, a condition with no passing pair or a stale digest
        fails the bench.
      - calibrate tests, one for each of the three failures
-     - planned, step 6 (calibration)
+     - planned, step 6 (replica, trims and calibration)
    * - L5
      - medium
      - make test could sign off whatever GDS was left in the build, make macro
@@ -149,7 +158,7 @@ the step named in the status column builds the part and its bench.
        mismatch, and the structure check requires the expected counts and
        fails on a renamed label.
      - tests of make macro and of motif_ram.structure
-     - planned, steps 2 and 3 (guard-ring and shield checks) and step 7
+     - planned, step 3 (guard-ring check), step 4 (shield check) and step 7
        (make macro)
 
 Second round
@@ -177,9 +186,10 @@ the kits' simulated thresholds.
      - A long precharge (PRE high for 10 us) lets the charge-transfer device
        creep into subthreshold. The first read after a long idle then builds
        only about 9 mV in 15 ns and can lose a stored 0.
-     - The slice idles after equalize with PRE low, and the port table gives a
-       minimum and a maximum PRE width. The read and margin benches add a read
-       after 10 us of idle.
+     - The slice idles after equalize with PRE low. The minimum and maximum
+       PRE width and the rest of the cycle are given in the design note Column
+       and in the one cycle file that the column benches share. Only the read
+       bench reads after 10 us of idle with PRE low, at every corner.
      - read bench, a read after 10 us of idle with PRE low at every corner,
        and the cycle with the minimum and maximum PRE width in the column's
        datasheet
@@ -206,7 +216,7 @@ the kits' simulated thresholds.
      - retention bench, row retention, with the opposite dummy aged in its
        own worst bitline state and the dummy word lines on VWLL in the
        column's testbenches
-     - on the schematic (issue 7)
+     - on the schematic (issue 7), and on the extracted column in step 4
    * - S4
      - high
      - Every read of the pattern test is merged with a write, so nothing
@@ -227,7 +237,7 @@ the kits' simulated thresholds.
      - decoder bench, row wordline_low and the VWLL current in precharge
      - planned, step 5 (wl_decoder with the decoder bench)
    * - S6
-     - medium
+     - high
      - In a copy with a planted fault (cap_halved, latch_skew,
        cap_halved_ratio) the stale-digest check of the calibration table fails
        before anything is measured. The fault then looks caught even if the
@@ -237,8 +247,9 @@ the kits' simulated thresholds.
        the limit.
      - fault checks of cap_halved, cap_halved_ratio and latch_skew, on a
        faulted copy that keeps the committed codes and trip times
-     - planned, steps 4 and 6 (faults cap_halved, cap_halved_ratio and
-       latch_skew)
+     - planned, step 4 (column benches on the extracted column, with
+       cap_halved, cap_halved_ratio and latch_skew) and step 6 (replica, trims
+       and calibration)
    * - C1
      - high
      - On SG13G2 the thin plate oxide tunnels. With the plate at VDD a stored
@@ -248,12 +259,13 @@ the kits' simulated thresholds.
      - The SG13G2 capacitor is the thick-oxide sg13_hv_nmos with its plate
        on VPP. The kit table names the oxide and the plate supply, and the
        loader refuses a thin device where the table asks for thick oxide.
-       The pair grows from 3.08 to 7.68 um2.
+       The pair grew from 3.08 to 7.68 um2, and to 10.71 um2 when the strip
+       was widened to 0.8 um for the column.
      - hold test of the storage cell at ff_hot on both kits, and later the
        retention bench
-     - fixed. The hold test gives 68 us for a stored 0 and 59 us for a
-       stored 1 at ff_hot. The model of sg13_hv_nmos carries no gate
-       current, which we have not compared with foundry data
+     - fixed. The hold test gives 80 us for a stored 0 and 69 us for a
+       stored 1 at ff_hot with the 0.8 um strip. The model of sg13_hv_nmos
+       carries no gate current, which we have not compared with foundry data
    * - P1
      - medium
      - The stand-in timing charged about 6.7 s for every SKY130 ngspice
@@ -340,7 +352,7 @@ Both are in the design note Storage cell.
 
    * - id
      - severity
-     - case
+     - failing case
      - fix
      - covered by
      - status

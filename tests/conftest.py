@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -27,9 +28,12 @@ def pytest_collection_modifyitems(config, items):
     for item in items:
         if item.name in rows:
             item.add_marker(pytest.mark.xfail(reason="miss: " + rows[item.name], strict=True))
-    whole_run = not config.getoption("keyword") and not config.getoption("markexpr") \
+    # the default run leaves out the checks that follow the sign-off, which may still hold a miss row
+    whole_run = not config.getoption("keyword") and config.getoption("markexpr") in ("", "not after_signoff") \
         and all(Path(arg).resolve() in (ROOT / "tests", ROOT) for arg in config.args)
-    stale = sorted(set(rows) - names)
+    defined = {name for path in (ROOT / "tests").glob("test_*.py")
+               for name in re.findall(r"^def (test_\w+)", path.read_text(), re.M)}
+    stale = sorted(set(rows) - names - defined)
     if whole_run and stale:
         raise pytest.UsageError(f"signoff/pending names miss: rows with no test: {', '.join(stale)}")
 

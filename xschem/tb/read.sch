@@ -57,6 +57,10 @@ let sense = v(time_zero_sense)[0]
 meas tran difference_zero find difference at=$&sense
 let signal_zero_mv = difference_zero * 1000
 print signal_zero_mv
+let before = word - 0.5e-9
+meas tran precharged_zero find v(BLL) at=$&before
+let precharged_zero_mv = precharged_zero * 1000
+print precharged_zero_mv
 meas tran dout_zero when v(DOUT)=$&half fall=1 td=$&word
 let access_ns = (dout_zero - word) * 1e9
 print access_ns
@@ -70,6 +74,10 @@ let sense = v(time_one_sense)[0]
 meas tran difference_one find difference at=$&sense
 let signal_one_mv = -difference_one * 1000
 print signal_one_mv
+let before = word - 0.5e-9
+meas tran precharged_one find v(BLL) at=$&before
+let precharged_one_mv = precharged_one * 1000
+print precharged_one_mv
 meas tran dout_one when v(DOUT)=$&half rise=1 td=$&word
 let access_ns = (dout_one - word) * 1e9
 print access_ns
@@ -83,6 +91,10 @@ let sense = v(time_idle_zero_read_sense)[0]
 meas tran difference_idle_zero_read find difference at=$&sense
 let signal_idle_zero_read_mv = difference_idle_zero_read * 1000
 print signal_idle_zero_read_mv
+let before = word - 0.5e-9
+meas tran precharged_idle_zero_read find v(BLL) at=$&before
+let precharged_idle_zero_read_mv = precharged_idle_zero_read * 1000
+print precharged_idle_zero_read_mv
 meas tran dout_idle_zero_read when v(DOUT)=$&half fall=1 td=$&word
 let access_ns = (dout_idle_zero_read - word) * 1e9
 print access_ns
@@ -96,6 +108,10 @@ let sense = v(time_idle_one_read_sense)[0]
 meas tran difference_idle_one_read find difference at=$&sense
 let signal_idle_one_read_mv = -difference_idle_one_read * 1000
 print signal_idle_one_read_mv
+let before = word - 0.5e-9
+meas tran precharged_idle_one_read find v(BLL) at=$&before
+let precharged_idle_one_read_mv = precharged_idle_one_read * 1000
+print precharged_idle_one_read_mv
 meas tran dout_idle_one_read when v(DOUT)=$&half rise=1 td=$&word
 let access_ns = (dout_idle_one_read - word) * 1e9
 print access_ns
@@ -103,6 +119,17 @@ let settled = v(time_idle_one_read_equalized)[0] + 0.5e-9
 meas tran dummy_idle_one_read find v(xdut.xright_dummy.sn0) at=$&settled
 let dummy_idle_one_read_mv = dummy_idle_one_read * 1000
 print dummy_idle_one_read_mv
+* transfer window: the signal 1 to 12 ns after the word line, one value a nanosecond
+foreach delay 1 2 3 4 5 6 7 8 9 10 11 12
+  let at = v(time_zero_word)[0] + $delay * 1e-9
+  meas tran window find difference at=$&at
+  let window_zero_mv = window * 1000
+  print window_zero_mv
+  let at = v(time_one_word)[0] + $delay * 1e-9
+  meas tran window find difference at=$&at
+  let window_one_mv = -window * 1000
+  print window_one_mv
+end
 * supply energy of a read cycle, from VDD, the plate and VR
 let power = -(v(VDD) * i(vvdd) + v(PLATE) * i(vplate) + v(VR) * i(v_reference))
 let from = v(time_zero_start)[0]

@@ -1,0 +1,404 @@
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from benches.column_stimulus import (ROWS, SEQUENCES, Operation, StimulusError, hold, idle, load_cycle, ratio, read,
+                                     stimulus, write)
+from motif_ram import kits
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "column"
+KITS = ("sky130", "sg13g2")
+CORNERS = ("tt", "ss", "ff")
+TOKEN = re.compile(r"\{[^}]*\}|\S+")
+PLAIN_TIME = re.compile(r"([0-9.]+)n")
+SENSED_TIME = re.compile(r"\{([0-9.]+)n \+ sense_delay\}")
+SENSE_RULE = re.compile(r"^\.param sense_delay = \{vdd < ([0-9.]+) \? ([0-9.]+)n : "
+                        r"vdd > ([0-9.]+) \? ([0-9.]+)n : ([0-9.]+)n\}$", re.MULTILINE)
+
+
+def text_of(kit: str, bench: str) -> str:
+    return stimulus(kits.load(kit), load_cycle(), SEQUENCES[bench])
+
+
+def parse(text: str) -> tuple[dict, dict]:
+    """PWL cards and DC sources by node; any other line than a comment, a .param or an event source fails."""
+    cards, dc = {}, {}
+    for line in text.splitlines():
+        if line.startswith("*") or line.startswith(".param "):
+            continue
+        if match := re.fullmatch(r"v_\w+ (\S+) 0 PWL\((.*)\)", line):
+            tokens = TOKEN.findall(match[2])
+            assert len(tokens) % 2 == 0, line
+            found = cards
+            value = list(zip(tokens[::2], tokens[1::2]))
+        elif match := re.fullmatch(r"v_\w+ (\S+) 0 dc (\S+)", line):
+            found, value = dc, match[2]
+        elif re.fullmatch(r"v_\w+ \w+ 0 \{[\w +]+\}", line):
+            continue
+        else:
+            pytest.fail(f"unparsed line: {line}")
+        assert match[1] not in cards and match[1] not in dc, f"{match[1]} is driven twice"
+        found[match[1]] = value
+    return cards, dc
+
+
+def nanoseconds(time: str, delay: float) -> float:
+    if time == "0":
+        return 0.0
+    if match := PLAIN_TIME.fullmatch(time):
+        return float(match[1])
+    if match := SENSED_TIME.fullmatch(time):
+        return float(match[1]) + delay
+    pytest.fail(f"unparsed time {time!r}")
+
+
+def pulses(points: list, low: str, delay: float) -> list[tuple[float, float]]:
+    """(leaves low, back at low) in ns for each stretch away from the low level."""
+    found, began = [], None
+    for (time, level), (next_time, next_level) in zip(points, points[1:]):
+        if level == low and next_level != low:
+            began = nanoseconds(time, delay)
+        if level != low and next_level == low:
+            assert began is not None, f"{points} starts away from {low}"
+            found.append((began, nanoseconds(next_time, delay)))
+            began = None
+    assert began is None, f"{points} ends away from {low}"
+    return found
+
+
+def level_at(points: list, at: float, delay: float) -> str:
+    """The level held at a time, which must not lie on an edge."""
+    for (time, level), (next_time, next_level) in zip(points, points[1:]):
+        if nanoseconds(time, delay) <= at <= nanoseconds(next_time, delay):
+            assert level == next_level, f"{at} ns lies on an edge"
+            return level
+    return points[-1][1]
+
+
+def event_times(text: str) -> dict[str, float]:
+    found = dict(re.findall(r"^\.param (t_\w+) = ([0-9.]+)n$", text, re.MULTILINE))
+    return {name: float(value) for name, value in found.items()}
+
+
+def windows(text: str, operations: list[Operation]) -> list[tuple[Operation, float, float]]:
+    """Each operation with its start and the next one's start, in ns."""
+    times = event_times(text)
+    assert all(operation.label for operation in operations)
+    starts = [times[f"t_{operation.label}_start"] for operation in operations] + [times["t_stop"]]
+    return list(zip(operations, starts, starts[1:]))
+
+
+def assert_pulse_per_operation(points, low, delay, spans, wanted):
+    """One pulse inside each wanted operation and none elsewhere."""
+    count = {operation.label: 0 for operation, _, _ in spans}
+    for began, ended in pulses(points, low, delay):
+        owner = [operation for operation, start, stop in spans if start <= began and ended <= stop]
+        assert len(owner) == 1 and wanted(owner[0]), f"pulse {began} to {ended} ns in {owner}"
+        count[owner[0].label] += 1
+    assert count == {operation.label: int(wanted(operation)) for operation, _, _ in spans}
+
+
+def edited_kit(case: Path, out: Path) -> Path:
+    """The case's base kit table with its [column] values replaced."""
+    edit = tomllib.loads(case.read_text())
+    text = (kits.KIT_DIR / f"{edit['base']}.toml").read_text()
+    for dotted, value in edit["replace"].items():
+        section, key = dotted.split(".")
+        assert section == "column"
+        text, count = re.subn(rf"^{key} = .*$", f"{key} = {value}", text, flags=re.MULTILINE)
+        assert count == 1, f"{dotted} is not once in the base table"
+    out.write_text(text)
+    return out
+
+
+# cycle file
+
+def test_real_cycle_file_loads():
+    cycle = load_cycle()
+    assert cycle.precharge_width_min <= cycle.precharge_width <= cycle.precharge_width_max
+    assert cycle.word_line_rise < cycle.word_line_fall < cycle.period
+
+
+@pytest.mark.parametrize("case, named", [
+    ("absent", "absent.toml"),
+    ("garbled", "garbled.toml"),
+    ("missing_key", "missing ['word_line_gap']"),
+    ("unknown_key", "unknown ['word_line_delay']"),
+    ("zero_value", "edge is not a positive number: 0.0"),
+    ("negative_value", "large_tail_delay is not a positive number: -1.0"),
+    ("text_value", "period is not a positive number: '30ns'"),
+    ("boolean_value", "word_line_edge is not a positive number: True"),
+    ("precharge_below_minimum", "precharge_width lies outside"),
+    ("precharge_above_maximum", "precharge_width lies outside"),
+    ("fall_before_rise", "out of order"),
+    ("equalize_before_fall", "out of order"),
+    ("dummy_before_equalize", "out of order"),
+    ("period_before_dummy", "out of order"),
+])
+def test_bad_cycle_file_is_refused_with_the_problem_named(case, named):
+    path = CASES / f"{case}.toml"
+    assert path.exists() != (case == "absent")
+    with pytest.raises(StimulusError) as error:
+        load_cycle(path)
+    assert named in str(error.value)
+
+
+@pytest.mark.parametrize("case, width", [("precharge_at_minimum", 5.0), ("precharge_at_maximum", 8.0)])
+def test_precharge_at_its_bounds_is_accepted(case, width):
+    assert load_cycle(CASES / f"{case}.toml").precharge_width == width
+
+
+# operations
+
+@pytest.mark.parametrize("operations, named", [
+    ([read("left", 5, "first"), Operation("erase", "left", 5, None, "bad")], "unknown operation 'erase'"),
+    ([read("middle", 5, "bad")], "unknown side 'middle'"),
+    ([hold("middle", 100.0, "bad")], "unknown side 'middle'"),
+    ([read("left", ROWS, "bad")], "row 64 is outside"),
+    ([read("left", -1, "bad")], "row -1 is outside"),
+    ([read("left", 5, "twice"), read("left", 9, "twice")], "label 'twice'"),
+    ([write("left", 5, 2, "bad")], "write data must be 0 or 1, not 2"),
+    ([write("left", 5, -1, "bad")], "write data must be 0 or 1, not -1"),
+    ([write("left", 5, None, "bad")], "write data must be 0 or 1, not None"),
+    ([read("left", 5, "first"), idle(0.0, "bad")], "idle time must be positive"),
+    ([read("left", 5, "first"), idle(-5.0, "bad")], "idle time must be positive"),
+    ([hold("left", 6.0, "bad")], "must outlast the precharge"),
+    ([hold("left", 7.0, "bad")], "must outlast the precharge"),
+])
+def test_bad_operation_is_refused(operations, named):
+    with pytest.raises(StimulusError) as error:
+        stimulus(kits.load("sky130"), load_cycle(), operations)
+    assert named in str(error.value)
+
+
+def test_hold_well_past_the_precharge_is_accepted():
+    text = stimulus(kits.load("sky130"), load_cycle(), [hold("left", 9.0, "short")])
+    assert "t_short_end" in text
+
+
+# timing
+
+def assert_in_order(text: str, kit: kits.Kit):
+    """Every PWL card's times strictly increase at each of the kit's sense delays."""
+    cards, _ = parse(text)
+    assert {"PRE", "EQ", "WE", "DIN", "SENSE_SMALL", "SENSE_LARGE", "VR", "DWR"} <= set(cards)
+    for corner in CORNERS:
+        delay = kit.column[f"sense_delay_{corner}"]
+        for node, points in cards.items():
+            times = [nanoseconds(time, delay) for time, _ in points]
+            assert times[0] == 0.0
+            assert all(later > earlier for earlier, later in zip(times, times[1:])), f"{node} at {corner}"
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("bench", sorted(SEQUENCES))
+def test_every_source_rises_in_time_at_every_sense_delay(kit, bench):
+    assert_in_order(text_of(kit, bench), kits.load(kit))
+
+
+@pytest.mark.parametrize("bench", sorted(SEQUENCES))
+def test_short_edges_keep_their_time_points(bench):
+    kit = kits.load("sky130")
+    text = stimulus(kit, load_cycle(CASES / "short_edge.toml"), SEQUENCES[bench])
+    assert_in_order(text, kit)
+    cards, _ = parse(text)
+    times = event_times(text)
+    last = [operation for operation in SEQUENCES[bench] if operation.kind in ("read", "write", "hold")][-1]
+    precharge_end = times[f"t_{last.label}_start"] + load_cycle().precharge_width + 0.05
+    assert nanoseconds(cards["PRE"][-1][0], 0.0) == pytest.approx(precharge_end, abs=1e-9)
+
+
+@pytest.mark.parametrize("case, delay", [
+    ("kit_small_tail_after_fall", 12.0),
+    ("kit_typical_tail_late", 8.35),
+    ("kit_fast_tail_late", 8.35),
+])
+def test_late_sense_delay_is_refused(tmp_path, case, delay):
+    kit = kits.load("sky130", path=edited_kit(CASES / f"{case}.toml", tmp_path / "kit.toml"))
+    with pytest.raises(StimulusError) as error:
+        stimulus(kit, load_cycle(), SEQUENCES["read"])
+    assert f"sense delay of {delay} ns" in str(error.value)
+
+
+def test_latest_sense_delay_is_accepted(tmp_path):
+    kit = kits.load("sky130", path=edited_kit(CASES / "kit_slow_tail_latest.toml", tmp_path / "kit.toml"))
+    assert "8.25n" in stimulus(kit, load_cycle(), SEQUENCES["read"])
+
+
+# content
+
+def test_read_sequence_word_lines():
+    text = text_of("sky130", "read")
+    cards, _ = parse(text)
+    delay = kits.load("sky130").column["sense_delay_tt"]
+    for row, count in ((9, 5), (5, 6)):
+        uses = [operation for operation in SEQUENCES["read"] if operation.side == "left" and operation.row == row]
+        assert len(uses) == count
+        assert len(pulses(cards[f"WLL[{row}]"], "{vwll}", delay)) == count
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("bench", sorted(SEQUENCES))
+def test_word_lines_pulse_in_their_own_operations(kit, bench):
+    text = text_of(kit, bench)
+    cards, dc = parse(text)
+    delay = kits.load(kit).column["sense_delay_tt"]
+    spans = windows(text, SEQUENCES[bench])
+    accesses = ("read", "write", "ratio", "window")
+    for side, letter in (("left", "L"), ("right", "R")):
+        for row in range(ROWS):
+            node = f"WL{letter}[{row}]"
+            used = [operation for operation in SEQUENCES[bench]
+                    if operation.kind in accesses and operation.side == side and operation.row == row]
+            if not used:
+                assert dc.pop(node) == "{vwll}"
+                continue
+            assert_pulse_per_operation(cards.pop(node), "{vwll}", delay, spans,
+                                       lambda operation: operation in used)
+        # the dummy on the other side, in reads and writes only
+        other = "R" if letter == "L" else "L"
+        points = cards.pop(f"DW{other}", None)
+        wanted = [operation for operation in SEQUENCES[bench]
+                  if operation.kind in ("read", "write", "window") and operation.side == side]
+        if not wanted:
+            assert dc.pop(f"DW{other}") == "{vwll}"
+            continue
+        assert_pulse_per_operation(points, "{vwll}", delay, spans, lambda operation: operation in wanted)
+    assert not dc
+    assert set(cards) == {"PRE", "EQ", "WE", "DIN", "SENSE_SMALL", "SENSE_LARGE", "VR"}
+
+
+def test_read_sequence_dummy_stays_low_in_ratio_probes():
+    text = text_of("sky130", "read")
+    cards, dc = parse(text)
+    delay = kits.load("sky130").column["sense_delay_tt"]
+    probes = [(start, stop) for operation, start, stop in windows(text, SEQUENCES["read"])
+              if operation.kind == "ratio"]
+    assert len(probes) == 2
+    assert dc["DWL"] == "{vwll}"
+    for began, ended in pulses(cards["DWR"], "{vwll}", delay):
+        assert all(ended <= start or began >= stop for start, stop in probes)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("bench", sorted(SEQUENCES))
+def test_reference_drops_to_zero_in_each_ratio_probe(kit, bench):
+    text = text_of(kit, bench)
+    cards, _ = parse(text)
+    times = event_times(text)
+    for operation in SEQUENCES[bench]:
+        if operation.kind == "ratio":
+            for moment in ("before", "after"):
+                assert level_at(cards["VR"], times[f"t_{operation.label}_{moment}"], 0.0) == "0"
+        elif operation.kind in ("read", "write"):
+            assert level_at(cards["VR"], times[f"t_{operation.label}_word"], 0.0) == "{reference_level}"
+    assert sum(operation.kind == "ratio" for operation in SEQUENCES[bench]) == \
+        len(pulses(cards["VR"][2:], "{reference_level}", 0.0))
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("bench", sorted(SEQUENCES))
+def test_write_enable_and_data(kit, bench):
+    text = text_of(kit, bench)
+    cards, _ = parse(text)
+    delay = kits.load(kit).column["sense_delay_tt"]
+    spans = windows(text, SEQUENCES[bench])
+    assert_pulse_per_operation(cards["WE"], "0", delay, spans,
+                               lambda operation: operation.kind in ("write", "hold"))
+
+    def left_high(operation):
+        if operation.kind == "write":
+            return operation.data == (1 if operation.side == "left" else 0)
+        return operation.kind == "hold" and operation.side == "left"
+    assert_pulse_per_operation(cards["DIN"], "0", delay, spans, left_high)
+
+
+def test_retention_sequence_data():
+    text = text_of("sky130", "retention")
+    cards, _ = parse(text)
+    times = event_times(text)
+    assert len(pulses(cards["DIN"], "0", 0.0)) == 2
+    assert level_at(cards["DIN"], times["t_hold_zero_begin"], 0.0) == "{vdd}"
+    assert level_at(cards["DIN"], times["t_hold_one_begin"], 0.0) == "0"
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_sense_delay_follows_the_supply(kit):
+    table = kits.load(kit)
+    nominal = table.supplies["vdd"]
+    rules = SENSE_RULE.findall(text_of(kit, "read"))
+    assert len(rules) == 1
+    low, slow, high, fast, typical = (float(value) for value in rules[0])
+    assert low == pytest.approx(0.95 * nominal, rel=1e-3)
+    assert high == pytest.approx(1.05 * nominal, rel=1e-3)
+    assert (slow, fast, typical) == tuple(table.column[f"sense_delay_{corner}"] for corner in ("ss", "ff", "tt"))
+    # each corner of the specification picks its own process's delay
+    spec = tomllib.loads((ROOT / "signoff" / f"ram_{kit}.limits.toml").read_text())
+    assert len(spec["corner"]) == 3
+    for corner in spec["corner"]:
+        chosen = slow if corner["vdd"] < low else fast if corner["vdd"] > high else typical
+        assert chosen == table.column[f"sense_delay_{corner['process']}"], corner["name"]
+
+
+# ngspice
+
+def test_ngspice_reads_the_typical_sense_delay(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    kit = kits.load("sky130")
+    text = text_of("sky130", "read")
+    assert ".param latch_only = 0" in text.splitlines()
+    (tmp_path / "read.spice").write_text(text)
+    (tmp_path / "deck.spice").write_text("\n".join([
+        "* column stimulus",
+        ".include read.spice",
+        ".param vdd=1.8 vpp=3.3 vwll=0",
+        ".control",
+        "tran 1n 100n",
+        "meas tran sense find v(time_zero_sense) at=50n",
+        "meas tran pre_1 find v(PRE) at=1n",
+        "meas tran pre_20 find v(PRE) at=20n",
+        "meas tran pre_36 find v(PRE) at=36n",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not [line for line in output.splitlines() if line.startswith("Error")], output
+    found = dict(re.findall(r"^(sense|pre_\d+)\s+=\s+(\S+)", output, re.MULTILINE))
+    assert set(found) == {"sense", "pre_1", "pre_20", "pre_36"}, output
+    word = event_times(text)["t_zero_word"]
+    assert float(found["sense"]) * 1e9 - word == pytest.approx(kit.column["sense_delay_tt"], abs=1e-6)
+    assert float(found["pre_1"]) == pytest.approx(1.8)
+    assert float(found["pre_20"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(found["pre_36"]) == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("operations", [
+    [],
+    [idle(100.0), read("left", 5, "late")],
+    [ratio("left", 5, "first")],
+])
+def test_sequence_must_start_with_a_precharging_cycle(operations):
+    with pytest.raises(StimulusError, match="starts with"):
+        stimulus(kits.load("sky130"), load_cycle(), operations)
+
+
+def test_write_data_must_be_an_integer():
+    with pytest.raises(StimulusError, match="0 or 1"):
+        stimulus(kits.load("sky130"), load_cycle(), [write("left", 5, True, "flag")])
+
+
+def test_hold_must_reach_both_tails():
+    cycle = load_cycle()
+    shortest = cycle.word_line_rise + cycle.large_tail_delay + 2 * cycle.edge
+    with pytest.raises(StimulusError, match="outlast"):
+        stimulus(kits.load("sky130"), cycle, [hold("left", shortest, "short")])
+    stimulus(kits.load("sky130"), cycle, [hold("left", shortest + 0.1, "long")])

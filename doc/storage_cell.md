@@ -28,7 +28,7 @@ The pair abuts itself in every arrangement below. At each edge a shape either ru
 | mirrored in y | upper edge to upper edge (contact rows meet) and lower edge to lower edge (strips meet) | storage_tile_mirrored, 2 pairs along the bitline by 3 rows, the middle row mirrored |
 | mirrored in x | plate to plate and tap to tap | storage_row_mirrored, 3 pairs, the middle one mirrored |
 
-Each tile places storage_cell as instances and gets its schematic from the same tiling data (motif_ram/cells/storage_tile.py). The column and the macro use translation. The mirrored arrangements cost about 1 % of the SKY130 pair (0.135 um between the strip and the lower edge) and 4 % of the SG13G2 pair (0.40 um from the plate to the right edge, where a mirrored neighbour's tap implant starts, and 0.02 um of height so that facing contact rows keep their spacing).
+Each tile places storage_cell as instances and gets its schematic from the same tiling data (motif_ram/cells/storage_tile.py). The column and the macro use translation. The mirrored arrangements cost about 1 % of the SKY130 pair (0.135 um between the strip and the lower edge) and 3 % of the SG13G2 pair (0.40 um from the plate to the right edge, where a mirrored neighbour's tap implant starts, and 0.02 um of height so that facing contact rows keep their spacing).
 
 The storage-node texts sit on the diffusion drawing layer on both kits. On SKY130 Magic attaches text on the diffusion text layer (65/6) to a zero-area node of its own, so a probe by that name missed the storage node. tests/test_storage_labels.py finds each text in Magic's netlist and requires it on a device terminal.
 
@@ -36,22 +36,22 @@ The storage-node texts sit on the diffusion drawing layer on both kits. On SKY13
 
 | figure | SKY130 | SG13G2 |
 | --- | --- | --- |
-| pass device W / L | 0.42 / 0.15 um | 0.3 / 0.13 um |
-| capacitor | nfet_01v8, 0.42 / 1.0 um, plate on VDD | sg13_hv_nmos, 0.3 / 1.8 um, plate on VPP |
-| pair pitch | 3.88 x 1.02 um | 7.11 x 1.08 um |
-| area (bounding box, signoff figure) | 3.958 um2 (stretch 4.0, met) | 7.679 um2 (stretch 2.4, missed) |
-| storage node capacitance at 0 V / half / stored 1 | 5.01 / 4.51 / 2.91 fF | 3.21 / 3.08 / 2.97 fF |
+| pass device W / L | 0.42 / 0.15 um | 0.8 / 0.13 um |
+| capacitor | nfet_01v8, 0.42 / 1.0 um, plate on VDD | sg13_hv_nmos, 0.8 / 1.8 um, plate on VPP |
+| pair pitch | 3.88 x 1.02 um | 7.0 x 1.53 um |
+| area (bounding box, signoff figure) | 3.958 um2 (stretch 4.0, met) | 10.71 um2 (stretch 2.4, missed) |
+| storage node capacitance at 0 V / half / stored 1 | 5.01 / 4.51 / 2.91 fF | 9.06 / 8.67 / 8.36 fF |
 | stored 1 used for the sweep | 1.1 V | 0.7 V |
-| plate-to-node part at 0 V, and its hand value Cox W L | 3.43 fF, 3.50 fF | 2.15 fF, 2.51 fF |
-| leakage into a stored 0 at ff_hot (BL at the stored 1) | 5.9 pA | 7.3 pA |
-| leakage out of a stored 1 at ff_hot (BL at 0 V) | 9.6 pA | 7.8 pA |
+| plate-to-node part at 0 V, and its hand value Cox W L | 3.43 fF, 3.50 fF | 6.14 fF, 6.70 fF |
+| leakage into a stored 0 at ff_hot (BL at the stored 1) | 5.9 pA | 17.5 pA |
+| leakage out of a stored 1 at ff_hot (BL at 0 V) | 9.6 pA | 18.7 pA |
 | gate current of the capacitor at ff_hot | 0 (model) | 0 (model) |
-| time for 150 mV of droop at ff_hot, stored 0 / stored 1 | 127 / 60 us | 68 / 59 us |
-| the same with the word line at 0 V in place of VWLL | | 1.4 / 1.3 us |
+| time for 150 mV of droop at ff_hot, stored 0 / stored 1 | 127 / 60 us | 80 / 69 us |
+| the same with the word line at 0 V in place of VWLL | | 1.5 / 1.4 us |
 
-The figures come from `make storage-cap KIT=sky130` and `make storage-cap KIT=sg13g2`, run on 2026-12-20 at the commit that brought this version of the note. The target extracts the cell with `signoff extract` and runs benches/storage_cap.py at tt for capacitance and at the specification's ff_hot corner for leakage, with the word line on VWLL and the plate on the kit's plate supply. The node capacitance includes the channel's depletion charge and the junctions, which is why it lies above the plate part. On SKY130 it falls steeply above 0.9 V, where the capacitor leaves inversion, so the stored 1 should stay near 0.9 V there. The SG13G2 capacitor stays inverted over the whole swing (0.93 of its 0 V value at 0.7 V), because VPP lies far above the stored 1. The hold test (tests/test_storage_hold.py) requires 10 us for 150 mV on both kits, and its hand check holds the plate part within 25 % of Cox W L. That part comes out at 0.98 of Cox W L on SKY130 and 0.86 on SG13G2.
+The figures come from `make storage-cap KIT=sky130` and `make storage-cap KIT=sg13g2`, run on 2026-12-20 at the commit that brought this version of the note, with the SG13G2 strip at 0.8 um. The SKY130 figures repeat those of the run before, because its sizes did not change. The target extracts the cell with `signoff extract` and runs benches/storage_cap.py at tt for capacitance and at the specification's ff_hot corner for leakage, with the word line on VWLL and the plate on the kit's plate supply. The node capacitance includes the channel's depletion charge and the junctions, which is why it lies above the plate part. On SKY130 it falls steeply above 0.9 V, where the capacitor leaves inversion, so the stored 1 should stay near 0.9 V there. The SG13G2 capacitor stays inverted over the whole swing (0.92 of its 0 V value at 0.7 V), because VPP lies far above the stored 1. The hold test (tests/test_storage_hold.py) requires 10 us for 150 mV on both kits, and its hand check holds the plate part within 25 % of Cox W L. That part comes out at 0.98 of Cox W L on SKY130 and 0.92 on SG13G2.
 
-The SG13G2 capacitor length of 1.8 um gives about the node capacitance of the thin capacitor it replaces (3.1 fF at the half level against 2.8 fF). The column sizing may lengthen it, which costs no binding row because the pair already misses its stretch area. The pair is 2.5 times the thin pair's 3.08 um2. Of its 7.11 um, the thick-oxide spacing takes 0.68 um a side between pass gate and plate, and the tap with its clearances 1.11 um (0.43 um of pSD clearance to the thick plate gate, a 0.41 um tap for Activ's minimum area and 0.27 um of ThickGateOx enclosure).
+The SG13G2 strip was widened to 0.8 um for the column (design note Column). The 64-cell bitline needs more storage capacitance than the narrow strip gave, and we chose a wider strip over a longer capacitor. A longer capacitor lengthens the pair and with it the bitline, while a wider strip widens the pitch across the bitlines, which keeps each bitline farther from its shields. With the 0.3 um strip the 1.8 um capacitor gave about the node capacitance of the thin capacitor it replaced (3.1 fF at the half level against 2.8 fF), the pair measured 7.11 x 1.08 um (7.679 um2), and a stored 0 and a stored 1 held 68 and 59 us at ff_hot. The 0.8 um strip gives 2.8 times that capacitance at the half level. Widening costs no binding row, because the pair already missed its stretch area. The pair is 3.5 times the thin pair's 3.08 um2. Of its 7.0 um, the thick-oxide spacing takes 0.68 um a side between pass gate and plate, and the tap with its clearances 1.00 um (0.43 um of pSD clearance to the thick plate gate, a 0.30 um tap set by its contact and enclosure, and 0.27 um of ThickGateOx enclosure). The tap is 0.11 um shorter than on the narrow strip, where Activ's minimum area set its length.
 
 The row with the word line at 0 V shows why VWLL sits at -0.2 V on SG13G2. The pass device's subthreshold current at ff_hot would empty the cell in about 1.4 us.
 
@@ -73,4 +73,4 @@ A lower plate buys retention only by giving up the stored 1. At the 0.78 V that 
 
 ## Extraction caveat
 
-Magic extracts the one-terminal capacitor with more storage-node junction than is drawn. On SKY130 it gives the capacitor's diffusion twice (ad = 0.0567, as = 0.1134 um2). On SG13G2 it writes as = 0 on the capacitor's shared terminal, and the device's model wrapper (sg13_hv_nmos as well as sg13_lv_nmos) then replaces as and ad by its default junction, 0.102 um2 each at this width. The extra junction adds about 0.1 to 0.2 fF and a little leakage to every simulation of the extracted cell. signoff found nothing failing under the two rows that listed this as a fault of the tool, so the rows were removed from signoff/pending, and the caveat stays here.
+Magic extracts the one-terminal capacitor with more storage-node junction than is drawn. On SKY130 it gives the capacitor's diffusion twice (ad = 0.0567, as = 0.1134 um2). On SG13G2 it writes as = 0 on the capacitor's shared terminal, and the device's model wrapper (sg13_hv_nmos as well as sg13_lv_nmos) then replaces as and ad by its default junction, 0.272 um2 each at the 0.8 um width. The extra junction adds to every simulation of the extracted cell about 0.1 to 0.2 fF and a little leakage on SKY130, and about 0.3 fF on SG13G2. We took the SG13G2 figure on 2026-12-20 by running benches/storage_cap.py again on the extracted netlist with the capacitor's as and ps set just above 0, which the wrapper takes as given. The node capacitance fell by 0.30 fF at 0 V and 0.27 fF at the half level, and the leakage at ff_hot did not change. signoff found nothing failing under the two rows that listed this as a fault of the tool, so the rows were removed from signoff/pending, and the caveat stays here.
