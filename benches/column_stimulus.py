@@ -220,8 +220,9 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
             continue
 
         if operation.kind == "ratio":
-            # transfer devices off and the word line up, with no sense and no dummy
-            reference_dips.append((start, start + cycle.period - 2 * cycle.edge))
+            # precharge as for a read, then the transfer gates off and the word line up, with no sense and no dummy
+            logic["PRE"].pulse(start, start + width, cycle.edge)
+            reference_dips.append((start + width, start + cycle.period - 2 * cycle.edge))
             if operation.row is not None:
                 word[f"WL{side}[{operation.row}]"].pulse(rise, fall, cycle.word_line_edge)
             events += [(f"t_{operation.label}_before", rise), (f"t_{operation.label}_after", fall)]
@@ -333,11 +334,12 @@ SEQUENCES = {
         read("left", 9, "idle_zero_read", precharge="min"),
         idle(10000.0, "idle_one"),
         read("left", 5, "idle_one_read", precharge="max"),
+        # a read with the tails off leaves the dummy at the bitline level, so a write follows each
         window("left", 9, "window_zero"),
-        window("left", 5, "window_one"),
         write("left", 9, 0, "rewrite"),
+        window("left", 5, "window_one"),
         ratio("left", 9, "ratio_zero"),
-        read("left", 5, "refresh"),
+        write("left", 5, 1, "refresh"),
         ratio("left", 5, "ratio_one"),
     ],
     "margin": [

@@ -26,6 +26,7 @@ FIGURE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S*)", re.MULTILINE)
 SIMULATION_ERROR = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 RUN_HEADER = re.compile(r"\* run at (\w+), (\S+) V, (\S+) C\b")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+WIRE = re.compile(r"^\.param bitline_wire\s*=\s*(\S+?)f\s*$", re.MULTILINE | re.IGNORECASE)
 WORD_LINE = re.compile(r"(WLL|WLR)\[\d+\]|DWL|DWR", re.IGNORECASE)
 OPEN_CELL = "storage_cell_open"
 OPEN_SENSE = "sense_amp_open"
@@ -91,6 +92,22 @@ def bench_figures(kit: str, bench: str, point: str, corner: dict, temperature: f
     log = read_text(folder / "run.log")
     check_point(read_text(folder / "run.sp"), log, corner, temperature, source)
     return log_figures(log, counts, f"{source} run.log")
+
+
+def bench_wire(deck: str, kit: kits.Kit, source: str) -> float:
+    """Wire capacitance in fF that the bench adds to each bitline, which must be the kit table's."""
+    values = WIRE.findall(deck)
+    if len(values) != 1:
+        pytest.fail(f"{source}: run.sp sets bitline_wire {len(values)} times, not once")
+    try:
+        wire = float(values[0])
+    except ValueError:
+        pytest.fail(f"{source}: bitline_wire has no number: {values[0]!r}")
+    table = kit.column["bitline_wire_capacitance"]
+    if not math.isclose(wire, table):
+        pytest.fail(f"{source}: the bench added {wire:g} fF of wire, the kit table now gives {table:g} fF; "
+                    f"run the sign-off again")
+    return wire
 
 
 # comparisons
@@ -231,7 +248,7 @@ def test_bitline_ratio(kit_name, tmp_path):
         add_cell(deck, name, node_level, "cell_bitline")
     figures = run(deck, tmp_path / "ratio", "ratio").figures
 
-    wire = kit.column["bitline_wire_capacitance"]
+    wire = bench_wire(read_text(spec_folder(kit_name, "read", "tt") / "run.sp"), kit, f"{kit_name} read tt")
     bitline = figures["bitline_ff"] + wire
     storage = {name: figures[f"cs_{name}_ff"] for name in levels}
     mean = sum(storage.values()) / len(storage)
@@ -300,6 +317,7 @@ def test_retention_droop(kit_name, tmp_path):
     post = log_figures(read_text(spec_folder(kit_name, "retention", point) / "post.log"),
                        {"retention_us": 1}, f"{kit_name} retention {point} post.log")
     hold = bench["hold_us"][0]
+    # each node at the mean of its levels at the start and the end of the hold
     states = {}
     for index, name in enumerate(("zero", "one")):
         start, end = bench["cell_start"][index], bench["cell_end"][index]
@@ -425,6 +443,23 @@ TT = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "params": {"vpp": 3
 def test_check_point_fails_on_another_corner(deck, log, message):
     with pytest.raises(pytest.fail.Exception, match=message):
         check_point(deck, log, TT, 27, "read tt")
+
+
+@pytest.mark.parametrize("deck, message", [
+    (".param bitline_wire = 26.9f\n", None),
+    (".param bitline_wire = 13.45f\n", "kit table now gives 26.9 fF"),
+    (".param bitline_wire = 53.8f\n", "kit table now gives 26.9 fF"),
+    (".param bitline_wire = {wire}f\n", "no number"),
+    (".param latch_only = 0\n", "0 times"),
+    (".param bitline_wire = 26.9f\n.param bitline_wire = 26.9f\n", "2 times"),
+])
+def test_bench_wire(deck, message):
+    kit = kits.load("sky130")
+    if message is None:
+        assert bench_wire(deck, kit, "read tt") == 26.9
+    else:
+        with pytest.raises(pytest.fail.Exception, match=message):
+            bench_wire(deck, kit, "read tt")
 
 
 def test_check_point_takes_its_corner():

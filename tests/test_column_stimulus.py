@@ -208,7 +208,7 @@ def test_short_edges_keep_their_time_points(bench):
     assert_in_order(text, kit)
     cards, _ = parse(text)
     times = event_times(text)
-    last = [operation for operation in SEQUENCES[bench] if operation.kind in ("read", "write", "hold")][-1]
+    last = [operation for operation in SEQUENCES[bench] if operation.kind in ("read", "write", "hold", "ratio", "window")][-1]
     precharge_end = times[f"t_{last.label}_start"] + load_cycle().precharge_width + 0.05
     assert nanoseconds(cards["PRE"][-1][0], 0.0) == pytest.approx(precharge_end, abs=1e-9)
 

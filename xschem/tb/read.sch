@@ -121,11 +121,11 @@ let dummy_idle_one_read_mv = dummy_idle_one_read * 1000
 print dummy_idle_one_read_mv
 * transfer window: the signal 1 to 12 ns after the word line, one value a nanosecond
 foreach delay 1 2 3 4 5 6 7 8 9 10 11 12
-  let at = v(time_zero_word)[0] + $delay * 1e-9
+  let at = v(time_window_zero_word)[0] + $delay * 1e-9
   meas tran window find difference at=$&at
   let window_zero_mv = window * 1000
   print window_zero_mv
-  let at = v(time_one_word)[0] + $delay * 1e-9
+  let at = v(time_window_one_word)[0] + $delay * 1e-9
   meas tran window find difference at=$&at
   let window_one_mv = -window * 1000
   print window_one_mv
