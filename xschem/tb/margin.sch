@@ -79,12 +79,12 @@ alterparam latch_only = 1
 alterparam latch_common = $latch_common
 set low = -0.1
 set high = 0.1
-repeat 10
+repeat 9
   let middle = ($low + $high) / 2
   set middle = $&middle
   alterparam latch_input = $middle
   reset
-  tran 5p 2.5n 0 20p
+  tran 10p 2.5n 0 50p
   let decision = v(xdut.xsense.latch_right) - v(xdut.xsense.latch_left)
   meas tran resolved find decision at=2.4n
   if resolved > 0

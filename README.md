@@ -12,10 +12,11 @@ Layouts are drawn with klayout.db from one table per kit (motif_ram/kits/), whic
 | --- | --- | --- |
 | storage_cell | DRC, LVS and extraction pass | DRC, LVS and extraction pass |
 | storage_tile, storage_tile_mirrored, storage_row_mirrored | DRC, LVS and extraction pass | DRC, LVS and extraction pass |
+| sense_amp, column | schematic only; access time, bitline ratio, sense margin and retention met on the schematic | the same |
 
 The three tiles place storage_cell instances in each way the array may abut the pair (by translation, mirrored in y and mirrored in x), so that the sign-off covers every junction. The planted fault cell_spacing is caught by DRC on both kits.
 
-Everything else in the plan is open and listed in signoff/pending. The storage cell's design and figures are in doc/storage_cell.md.
+The column exists at schematic level (xschem/cells), with its read, margin and retention benches (xschem/tb) run by signoff on the schematic at every corner. Its design, cycle, sizes and results are in doc/column.md. Everything else in the plan is open and listed in signoff/pending. The storage cell's design and figures are in doc/storage_cell.md.
 
 ## Set-up
 
@@ -26,9 +27,10 @@ make cells KIT=sky130     # GDS in build/sky130/gds, schematic netlists in build
 make cells KIT=sg13g2
 make test                 # builds both kits, runs pytest, signs off both kits, prints signoff/pending
 make storage-cap KIT=sg13g2   # storage capacitance and node leakage of the extracted cell
+signoff sim signoff/ram_sky130.toml read --schematic   # one column bench at every corner, while designing
 ```
 
-`make test` is what CI runs, through `.ci/run`, which installs the Python packages first.
+`make test` is what CI runs, through `.ci/run`, which installs the Python packages first. After the sign-off it runs the tests marked after_signoff, which compare the sign-off's own column figures with a second simulation.
 
 ## Sign-off
 
