@@ -299,8 +299,9 @@ the kits' simulated thresholds.
      - The required signal is 20 mV plus three sigma of the margin row's own
        figure plus half a level step.
      - the margin bench's figure, then the timing bench. Until calibrate
-       exists, the column's shared cycle file holds the required signal that
-       the retention bench uses
+       exists, the kit tables hold the required signal that the retention
+       bench uses, 20 mV plus three sigma of the margin row's figure, with no
+       level step yet
      - partly. The margin bench's figure exists on the schematic (issue 7),
        and the timing bench comes in step 6
    * - D3
@@ -312,10 +313,13 @@ the kits' simulated thresholds.
        and the offset search. Only the read bench, which runs without
        mismatch, reads after idle, the pattern short form is sized by count,
        and the budget table counts cycles before we claim the budget fits.
-     - margin bench with one transient a sample, the counted cycles in the
-       budget table, and the CI time under taskset -c 0,1
-     - on the schematic (issue 7), with the budget counted in the budget
-       table
+     - margin bench with one ngspice start a sample, the counted cycles in
+       the budget table, and the CI time under taskset -c 0,1
+     - partly. Each sample runs the priming write and both reads in one
+       transient, but the offset search runs as nine short transients after
+       it in the same start, and a sample costs about 17 CPU seconds, some 14
+       column cycles. The projection in the budget table is 71 minutes on two
+       cores, past the limit
    * - D4
      - medium
      - If a condition with no passing pair fails every bench, one failing

@@ -6,9 +6,31 @@ CI builds and signs off both kits on two cores (taskset -c 0,1). It must finish 
 
 | run | wall time on two cores |
 | --- | --- |
-| .ci/run on a fresh clone, with an empty HOME, under taskset -c 0,1 | 77 s |
+| .ci/run on a fresh clone, with an empty HOME, under taskset -c 0,1 | CI_TIME |
 
-That run (on 2026-12-20, at the commit that brought the thick-oxide storage cell) installs the Python packages, builds storage_cell and its three tiles on both kits, runs pytest (8.5 s, of which the extraction and hold test of the storage cell are most) and signs off both kits side by side. Each sign-off runs DRC, LVS and extraction of the four cells and the fault cell_spacing, which rebuilds the GDS in a copy and runs DRC again (10 to 15 s a kit).
+CI_TEXT
+
+## Column benches
+
+The column benches of the schematic column are the first real benches. Their cycles are counted from the sequences in benches/column_stimulus.py, and a cycle is the 30 ns of benches/column_cycle.toml.
+
+| bench | one run | runs a kit |
+| --- | --- | --- |
+| read | 11 cycles (a write, four reads, two reads with the tails off, two writes, two ratio probes) and two idles of 10 us | 3 corners |
+| retention | 4 cycles and two holds of 10 us, at 85 C | 3 corners |
+| margin | 3 cycles (a priming write and two reads), then nine latch-only steps of 2.5 ns, each with its own operating point | 40 samples at tt |
+
+We timed each run's deck from the sign-off run of 2026-12-20 at commit 84a6527, as signoff wrote it (run.sp, with its own start-up file), once each, one run per kit at a time, pinned with `taskset -c 6` (SKY130) and `taskset -c 7` (SG13G2), CPU time from `/usr/bin/time` (user plus system). Probes of the PRE width were running on the other cores at the same time, so the figures may read high.
+
+| CPU seconds | SKY130 | SG13G2 |
+| --- | --- | --- |
+| read at tt, ss_cold, ff_hot | 17.3, 14.9, 15.1 | 31.3, 65.9, 20.8 |
+| retention at tt, ss_cold, ff_hot | 10.3, 12.9, 12.6 | 25.0, 17.7, 18.1 |
+| margin, samples 1 to 3 | 16.0, 17.8, 17.5 | 16.9, 17.0, 16.6 |
+| margin, the main transient alone (a copy of sample 1 with no latch-only step) | 3.9 | 4.6 |
+| all column benches of a kit (40 margin samples at the mean of three) | 12.8 minutes | 14.2 minutes |
+
+A margin sample costs about 17 CPU seconds on both kits, of which about 4 s are its three cycles and about 1.4 s each of the nine latch-only steps, almost all in their operating points. That is some 14 column cycles of CPU, not the three that the plan's budget allows. The SG13G2 read at ss_cold is the slowest run, at twice its tt time; we have not found out which part of its idle or hold makes it so.
 
 ## Stand-ins
 
@@ -54,30 +76,27 @@ The SG13G2 array cycle rose from 8.76 to 11.44 CPU s since the previous table, i
 
 ## Projected CI budget
 
-The projection takes the estimates of motif-ram architecture, section Budgets, for DRC, LVS, extraction and the layout-only faults, and recomputes each simulation item from the measured start and cycle costs of the run above, as the timing script prints them. How many runs and cycles each item needs is our assumption until its bench exists.
+The projection takes the estimates of motif-ram architecture, section Budgets, for DRC, LVS, extraction and the layout-only faults. It takes the column benches as measured above, on the schematic, and scales the benches that do not exist yet from them. The extracted column will cost more per cycle than its schematic.
 
 | item, per kit | runs | each run |
 | --- | --- | --- |
-| read, retention, timing, decoder, trim and load-sweep benches at 3 corners | 18 | start and 4 column cycles |
-| sense_margin, 40 samples | 40 | start and 5 column cycles (a read of 0, a read of 1, and an offset search worth about 3 cycles) |
-| cap_halved and latch_skew, 40 samples each | 80 | the same as sense_margin |
-| pattern short form | 5 | start and 16 array cycles |
+| read and retention at 3 corners, margin 40 samples | 46 | as measured above |
+| timing, decoder, trim and load-sweep benches at 3 corners | 12 | as a read at tt |
+| cap_halved and latch_skew, 40 samples each | 80 | as a margin sample |
+| pattern short form | 5 | start and 16 array cycles of the stand-in |
 
 | item, CPU minutes | SKY130 | SG13G2 | source |
 | --- | --- | --- | --- |
 | DRC, LVS and extraction of 11 cells | 10.0 | 10.0 | architecture estimate |
-| benches at 3 corners | 3.2 | 4.2 | projected |
-| sense_margin | 8.8 | 11.7 | projected |
-| cap_halved and latch_skew | 17.7 | 23.3 | projected |
+| read, retention and margin | 12.8 | 14.2 | measured |
+| timing, decoder, trim and load-sweep benches | 3.5 | 6.3 | scaled |
+| cap_halved and latch_skew | 22.8 | 22.4 | scaled |
 | other faults, one check on a rebuilt copy each | 8.0 | 8.0 | architecture estimate |
-| pattern short form | 8.3 | 15.3 | projected |
-| total | 55.9 | 72.4 | |
+| pattern short form | 8.3 | 15.3 | stand-in |
+| total | 65.4 | 76.1 | |
 
-| both kits | from medians | from the fastest of 3 runs | target | limit |
+| both kits | CPU minutes | minutes on two cores | target | limit |
 | --- | --- | --- | --- | --- |
-| CPU minutes | 128.4 | 118.4 | | |
-| minutes on two cores | 64.2 | 59.2 | 45 | 60 |
+| projection | 141.5 | 70.8 | 45 | 60 |
 
-The two-core figure assumes that the runs pack perfectly on both cores. Even so, the projection from medians is still past the 60-minute limit, and the one from the fastest runs is just under it. Both are well past the 45-minute target.
-
-The starts no longer matter. The 143 runs of a kit pay 1.0 CPU minute of starts on SKY130 and 0.1 on SG13G2, against 16 CPU minutes of SKY130 starts in the previous table. The cycles are now the whole cost. The 120 Monte Carlo samples per kit make up 48 % of the projected time, and each column cycle taken out of a sample saves about 12 CPU minutes over both kits, or 6 minutes on two cores. The later issues shorten cycles and benches until the total fits, and the CI timing under taskset -c 0,1 replaces this projection once the configuration runs.
+The projection is past the 60-minute limit on two cores, and well past the 45-minute target, even if the runs pack perfectly on both cores. The Monte Carlo samples are the cost: 120 a kit, at about 17 CPU seconds each, are two thirds of it. The latch-only steps of the offset search are most of a sample, so a cheaper offset search is the first thing to win back. A step that needs no new operating point would take a sample to about 5 CPU seconds and the projection to about 47 minutes on two cores. Until then the CI time of the real configuration, at the top of this note, is what counts, and it is inside the limit because only the margin row runs samples today.

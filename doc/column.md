@@ -40,7 +40,7 @@ The supplies come first in the port list. ngspice mistakes a late port named lik
 
 A stored 0 on the left pulls BLL down when its word line rises. transfer_left conducts until BLL is back near VR - VT, and takes that charge from LATCH_LEFT. The dummy on the right holds about half the precharge level, so it takes about half as much from LATCH_RIGHT. The small tail then lets the latch pull the lower node down slowly, the large tail finishes it, and the low node pulls its bitline to 0 through the transfer device, which restores the 0. A stored 1 takes no charge, so the right node falls and the left bitline stays at VR - VT, which restores the 1. A write pulls one latch node down through its write stack while WE is high, before the tails fire, and the latch and the bitlines follow as in a restore.
 
-The latch nodes drive two equal inverters, which set or reset a latch of two NOR gates that drives DOUT. We first connected the latch nodes to the inputs of a NAND latch directly. The state of that latch then changed the load on the latch nodes, and a sweep of one SKY130 mismatch sample showed the latch offset jump between about -16 and -31 mV with the previous data, so that the offset search did not converge. With the buffers the decision is monotonic in the input and the output latch keeps DOUT through precharge and idle, which also makes DOUT move on every read whose data differs from the last.
+The latch nodes drive two equal inverters, which set or reset a latch of two NOR gates that drives DOUT. We first connected the latch nodes to the inputs of a NAND latch directly. The state of that latch then changed the load on the latch nodes. A sweep of the input of one SKY130 mismatch sample showed the decision flip back and forth between -40 and -10 mV, following the state the output latch had taken at the operating point, and two bisections of that sample gave -31.5 and -15.6 mV. With the buffers the decision is monotonic in the input and the output latch keeps DOUT through precharge and idle, which also makes DOUT move on every read whose data differs from the last.
 
 ## Cycle
 
@@ -63,8 +63,8 @@ Control edges take 0.2 ns and word-line edges 1 ns. The word line swings from VW
 
 In idle, PRE is low and EQ stays high, so the bitlines stay shorted at the half level with the transfer gates off. The plan had EQ low in idle with VR on the transfer gates all the time. We changed that after the first simulations, for two reasons measured on SKY130 at tt:
 
-- During equalize, the latch node left high by the read (held at VDD by the PMOS pair) poured charge through its transfer device into the shorted bitlines. The dummy took 0.54 V in place of about 0.3 V, and a 1 then read with 36 mV against 189 mV for a 0.
-- After equalize, the node left low drew its bitline down while the other node pushed its own up. The bitlines started the next precharge about 20 mV apart, and the side that was low in the last cycle crept faster, which turned a read of 1 into +10 mV toward a 0.
+- After a 4 ns equalize at the end of the cycle, the node left low had drawn its bitline down and the node left high had pushed its own up. The bitlines started the next precharge 21 mV apart, and the side that was low in the last cycle crept faster, so that a read of 1 right after a read of 0 gave 10 mV toward a 0, the wrong answer.
+- Equalizing during precharge as well put the bitlines back together, but during the equalize at the end of the cycle the latch node left high (held at VDD by the PMOS pair) still poured charge through its transfer device into the shorted bitlines. The dummy took 0.54 V in place of about 0.3 V, and a 1 then read with 36 mV against 189 mV for a 0.
 
 With the transfer gates off while EQ is high, both bitlines start every precharge at one level and the dummy takes the true half level.
 
@@ -89,19 +89,35 @@ On SKY130 a Magic extraction of 33 abutted pairs with the two shields drawn gave
 
 ## Sizing
 
-We sized the column from its schematic on both kits with the read and margin benches and probes of the same decks. The levers are the storage capacitance Cs, the latch-node capacitance C0 and VR.
+We sized the column from its schematic on both kits with the read and margin benches and probes of the same decks. The levers are the storage capacitance Cs, the latch-node capacitance C0 and VR. The sizes live in the kit tables ([sense_amp] and [column]).
+
+| device or setting | SKY130 | SG13G2 |
+| --- | --- | --- |
+| storage strip, pass device and capacitor | 0.42 / 0.15 and 0.42 / 1.0 um | 0.8 / 0.13 and 0.8 / 1.8 um (thick oxide) |
+| transfer devices | 1.0 / 0.3 um | 1.0 / 0.3 um |
+| latch NMOS pair and its dummies | 1.4 / 0.4 um | 1.0 / 0.3 um |
+| latch PMOS pair | 0.42 / 0.3 um | 0.3 / 0.3 um |
+| precharge devices | 0.6 / 0.15 um | 1.0 / 0.13 um |
+| small and large tail | 0.42 / 0.5 and 2.0 / 0.15 um | 0.3 / 0.5 and 2.0 / 0.13 um |
+| equalize | 1.0 / 0.15 um | 1.0 / 0.13 um |
+| write devices | 0.6 / 0.15 um | 0.6 / 0.13 um |
+| logic NMOS and PMOS, output inverter | 0.42 and 0.84 / 0.15, 0.84 and 1.68 / 0.15 um | 0.3 and 0.6 / 0.13, 0.6 and 1.2 / 0.13 um |
+| VR | 1.4 V | 1.0 V |
+| sense delay at tt, ss, ff | 4, 6, 3 ns | 4, 6, 3 ns |
+| required signal (retention bench) | 41 mV | 51 mV |
+| bitline wire | 26.9 fF | 44.1 fF |
 
 ### Signal
 
 The charge that a stored 0 takes from its bitline is about V1 Cs, where V1 is the bitline's precharge level, and the transfer device takes it from C0. The dummy at half level takes half of that from the other node, so the latch sees about V1 Cs / (2 C0), independent of the bitline capacitance once the transfer has settled. C0 is the sum of everything on a latch node: the drains of the transfer, precharge, write and dummy devices, both gates and drains of the latch pairs and the buffer's input. The latch pair sets the offset and most of C0 together, so we sized it for the best margin row, the signal less three sigma of signal minus offset. On SKY130, 12 mismatch samples gave:
 
-| latch NMOS W / L | precharge and write W | signal of a 0 and a 1 (sample 1) | 3 sigma bound of the margin |
-| --- | --- | --- | --- |
-| 1.0 / 0.3 um | 1.0, 0.84 um | 111, 106 mV | 70.3 mV (40 samples) |
-| 2.0 / 0.5 um | 1.0, 0.84 um | 78, 79 mV | 59.8 mV |
-| 1.4 / 0.4 um | 0.6, 0.6 um | 98, 101 mV | 74.0 mV |
+| latch NMOS W / L | precharge and write W | mean less 3 sigma of the margin |
+| --- | --- | --- |
+| 1.0 / 0.3 um | 1.0, 0.84 um | 70.3 mV (40 samples) |
+| 2.0 / 0.5 um | 1.0, 0.84 um | 59.8 mV |
+| 1.4 / 0.4 um | 0.6, 0.6 um | 74.0 mV |
 
-We kept 1.4 / 0.4 um with the smaller precharge and write devices on SKY130. On SG13G2 the first choice, 1.0 / 0.3 um, already gave 77.7 mV over 40 samples. A larger PMOS pair (0.84 um on SKY130) left the offsets of the same samples unchanged, so the NMOS pair sets the offset.
+The larger pair halved the offsets but took the signals from about 115 to about 80 mV. We kept 1.4 / 0.4 um with the smaller precharge and write devices on SKY130. On SG13G2 the first choice, 1.0 / 0.3 um, already gave 77.7 mV over 40 samples with VR at 1.1 V, and 91.6 mV with the final VR of 1.0 V. A larger PMOS pair (0.84 um on SKY130) left the offsets of the same samples unchanged, so the NMOS pair sets the offset.
 
 ### Storage capacitance on SG13G2
 
@@ -109,62 +125,133 @@ With the 0.3 um strip of the first storage cell, SG13G2 had 3.1 fF of storage no
 
 ### VR and the stored 1
 
-A stored 1 is written from the bitline at VR - VT through a pass device whose gate is only at VDD, and the word line's falling edge takes a little more off it. A 1 stored below the bitline's precharge level pulls the bitline down like a weak 0, which shrinks the signal of a 1. With VR at VDD on SG13G2 the bitline precharged to 0.81 V and the 1 sat at 0.72 V. VR is 1.1 V on SG13G2 and 1.4 V on SKY130, which keeps the stored 1 above the precharge level at every corner (table below).
+A stored 1 is written from the bitline at VR - VT through a pass device whose gate is only at VDD, and the word line's falling edge takes a little more off it. A 1 stored below the bitline's precharge level pulls the bitline down like a weak 0, which shrinks the signal of a 1. On SKY130 the pass device has headroom to spare, and the stored 1 lands within 2 mV of the precharge level at every corner (results below). On SG13G2 the pass device's gate at 1.2 V limits the 1. With VR at VDD the bitline precharged to 0.81 V while the 1 sat at 0.72 V, and a 1 read with 26 mV (with the 0.3 um strip). A lower VR lowers the precharge level and with it the signal of a 0, so we chose VR on SG13G2 by the worst of the eight signals of the read bench (a 0 and a 1, fresh and after idle, at three corners), with `signoff sim signoff/ram_sg13g2.toml read --schematic` and the kit table edited:
 
-On SKY130 the capacitor leaves inversion above about VDD minus its threshold, near 0.9 to 1.1 V (design note Storage cell). The stored 1 stays at or below about 0.9 V at every corner with VR at 1.4 V, so the capacitor keeps its inversion charge. With VR at VDD the bitline would rise toward 1.2 V at ff_hot and take the 1 out of inversion. On SG13G2 the plate on VPP keeps the capacitor inverted over the whole swing.
+| VR on SG13G2 | worst signal | where |
+| --- | --- | --- |
+| 1.1 V | 77 mV | ss_cold, first 1 after idle |
+| 1.0 V | 87 mV | ff_hot, first 1 after idle |
+| 0.9 V | 75 mV | ff_hot, first 1 after idle |
+
+VR is 1.0 V on SG13G2, where the 1 still sits 24 to 42 mV below the precharge level, and 1.4 V on SKY130.
+
+On SKY130 the capacitor leaves inversion above about VDD minus its threshold, near 0.9 to 1.1 V (design note Storage cell). With VR at 1.4 V the stored 1 is 0.60 to 0.73 V over the corners, so the capacitor keeps its inversion charge. We did not simulate VR at VDD on SKY130; the plan's lumped probe found that it takes the 1 out of inversion at ff_hot. On SG13G2 the plate on VPP keeps the capacitor inverted over the whole swing.
 
 ### Transfer window and PRE width
 
-During precharge the transfer devices charge the bitlines from the half level toward VR - VT, and they keep conducting after PRE falls, more and more weakly. The latch nodes then sag together, and a stored 0 or the dummy adds its charge on one side. The longer PRE lasts, the deeper the transfer devices are in subthreshold when the word line rises, and the more slowly the charge of a 0 moves to the latch node. We measured the signal at sense enable against the PRE width with the read bench's deck, the stimulus written from a copy of the cycle file with a longer or shorter PRE and the later edges moved along:
+During precharge the transfer devices charge the bitlines from the half level toward VR - VT, and they keep conducting after PRE falls, more and more weakly. The latch nodes then sag together, and a stored 0 or the dummy adds its charge on one side. The longer PRE lasts, the deeper the transfer devices are in subthreshold when the word line rises, and the more slowly the charge of a 0 moves to the latch node. We measured the signal at sense enable against the PRE width with benches/precharge_probe.py, which runs the built read bench with every PRE of the sequence at one width and the later edges moved along (`python3 benches/precharge_probe.py --kit KIT --corner CORNER --width NS --work DIR`, run on 2026-12-20 at commit 84a6527):
 
-| PRE width | SKY130 tt, a 0 / a 1 | SKY130 ff_hot, first 1 after idle | SG13G2 ss_cold, first 0 after idle |
-| --- | --- | --- | --- |
-| 4 ns | 117 / 117 mV | 78 mV | 45 mV |
-| 5 ns | 111 / 106 mV | 71 mV | 82 mV |
-| 6 ns | 106 / 98 mV | | |
-| 8 ns | 96 / 84 mV | 56 mV | 133 mV |
-| 10 ns | 88 / 74 mV | 49 mV | 134 mV |
-| 20 ns | 63 / 46 mV | | |
-| 200 ns | 13 / 6 mV | | |
-| 2 us | 1.3 / 0.1 mV | | |
+| PRE width | SKY130 tt, a 0 / a 1 | SKY130 ff_hot, first 1 after idle | SG13G2 tt, a 0 / a 1 | SG13G2 ff_hot, first 1 after idle |
+| --- | --- | --- | --- | --- |
+| 4 ns | 117 / 117 mV | 78 mV | 279 / 177 mV | 206 mV |
+| 5 ns | 111 / 106 mV | 71 mV | 204 / 135 mV | 145 mV |
+| 6 ns | 106 / 98 mV | 65 mV | 157 / 122 mV | 115 mV |
+| 8 ns | 96 / 84 mV | 56 mV | 122 / 107 mV | 87 mV |
+| 10 ns | 88 / 74 mV | 49 mV | 111 / 97 mV | 77 mV |
+| 20 ns | 63 / 46 mV | | | |
+| 200 ns | 13 / 6 mV | | | |
+| 2 us | 1.3 / 0.1 mV | | | |
 
-A long PRE is the hazard that the plan found: after 2 us of precharge a read still resolves, but with nothing left to resolve against the offset. A short PRE leaves the bitlines too low on SG13G2 at ss_cold, where the first 0 after idle gives only 45 mV at 4 ns. The cycle therefore allows PRE from 5 to 8 ns, and the read bench takes the first read after each idle at one of those bounds (the 0 at 5 ns, the 1 at 8 ns), at every corner.
+A long PRE is the hazard that the plan found: after 2 us of precharge a read still resolves, but with nothing left to resolve against the offset. The weakest read of every width is the first 1 after idle at ff_hot on SKY130, which falls to 49 mV at 10 ns, about the 20 mV plus three sigma of offset (29 mV) that a read needs. The cycle therefore allows PRE up to 8 ns. Every width down to 4 ns, the shortest we probed, gives more signal at every corner of both kits, and below that the latch nodes and the bitlines have less and less time to precharge, so the cycle's minimum is 5 ns. The read bench takes the first read after each idle at one of the two bounds (the 0 at 5 ns, the 1 at 8 ns), at every corner.
 
-The read bench also runs two reads with both tails held off and prints the signal 1 to 12 ns after the word line (window_zero_mv and window_one_mv), which shows the window that sense enable must hit. RESULTS_WINDOW
+The read bench also runs two reads with both tails held off and prints the signal 1 to 12 ns after the word line (window_zero_mv and window_one_mv). Each is followed by a write, because a read with no sense leaves the bitlines, and so the dummy, at the precharge level. Signal of a 0 / a 1, in mV, after the word line crosses half its swing:
+
+| kit | corner | 2 ns | 4 ns | 6 ns | 8 ns | 12 ns |
+| --- | --- | --- | --- | --- | --- | --- |
+| SKY130 | tt | 72 / 42 | 107 / 72 | 126 / 92 | 137 / 104 | 153 / 124 |
+| SKY130 | ss_cold | 60 / 35 | 92 / 64 | 107 / 83 | 119 / 98 | 129 / 116 |
+| SKY130 | ff_hot | 75 / 43 | 111 / 75 | 131 / 95 | 152 / 111 | 212 / 134 |
+| SG13G2 | tt | 89 / 58 | 190 / 99 | 326 / 156 | 365 / 224 | 417 / 353 |
+| SG13G2 | ss_cold | 76 / 37 | 112 / 70 | 142 / 91 | 179 / 106 | 267 / 136 |
+| SG13G2 | ff_hot | 125 / 67 | 285 / 161 | 364 / 256 | 416 / 307 | 511 / 367 |
+
+The signal is still growing when the small tail fires (4, 6 and 3 ns after the word line), because the transfer devices leave the precharge in weak inversion and pass the charge of a 0 slowly. At tt neither kit reaches the hand value V1 Cs / (2 C0) within 12 ns (230 mV on SKY130 and 388 mV on SG13G2, see Hand checks). Sensing later would buy signal at the cost of access time, which has room to 15 ns. We kept the early sense delays, because the margin row holds with 52 and 71 mV to spare and the replica will set the real sense time.
 
 ### Dummy level
 
-The dummy takes the level of the shorted bitlines when its word line falls during EQ, less the coupling of its own word line's falling edge. The margin bench prints the level after the priming write's equalize, and the read bench after each read. RESULTS_DUMMY
+The dummy takes the level of the shorted bitlines when its word line falls during EQ, less the coupling of its own word line's falling edge. The margin bench prints the level after the priming write's equalize: 342 mV on SKY130 (sigma 5.4 mV over 40 samples) against a precharge level of 669 mV, whose half is 335 mV, and 308 mV on SG13G2 (sigma 2.1 mV) against 636 mV. The read bench prints it after each read (results below). It is 19 to 25 mV higher after a read of 0 than after a read of 1 on both kits. We have not yet separated the causes; the level trim will centre it.
 
 ## Benches
 
 | bench | sequence | figures |
 | --- | --- | --- |
-| read | write a 1, read a 0, read a 1, 10 us idle, read the 0 (PRE 5 ns), 10 us idle, read the 1 (PRE 8 ns), two reads with the tails off, rewrite the 0, two ratio probes with a read between | access_ns (each read), bitline_ratio, energy_fj (a read of 0 and of 1), signals, dummy levels, transfer window |
-| margin | priming write of a 1 with equalize, read a 0, read a 1 in one transient, then ten latch-only steps | margin_mv, offset_mv, signals, dummy_mv |
+| read | write a 1, read a 0, read a 1, 10 us idle, read the 0 (PRE 5 ns), 10 us idle, read the 1 (PRE 8 ns), a read of the 0 with the tails off, rewrite the 0, a read of the 1 with the tails off, ratio probe of the 0, rewrite the 1, ratio probe of the 1 | access_ns (each read), bitline_ratio, energy_fj (a read of 0 and of 1), signals, dummy levels, transfer window |
+| margin | priming write of a 1 with equalize, read a 0, read a 1 in one transient, then nine latch-only steps | margin_mv, offset_mv, signals, dummy_mv |
 | retention | write a 0, hold 10 us, read it, write a 1, hold 10 us, read it, at 85 C | differences, signals, and from benches/retention.py retention_us |
 
 Access time runs from the word line at half its swing to DOUT at half of VDD, for every read, and the row takes the worst. DOUT changes on each read because the reads alternate their data.
 
-The bitline ratio comes from two charge-sharing probes onto the floating left bitline with VR at 0, so that the transfer devices are off. One probe shares a 0 and the other a 1, each from the equalized level. The word line's coupling onto the bitline is the same in both and drops out of the difference: with the bitline moving by d0 and d1 and the cells at c0 and c1 against bitline levels b0 and b1, the share is (d1 - d0) / ((c1 - b1) - (c0 - b0)), and the ratio is (1 - share) / share.
+The bitline ratio comes from two charge-sharing probes onto the floating left bitline with VR at 0, so that the transfer devices are off. One probe shares a 0 and the other a 1, each from the bitline's precharge level, with VR taken to 0 as PRE falls. The word line's coupling onto the bitline is the same in both and drops out of the difference: with the bitline moving by d0 and d1 and the cells at c0 and c1 against bitline levels b0 and b1, the share is (d1 - d0) / ((c1 - b1) - (c0 - b0)), and the ratio is (1 - share) / share.
 
-The margin bench runs one transient per sample with the priming write, a read of 0 and a read of 1, and then searches the latch offset in ten latch-only steps of 2.5 ns in the same ngspice start, with the sample's mismatch. Each step sets the latch nodes by .ic around the common level that the reads had at sense enable, with VR at 0 and PRE low, fires the tails and bisects on the input between -100 and +100 mV (0.2 mV resolution). The margin is the worse of the 0's signal less the offset and the 1's signal plus the offset. The plan asks for the offset search inside the one transient. We run it as short transients after alterparam and reset, because a control script cannot feed a decision back into a running transient. The CPU cost is in doc/budget.md.
+The margin bench runs one transient per sample with the priming write, a read of 0 and a read of 1, and then searches the latch offset in nine latch-only steps of 2.5 ns in the same ngspice start, with the sample's mismatch. Each step sets the latch nodes by .ic around the common level that the reads had at sense enable, with VR at 0 and PRE low, fires the tails and bisects on the input between -100 and +100 mV (0.4 mV resolution, against an offset sigma of 9.7 mV on both kits). The margin is the worse of the 0's signal less the offset and the 1's signal plus the offset. The plan asks for the offset search inside the one transient. We run it as short transients after alterparam and reset, because a control script cannot feed a decision back into a running transient. The CPU cost is in doc/budget.md.
 
-The retention bench holds the latch with the write devices and both tails on for 10 us, which keeps one bitline at VR - VT and the other at 0 with every word line on VWLL. For the 0 the left bitline is high, which charges the 0, and the right bitline is low, which drains the dummy. For the 1 it is the other way round. The post script benches/retention.py takes the difference between cell and dummy at the start and end of the hold and the read's signal after it, and extrapolates linearly to the time at which the difference has shrunk so far that the read's signal, taken as proportional to it, falls to the required signal. The required signal is 20 mV plus three sigma of the margin row's figure (kit tables, required_signal: 50 mV on SKY130 and 52 mV on SG13G2, from the 40-sample margin runs of this issue), as the plan's timing section defines it, without the half level-trim step until the trim exists.
+The retention bench holds the latch with the write devices and both tails on for 10 us, which keeps one bitline at VR - VT and the other at 0 with every word line on VWLL. For the 0 the left bitline is high, which charges the 0, and the right bitline is low, which drains the dummy. For the 1 it is the other way round. The post script benches/retention.py takes the difference between cell and dummy at the start and end of the hold and the read's signal after it, and extrapolates linearly to the time at which the difference has shrunk so far that the read's signal, taken as proportional to it, falls to the required signal. The required signal is 20 mV plus three sigma of the margin row's figure (kit tables, required_signal: 41 mV on SKY130 and 51 mV on SG13G2, from the 40-sample margin runs below), as the plan's timing section defines it, without the half level-trim step until the trim exists.
 
 ## Results
 
-RESULTS_TABLE
+The figures come from `signoff run signoff/ram_sky130.toml` and `signoff run signoff/ram_sg13g2.toml` on 2026-12-20 at commit 84a6527, on the schematic, and the tables were printed from those runs by `python3 benches/column_report.py build/signoff/ram_<kit>`. Access time is the worst of the four reads at each corner, read energy the worse of the read of 0 and of 1 (the stretch row, which both kits miss), and retention the post script's figure at 85 C with the process and supply of each corner.
+
+### SKY130
+
+| corner | access time, worst | bitline ratio | read energy, worst | signal of a 0 / a 1 | first 0 / 1 after idle | dummy after a read of 0 / 1 | precharged bitline | stored 1 | retention at 85 C (0 / 1) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 4.61 ns | 10.97 | 185 fJ | 106 / 98 mV | 114 / 66 mV | 304 / 281 mV | 669 mV | 668 mV | 250 / 492 us |
+| ss_cold | 6.93 ns | 11.34 | 149 fJ | 107 / 111 mV | 113 / 79 mV | 259 / 240 mV | 600 mV | 601 mV | 588 / 731 us |
+| ff_hot | 3.48 ns | 10.53 | 247 fJ | 99 / 82 mV | 103 / 56 mV | 333 / 307 mV | 729 mV | 731 mV | 74 / 157 us |
+
+| margin run at tt, 40 samples | mean | sigma |
+| --- | --- | --- |
+| margin_mv | 92.8 | 6.8 |
+| offset_mv | 0.1 | 9.7 |
+| signal_zero_mv | 106.1 | 4.7 |
+| signal_one_mv | 97.1 | 2.7 |
+| dummy_mv | 341.5 | 5.4 |
+| margin, mean less 3 sigma (the row's figure) | 72.3 | |
+
+### SG13G2
+
+| corner | access time, worst | bitline ratio | read energy, worst | signal of a 0 / a 1 | first 0 / 1 after idle | dummy after a read of 0 / 1 | precharged bitline | stored 1 | retention at 85 C (0 / 1) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 4.54 ns | 10.19 | 136 fJ | 157 / 122 mV | 249 / 92 mV | 261 / 241 mV | 636 mV | 606 mV | 281 / 861 us |
+| ss_cold | 6.97 ns | 10.57 | 105 fJ | 130 / 97 mV | 153 / 90 mV | 208 / 188 mV | 542 mV | 500 mV | 4858 / 11160 us |
+| ff_hot | 3.45 ns | 9.79 | 178 fJ | 227 / 139 mV | 276 / 87 mV | 317 / 291 mV | 724 mV | 700 mV | 57 / 115 us |
+
+| margin run at tt, 40 samples | mean | sigma |
+| --- | --- | --- |
+| margin_mv | 122.4 | 10.3 |
+| offset_mv | 1.8 | 9.7 |
+| signal_zero_mv | 158.5 | 7.0 |
+| signal_one_mv | 121.1 | 3.9 |
+| dummy_mv | 308.4 | 2.1 |
+| margin, mean less 3 sigma (the row's figure) | 91.6 | |
+
+| row | SKY130 | SG13G2 | limit |
+| --- | --- | --- | --- |
+| sense_margin/schematic (mean less 3 sigma, 40 samples at tt) | 72.3 mV | 91.6 mV | at least 20 mV |
+| access_time/schematic, worst corner | 6.93 ns (ss_cold) | 6.97 ns (ss_cold) | at most 15 ns |
+| bitline_ratio/schematic, worst corner | 11.34 (ss_cold) | 10.57 (ss_cold) | at most 15 |
+| retention/schematic, worst corner | 73.5 us (ff_hot, a 0) | 57.3 us (ff_hot, a 0) | at least 10 us |
+| read_energy/schematic (stretch), worst corner | 247 fJ (ff_hot) | 178 fJ (ff_hot) | at most 100 and 50 fJ, missed |
+
+The rows themselves stay open in signoff/pending until the extracted column holds them (step 4). The read energy misses its stretch limit on both kits. By hand, a bitline pulled to 0 and charged back to the precharge level from VDD costs C_BL V1 VDD, about 60 fJ on SKY130 (50 fF, 0.67 V, 1.8 V), and each latch node that swings costs about C0 VDD squared, some 20 fJ. We have not broken the simulated figure down further, nor tried to lower it.
 
 ## Hand checks
 
-RESULTS_CHECKS
+tests/test_column_checks.py compares one figure of each kind that signoff does not re-simulate with a second simulation of the schematic cells, after each sign-off run (`python3 -m pytest -m after_signoff`, which `make test` runs after signoff). The figures below are from the runs above.
+
+| check | SKY130 | SG13G2 | test's limit |
+| --- | --- | --- | --- |
+| bitline ratio: bench against C_BL / Cs from small-signal capacitances (bitline at the precharge level with the word lines on VWLL and the transfer gates off, plus the wire; storage node averaged over 0, the precharge level and the stored 1) | 10.97 against 11.24 (0.976) | 10.19 against 10.31 (0.988) | within 20 % |
+| signal at sense enable against V1 Cs / (2 C0), a 0 and a 1, at tt | 106 and 98 mV against 230 mV (0.46, 0.43) | 157 and 122 mV against 388 mV (0.40, 0.31) | 0.55 to 1.5, missed |
+| retention droop at ff_hot and 85 C: bench against I / Cs from the leakage of one storage node with its bitline at the held level, a 0 and a 1 | 3.52 against 3.85 mV/us (0.92), -1.38 against -1.38 mV/us (1.00) | 4.88 against 5.27 mV/us (0.93), -2.06 against -2.06 mV/us (1.00) | within a factor 1.5, same sign |
+
+C0 is the small-signal capacitance of one latch node with the nodes at VDD, the tails off and the transfer gate at VR: 6.6 fF on SKY130 and 7.4 fF on SG13G2. The signal check fails on both kits and stands in signoff/pending as a miss. The hand value assumes that the transfer has finished, and at sense enable it has not (section Transfer window and PRE width). We keep the check as written, because it is the comparison the plan asks for, and the transfer window explains the gap.
 
 ## Hazards of the lumped probe
 
 | hazard | answer |
 | --- | --- |
 | a precharge held for microseconds stops the transfer | PRE has a maximum of 8 ns; the bitlines idle shorted with the transfer gates off, and the first read after 10 us of idle is checked at every corner |
-| a stored 1 lies below the bitline level while the dummy sits at half of it | VR below VDD keeps the precharge level under the stored 1; with the transfer gates off during EQ the dummy takes the true half level |
-| SG13G2 at ss_cold is the slowest read | its access time is the worst of both kits; see the results |
-| SKY130 with VR at VDD takes a stored 1 out of inversion at ff_hot | VR is 1.4 V and the stored 1 stays near 0.9 V |
+| a stored 1 lies below the bitline level while the dummy sits at half of it | VR below VDD brings the precharge level down to the stored 1 on SKY130 (within 2 mV) and to within 24 to 42 mV of it on SG13G2; with the transfer gates off during EQ the dummy takes about half the precharge level |
+| SG13G2 at ss_cold is the slowest read | it is, at 6.97 ns against SKY130's 6.93 ns, both well inside 15 ns; there its weakest read is the first 1 after idle at the longest PRE (90 mV) |
+| SKY130 with VR at VDD takes a stored 1 out of inversion at ff_hot | VR is 1.4 V and the stored 1 stays at 0.60 to 0.73 V |
