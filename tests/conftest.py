@@ -33,7 +33,7 @@ def pytest_collection_modifyitems(config, items):
         and all(Path(arg).resolve() in (ROOT / "tests", ROOT) for arg in config.args)
     defined = {name for path in (ROOT / "tests").glob("test_*.py")
                for name in re.findall(r"^def (test_\w+)", path.read_text(), re.M)}
-    stale = sorted(set(rows) - names - defined)
+    stale = sorted(row for row in set(rows) - names if row.split("[")[0] not in defined)
     if whole_run and stale:
         raise pytest.UsageError(f"signoff/pending names miss: rows with no test: {', '.join(stale)}")
 
