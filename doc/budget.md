@@ -20,14 +20,14 @@ The column benches of the schematic column are the first real benches. Their cyc
 | retention | 4 cycles and two holds of 10 us, at 85 C | 3 corners |
 | margin | 3 cycles (a priming write and two reads), then nine latch-only steps of 2.5 ns, each with its own operating point | 40 samples at tt |
 
-We timed each run's deck from the sign-off run of 2026-12-20 at commit 84a6527, as signoff wrote it (run.sp, with its own start-up file), once each, one run per kit at a time, pinned with `taskset -c 6` (SKY130) and `taskset -c 7` (SG13G2), CPU time from `/usr/bin/time` (user plus system). Probes of the PRE width were running on the other cores at the same time, so the figures may read high.
+We timed each run's deck, on 2026-12-21, from the sign-off run started on 2026-12-20 at commit 84a6527, as signoff wrote it (run.sp, with its own start-up file), once each, one run per kit at a time, pinned with `taskset -c 6` (SKY130) and `taskset -c 7` (SG13G2), CPU time from `/usr/bin/time` (user plus system). Probes of the PRE width were running on the other cores at the same time, so the figures may read high.
 
 | CPU seconds | SKY130 | SG13G2 |
 | --- | --- | --- |
 | read at tt, ss_cold, ff_hot | 17.3, 14.9, 15.1 | 31.3, 65.9, 20.8 |
 | retention at tt, ss_cold, ff_hot | 10.3, 12.9, 12.6 | 25.0, 17.7, 18.1 |
 | margin, samples 1 to 3 | 16.0, 17.8, 17.5 | 16.9, 17.0, 16.6 |
-| margin, the main transient alone (a copy of sample 1 with no latch-only step) | 3.9 | 4.6 |
+| margin, the main transient alone (a copy of sample 1 with no latch-only step, deck of commit f75f519) | 3.9 | 4.6 |
 | all column benches of a kit (40 margin samples at the mean of three) | 12.8 minutes | 14.2 minutes |
 
 A margin sample costs about 17 CPU seconds on both kits, of which about 4 s are its three cycles and about 1.4 s each of the nine latch-only steps, almost all in their operating points. That is some 14 column cycles of CPU, not the three that the plan's budget allows. The SG13G2 read at ss_cold is the slowest run, at twice its tt time; we have not found out which part of its idle or hold makes it so.

@@ -85,7 +85,7 @@ Magic takes the coupling between facing edges of one metal as k L / (s + d), wit
 | total | 210.6 aF/um | 190.8 aF/um |
 | one bitline of 33 pairs (kit table, bitline_wire_capacitance) | 26.9 fF | 44.1 fF |
 
-On SKY130 a Magic extraction of 33 abutted pairs with the two shields drawn gave 26.87 fF, and a 40 um test line matched the coupling formula within 0.1 %. On SG13G2 the same check of the 0.3 um strip matched within 1.2 %. The SG13G2 figure above is for the 0.8 um strip, computed with the same formula from the built pair; its in-pair part comes from `make storage-cap KIT=sg13g2`.
+On SKY130 a Magic 8.3.629 extraction of 33 abutted pairs with the two shields drawn gave 26.87 fF, and a 40 um test line matched the coupling formula within 0.1 %. On SG13G2 the same check of the 0.3 um strip matched within 1.2 %. Those extractions were made on 2026-12-20 with the kits' magicrc in a scratch folder, from test structures that are not part of the project. The SG13G2 figure above is for the 0.8 um strip, computed with the same formula from the built pair; its in-pair part comes from `make storage-cap KIT=sg13g2`.
 
 ## Sizing
 
@@ -109,7 +109,7 @@ We sized the column from its schematic on both kits with the read and margin ben
 
 ### Signal
 
-The charge that a stored 0 takes from its bitline is about V1 Cs, where V1 is the bitline's precharge level, and the transfer device takes it from C0. The dummy at half level takes half of that from the other node, so the latch sees about V1 Cs / (2 C0), independent of the bitline capacitance once the transfer has settled. C0 is the sum of everything on a latch node: the drains of the transfer, precharge, write and dummy devices, both gates and drains of the latch pairs and the buffer's input. The latch pair sets the offset and most of C0 together, so we sized it for the best margin row, the signal less three sigma of signal minus offset. On SKY130, 12 mismatch samples gave:
+The charge that a stored 0 takes from its bitline is about V1 Cs, where V1 is the bitline's precharge level, and the transfer device takes it from C0. The dummy at half level takes half of that from the other node, so the latch sees about V1 Cs / (2 C0), independent of the bitline capacitance once the transfer has settled. C0 is the sum of everything on a latch node: the drains of the transfer, precharge, write and dummy devices, both gates and drains of the latch pairs and the buffer's input. The latch pair sets the offset and most of C0 together, so we sized it for the best margin row, the signal less three sigma of signal minus offset. On SKY130, `signoff sim signoff/ram_sky130.toml margin --schematic --samples 12` gave, on 2026-12-20 on commit d3d4a5a with the kit table edited (the 40-sample figure is the run that preceded that commit, with the same design):
 
 | latch NMOS W / L | precharge and write W | mean less 3 sigma of the margin |
 | --- | --- | --- |
@@ -125,7 +125,7 @@ With the 0.3 um strip of the first storage cell, SG13G2 had 3.1 fF of storage no
 
 ### VR and the stored 1
 
-A stored 1 is written from the bitline at VR - VT through a pass device whose gate is only at VDD, and the word line's falling edge takes a little more off it. A 1 stored below the bitline's precharge level pulls the bitline down like a weak 0, which shrinks the signal of a 1. On SKY130 the pass device has headroom to spare, and the stored 1 lands within 2 mV of the precharge level at every corner (results below). On SG13G2 the pass device's gate at 1.2 V limits the 1. With VR at VDD the bitline precharged to 0.81 V while the 1 sat at 0.72 V, and a 1 read with 26 mV (with the 0.3 um strip). A lower VR lowers the precharge level and with it the signal of a 0, so we chose VR on SG13G2 by the worst of the eight signals of the read bench (a 0 and a 1, fresh and after idle, at three corners), with `signoff sim signoff/ram_sg13g2.toml read --schematic` and the kit table edited:
+A stored 1 is written from the bitline at VR - VT through a pass device whose gate is only at VDD, and the word line's falling edge takes a little more off it. A 1 stored below the bitline's precharge level pulls the bitline down like a weak 0, which shrinks the signal of a 1. On SKY130 the pass device has headroom to spare, and the stored 1 lands within 2 mV of the precharge level at every corner (results below). On SG13G2 the pass device's gate at 1.2 V limits the 1. With VR at VDD the bitline precharged to 0.81 V while the 1 sat at 0.72 V, and a 1 read with 26 mV (with the 0.3 um strip). A lower VR lowers the precharge level and with it the signal of a 0, so we chose VR on SG13G2 by the worst of the eight signals of the read bench (a 0 and a 1, fresh and after idle, at three corners), with `signoff sim signoff/ram_sg13g2.toml read --schematic` on 2026-12-20, on commit 53dfab5 with the kit table's wire at 44.1 fF and VR edited:
 
 | VR on SG13G2 | worst signal | where |
 | --- | --- | --- |
@@ -139,7 +139,7 @@ On SKY130 the capacitor leaves inversion above about VDD minus its threshold, ne
 
 ### Transfer window and PRE width
 
-During precharge the transfer devices charge the bitlines from the half level toward VR - VT, and they keep conducting after PRE falls, more and more weakly. The latch nodes then sag together, and a stored 0 or the dummy adds its charge on one side. The longer PRE lasts, the deeper the transfer devices are in subthreshold when the word line rises, and the more slowly the charge of a 0 moves to the latch node. We measured the signal at sense enable against the PRE width with benches/precharge_probe.py, which runs the built read bench with every PRE of the sequence at one width and the later edges moved along (`python3 benches/precharge_probe.py --kit KIT --corner CORNER --width NS --work DIR`, run on 2026-12-20 at commit 84a6527):
+During precharge the transfer devices charge the bitlines from the half level toward VR - VT, and they keep conducting after PRE falls, more and more weakly. The latch nodes then sag together, and a stored 0 or the dummy adds its charge on one side. The longer PRE lasts, the deeper the transfer devices are in subthreshold when the word line rises, and the more slowly the charge of a 0 moves to the latch node. We measured the signal at sense enable against the PRE width with benches/precharge_probe.py, which runs the built read bench with every PRE of the sequence at one width and the later edges moved along (`python3 benches/precharge_probe.py --kit KIT --corner CORNER --width NS --work DIR`, run on 2026-12-21 on the design of commit 84a6527 with the script as committed next):
 
 | PRE width | SKY130 tt, a 0 / a 1 | SKY130 ff_hot, first 1 after idle | SG13G2 tt, a 0 / a 1 | SG13G2 ff_hot, first 1 after idle |
 | --- | --- | --- | --- | --- |
@@ -189,7 +189,7 @@ The retention bench holds the latch with the write devices and both tails on for
 
 ## Results
 
-The figures come from `signoff run signoff/ram_sky130.toml` and `signoff run signoff/ram_sg13g2.toml` on 2026-12-20 at commit 84a6527, on the schematic, and the tables were printed from those runs by `python3 benches/column_report.py build/signoff/ram_<kit>`. Access time is the worst of the four reads at each corner, read energy the worse of the read of 0 and of 1 (the stretch row, which both kits miss), and retention the post script's figure at 85 C with the process and supply of each corner.
+The figures come from `signoff run signoff/ram_sky130.toml` and `signoff run signoff/ram_sg13g2.toml`, started on 2026-12-20 at commit 84a6527, on the schematic, and the tables were printed from those runs by `python3 benches/column_report.py build/signoff/ram_<kit>`. Access time is the worst of the four reads at each corner, read energy the worse of the read of 0 and of 1 (the stretch row, which both kits miss), and retention the post script's figure at 85 C with the process and supply of each corner.
 
 ### SKY130
 
