@@ -16,7 +16,7 @@ Layouts are drawn with klayout.db from one table per kit (motif_ram/kits/), whic
 
 The three tiles place storage_cell instances in each way the array may abut the pair (by translation, mirrored in y and mirrored in x), so that the sign-off covers every junction. The planted fault cell_spacing is caught by DRC on both kits.
 
-The column exists at schematic level (xschem/cells), with its read, margin and retention benches (xschem/tb) run by signoff on the schematic at every corner. Its design, cycle, sizes and results are in doc/column.md. Everything else in the plan is open and listed in signoff/pending. The storage cell's design and figures are in doc/storage_cell.md.
+The column exists at schematic level (xschem/cells), with its read, margin and retention benches (xschem/tb) run by signoff on the schematic at every corner. Its design, cycle, sizes and results are in the design note Column. Everything else in the plan is open and listed in signoff/pending. The storage cell's design and figures are in the design note Storage cell.
 
 ## Set-up
 
@@ -36,4 +36,4 @@ signoff sim signoff/ram_sky130.toml read --schematic   # one column bench at eve
 
 `signoff run signoff/ram_sky130.toml` (or ram_sg13g2.toml) runs DRC, LVS, extraction and the specification's benches, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The specification is signoff/ram_sky130.limits.toml and signoff/ram_sg13g2.limits.toml, locked copies that never change. signoff/pending is the one list of unmet rows, cells, faults and studies, with the reason for each. The findings of the design reviews and what covers them are in doc/design_review.rst, and the simulation time budget is in doc/budget.md.
+The specification is signoff/ram_sky130.limits.toml and signoff/ram_sg13g2.limits.toml, locked copies that never change. signoff/pending is the one list of unmet rows, cells, faults and studies, with the reason for each. The findings of the design reviews and what covers them are in the table Design review, and the simulation time budget is in the note Simulation budget. The notes are in the doc folder.

@@ -183,7 +183,7 @@ Access time runs from the word line at half its swing to DOUT at half of VDD, fo
 
 The bitline ratio comes from two charge-sharing probes onto the floating left bitline with VR at 0, so that the transfer devices are off. One probe shares a 0 and the other a 1, each from the bitline's precharge level, with VR taken to 0 as PRE falls. The word line's coupling onto the bitline is the same in both and drops out of the difference: with the bitline moving by d0 and d1 and the cells at c0 and c1 against bitline levels b0 and b1, the share is (d1 - d0) / ((c1 - b1) - (c0 - b0)), and the ratio is (1 - share) / share.
 
-The margin bench runs one transient per sample with the priming write, a read of 0 and a read of 1, and then searches the latch offset in nine latch-only steps of 2.5 ns in the same ngspice start, with the sample's mismatch. Each step sets the latch nodes by .ic around the common level that the reads had at sense enable, with VR at 0 and PRE low, fires the tails and bisects on the input between -100 and +100 mV (0.4 mV resolution, against an offset sigma of 9.7 mV on both kits). The margin is the worse of the 0's signal less the offset and the 1's signal plus the offset. The plan asks for the offset search inside the one transient. We run it as short transients after alterparam and reset, because a control script cannot feed a decision back into a running transient. The CPU cost is in doc/budget.md.
+The margin bench runs one transient per sample with the priming write, a read of 0 and a read of 1, and then searches the latch offset in nine latch-only steps of 2.5 ns in the same ngspice start, with the sample's mismatch. Each step sets the latch nodes by .ic around the common level that the reads had at sense enable, with VR at 0 and PRE low, fires the tails and bisects on the input between -100 and +100 mV (0.4 mV resolution, against an offset sigma of 9.7 mV on both kits). The margin is the worse of the 0's signal less the offset and the 1's signal plus the offset. The plan asks for the offset search inside the one transient. We run it as short transients after alterparam and reset, because a control script cannot feed a decision back into a running transient. The CPU cost is in the note Simulation budget.
 
 The retention bench holds the latch with the write devices and both tails on for 10 us, which keeps one bitline at VR - VT and the other at 0 with every word line on VWLL. For the 0 the left bitline is high, which charges the 0, and the right bitline is low, which drains the dummy. For the 1 it is the other way round. The post script benches/retention.py takes the difference between cell and dummy at the start and end of the hold and the read's signal after it, and extrapolates linearly to the time at which the difference has shrunk so far that the read's signal, taken as proportional to it, falls to the required signal. The required signal is 20 mV plus three sigma of the margin row's figure (kit tables, required_signal: 41 mV on SKY130 and 51 mV on SG13G2, from the 40-sample margin runs below), as the plan's timing section defines it, without the half level-trim step until the trim exists.
 
