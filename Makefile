@@ -5,7 +5,7 @@ CELLS := storage_cell sense_amp column
 BENCHES := read margin retention
 BUILD := build/$(KIT)
 
-.PHONY: cells gds spice install test signoff signoff-sky130 signoff-sg13g2 pending storage-cap
+.PHONY: cells gds spice install test signoff signoff-sky130 signoff-sg13g2 pending storage-cap check-structure
 
 cells: install gds spice
 
@@ -52,3 +52,7 @@ pending:
 storage-cap: gds
 	signoff extract signoff/ram_$(KIT).toml storage_cell --out $(BUILD)/storage_cap/log --to $(BUILD)/storage_cap/net -j 1
 	$(PYTHON) benches/storage_cap.py --kit $(KIT) --netlist $(BUILD)/storage_cap/net/storage_cell.spice --work $(BUILD)/storage_cap/sim
+
+# guard ring around the built sense amplifier
+check-structure:
+	$(PYTHON) -m motif_ram.structure --kit $(KIT) --gds $(BUILD)/gds/sense_amp.gds --amplifiers 1

@@ -2,10 +2,12 @@
 
 from functools import partial
 
-from . import storage_cell, storage_tile
+from . import guard_ring, latch_pair, sense_amp, storage_cell, storage_tile, transfer_pair
 
 # layout of each cell, by name
-CELLS = {storage_cell.NAME: storage_cell.draw}
+CELLS = {storage_cell.NAME: storage_cell.draw, guard_ring.NAME: guard_ring.draw,
+         latch_pair.NAME: latch_pair.draw, transfer_pair.NAME: transfer_pair.draw,
+         sense_amp.NAME: sense_amp.draw}
 CELLS |= {name: partial(storage_tile.draw, name=name) for name in storage_tile.TILINGS}
 
 # cells whose SPICE schematic is written from the same data as their layout

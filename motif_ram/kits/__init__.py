@@ -16,12 +16,13 @@ RULES = (
     "poly_width", "poly_space", "poly_endcap", "poly_to_diffusion", "source_drain_extension",
     "contact_size", "contact_space", "diffusion_contact_enclosure", "diffusion_contact_enclosure_end",
     "tap_contact_enclosure", "tap_contact_enclosure_end", "contact_to_gate",
-    "poly_contact_enclosure", "poly_contact_enclosure_end", "poly_contact_to_diffusion", "poly_cut_enclosure",
-    "implant_enclosure", "implant_width", "p_implant_to_gate", "diffusion_min_area",
+    "poly_contact_enclosure", "poly_contact_enclosure_end", "poly_contact_to_diffusion", "poly_contact_to_p_diffusion", "poly_cut_enclosure",
+    "implant_enclosure", "implant_width", "implant_min_area", "p_implant_to_gate", "diffusion_min_area",
     "nwell_enclosure", "thick_oxide_enclosure", "p_device_implant_enclosure",
     "well_tap_nwell_enclosure", "thick_nwell_enclosure", "thick_p_device_implant_enclosure",
     "thick_oxide_nwell_enclosure", "thick_poly_width",
     "local_width", "local_space", "local_contact_enclosure", "local_contact_enclosure_end", "local_min_area",
+    "nwell_width", "nwell_to_n_diffusion", "nwell_to_p_tap", "p_implant_to_n_diffusion",
 )
 # rules that a thick-oxide storage capacitor needs besides RULES
 THICK_CAPACITOR_RULES = (
@@ -84,14 +85,23 @@ class Kit:
     def thick_capacitor(self) -> bool:
         return self.storage_cell["capacitor_oxide"] == "thick"
 
-    def cuts(self) -> list[tuple[str, str, str]]:
-        """Cuts from the local layer up to the bitline metal, as (cut, below, above)."""
+    def cuts(self, route: bool = False) -> list[tuple[str, str, str]]:
+        """Cuts from the local layer up to the bitline metal, as (cut, below, above), and on
+        up to the horizontal routing metal with route."""
         below = self.wiring["local_metal"]
         steps = []
-        for cut, above in self.wiring["up_stack"]:
+        for cut, above in self.wiring["up_stack"] + (self.wiring["route_stack"] if route else []):
             steps.append((cut, below, above))
             below = above
         return steps
+
+    @property
+    def vertical_metal(self) -> str:
+        return self.wiring["bitline_metal"]
+
+    @property
+    def horizontal_metal(self) -> str:
+        return self.wiring["route_stack"][-1][1]
 
 
 def pdk_path(kit: Kit) -> Path:
@@ -162,13 +172,15 @@ def _build(table: dict, path: Path) -> Kit:
     layers = checked
 
     wiring = _section(table, "wiring")
-    _require("wiring", wiring, ("local_metal", "bitline_metal", "up_stack", "tap_layers",
+    _require("wiring", wiring, ("local_metal", "bitline_metal", "up_stack", "route_stack", "tap_layers",
                                 "n_device_implant", "poly_contact_marker"))
-    stack = wiring["up_stack"]
-    if (not isinstance(stack, list) or not stack
-            or not all(isinstance(step, list) and len(step) == 2 for step in stack)):
-        raise KitError(f"kit table: wiring.up_stack is not a list of [cut, metal]: {stack!r}")
-    if stack[-1][1] != wiring["bitline_metal"]:
+    for key in ("up_stack", "route_stack"):
+        steps = wiring[key]
+        if (not isinstance(steps, list) or not steps
+                or not all(isinstance(step, list) and len(step) == 2 for step in steps)):
+            raise KitError(f"kit table: wiring.{key} is not a list of [cut, metal]: {steps!r}")
+    stack = wiring["up_stack"] + wiring["route_stack"]
+    if wiring["up_stack"][-1][1] != wiring["bitline_metal"]:
         raise KitError("kit table: wiring.up_stack does not end on the bitline metal")
     for role in [wiring["local_metal"], *(name for step in stack for name in step), *wiring["tap_layers"]]:
         if role not in layers:
