@@ -1,7 +1,7 @@
 # motif-ram build, one kit at a time: make cells KIT=sky130 or KIT=sg13g2
 KIT ?= sky130
 PYTHON ?= python3
-CELLS := storage_cell sense_amp column
+CELLS := storage_cell latch_pair transfer_pair guard_ring sense_amp column
 BENCHES := read margin retention
 BUILD := build/$(KIT)
 
