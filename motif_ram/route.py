@@ -412,6 +412,12 @@ class Feed:
     net: str
 
 
+@dataclass(frozen=True)
+class Flip:
+    """A part placed mirrored in y against the rest of its row."""
+    part: Part
+
+
 @dataclass
 class Row:
     items: list  # Part or Feed, from left to right
@@ -455,20 +461,21 @@ class Block:
                     places.append((item, cursor + self.metrics.vertical_pitch / 2))
                     cursor += self.metrics.vertical_pitch
                 else:
-                    places.append((item, cursor - item.frame.x0))
-                    cursor += item.frame.width
+                    part = item.part if isinstance(item, Flip) else item
+                    places.append((item, cursor - part.frame.x0))
+                    cursor += part.frame.width
             self.places.append(places)
 
     def row_span(self, index: int) -> tuple[float, float]:
         places = self.places[index]
         first, x = places[0]
-        x0 = x - self.metrics.vertical_pitch / 2 if isinstance(first, Feed) else x + first.frame.x0
+        x0 = x - self.metrics.vertical_pitch / 2 if isinstance(first, Feed) else x + _part(first).frame.x0
         last, x = places[-1]
-        x1 = x + self.metrics.vertical_pitch / 2 if isinstance(last, Feed) else x + last.frame.x1
+        x1 = x + self.metrics.vertical_pitch / 2 if isinstance(last, Feed) else x + _part(last).frame.x1
         return x0, x1
 
     def row_height(self, index: int) -> float:
-        parts = [item for item, _ in self.places[index] if not isinstance(item, Feed)]
+        parts = [_part(item) for item, _ in self.places[index] if not isinstance(item, Feed)]
         return max(part.frame.height for part in parts)
 
     def drop(self, channel: int, net: str, x: float, from_below: bool) -> Drop:
@@ -490,8 +497,9 @@ class Block:
                     below.add(item.net, x, False)
                     above.add(item.net, x, True)
                     continue
-                for pin in item.pins:
-                    down = pin.down != row.mirror
+                mirror = row.mirror != isinstance(item, Flip)
+                for pin in _part(item).pins:
+                    down = pin.down != mirror
                     (below if down else above).add(pin.net, x + pin.x, not down)
         for drop in self.drops:
             self.channels[drop.channel].add(drop.net, drop.x, drop.from_below)
@@ -527,12 +535,14 @@ class Block:
                     ends[index + 1][(item.net, x, True)] = above.y0
                     vertical_wire(d, x, below.y0 + below.height, above.y0)
                     continue
-                frame = item.frame
-                y = base + frame.y1 if row.mirror else base - frame.y0
-                d.place(item.drawing, x, y, mirror_y=row.mirror)
-                for pin in item.pins:
-                    down = pin.down != row.mirror
-                    py = y - pin.y if row.mirror else y + pin.y
+                mirror = row.mirror != isinstance(item, Flip)
+                part = _part(item)
+                frame = part.frame
+                y = base + frame.y1 if mirror else base - frame.y0
+                d.place(part.drawing, x, y, mirror_y=mirror)
+                for pin in part.pins:
+                    down = pin.down != mirror
+                    py = y - pin.y if mirror else y + pin.y
                     ends[index if down else index + 1][(pin.net, x + pin.x, not down)] = py
         for drop in self.drops:
             if drop.y is None:
@@ -543,6 +553,10 @@ class Block:
             ends[index][(net, x, index == 0)] = channel.y0 if index == 0 else channel.y0 + channel.height
         for index, channel in enumerate(self.channels):
             channel.draw(d, self.metrics, ends[index])
+
+
+def _part(item) -> Part:
+    return item.part if isinstance(item, Flip) else item
 
 
 def block_part(kit: Kit, name: str, block: Block, ports: list[str]) -> Part:

@@ -5,35 +5,50 @@ from __future__ import annotations
 from dataclasses import replace
 
 from ..draw import Drawing, Rect, pin, snap_up
-from ..kits import Kit
-from ..route import Block, Feed, Metrics, Part, Pin, Row, local_to_vertical, transistor
+from ..kits import Kit, KitError
+from ..route import Block, Feed, Flip, Metrics, Part, Row, local_to_vertical, transistor
 from . import guard_ring, latch_pair, storage_cell, transfer_pair
 
 NAME = "sense_amp"
 PORTS = ("BLL", "BLR", "PRE", "EQ", "SENSE_SMALL", "SENSE_LARGE", "WE", "DIN", "VR", "VDD", "VSS", "DOUT")
 # row of the storage_cell pitch whose bitline the terminals continue
 BITLINE_ROW = 1
+# trials of the PMOS row's place
+SHIFTS = 16
 
-# NMOS row, left to right: name, width key, length key, sources and drains, gates.
-# A None terminal is a shared diffusion with no contact, inside a series stack.
-NMOS = (
-    ("gate_clear", "logic_nmos_width", "logic_length", ["TRANSFER_GATE", "VSS"], ["EQ"]),
+# Three rows, each left to right: name, width key, length key, sources and drains, gates.
+# A None terminal is a shared diffusion with no contact, inside a series stack; a string
+# alone is a feed of that net through the row. The bitline row and the PMOS row are mirrored
+# in y, so that the transfer pair's latch-node terminals face the latch pair, and the PMOS
+# gates face the NMOS gates. The latch devices sit over one another in the middle, with the
+# left latch node's devices to the left and the right node's to the right.
+BITLINE = (
+    ("small_tail", "small_tail_width", "small_tail_length", ["TAIL", "VSS"], ["SENSE_SMALL"]),
+    ("large_tail", "large_tail_width", "large_tail_length", ["TAIL", "VSS"], ["SENSE_LARGE"]),
+    "TAIL",
+    "transfer_pair",
     "TRANSFER_GATE",
+    ("gate_clear", "logic_nmos_width", "logic_length", ["TRANSFER_GATE", "VSS"], ["EQ"]),
+    "EQ",
     ("equalize", "equalize_width", "equalize_length", ["BLL", "BLR"], ["EQ"]),
+)
+# parts of the bitline row that face the other way, with their bitline and latch-node terminals up
+FLIPPED = ("transfer_pair", "equalize")
+NMOS = (
+    "TAIL",
+    ("reset_buffer_n", "logic_nmos_width", "logic_length", ["RESET", "VSS"], ["LATCH_LEFT"]),
+    "RESET",
     ("write_left", "write_width", "write_length", ["LATCH_LEFT", None, "VSS"], ["WE", "DIN_B"]),
     "latch_pair",
     ("write_right", "write_width", "write_length", ["LATCH_RIGHT", None, "VSS"], ["WE", "DIN"]),
-    "TAIL",
-    ("small_tail", "small_tail_width", "small_tail_length", ["TAIL", "VSS"], ["SENSE_SMALL"]),
-    ("large_tail", "large_tail_width", "large_tail_length", ["TAIL", "VSS"], ["SENSE_LARGE"]),
+    "SET",
+    ("set_buffer_n", "logic_nmos_width", "logic_length", ["SET", "VSS"], ["LATCH_RIGHT"]),
+    "TRANSFER_GATE",
+    "EQ",
     ("precharge_inverter_n", "logic_nmos_width", "logic_length", ["PRE_B", "VSS"], ["PRE"]),
     "PRE_B",
     ("data_inverter_n", "logic_nmos_width", "logic_length", ["DIN_B", "VSS"], ["DIN"]),
     "DIN_B",
-    ("reset_buffer_n", "logic_nmos_width", "logic_length", ["RESET", "VSS"], ["LATCH_LEFT"]),
-    "RESET",
-    ("set_buffer_n", "logic_nmos_width", "logic_length", ["SET", "VSS"], ["LATCH_RIGHT"]),
-    "SET",
     ("q_n", "logic_nmos_width", "logic_length", ["VSS", "Q", "VSS"], ["RESET", "Q_B"]),
     "Q",
     ("q_b_n", "logic_nmos_width", "logic_length", ["VSS", "Q_B", "VSS"], ["SET", "Q"]),
@@ -41,25 +56,24 @@ NMOS = (
     ("output_n", "output_nmos_width", "logic_length", ["DOUT", "VSS"], ["Q_B"]),
     "DOUT",
 )
-# PMOS row, mirrored so that its gates face the NMOS row
 PMOS = (
-    "TRANSFER_GATE",
-    ("gate_pass", "logic_pmos_width", "logic_length", ["VR", "TRANSFER_GATE"], ["EQ"]),
+    "TAIL",
+    ("precharge_tail", "precharge_width", "precharge_length", ["TAIL", "VDD"], ["PRE_B"]),
+    "RESET",
+    ("reset_buffer_p", "logic_pmos_width", "logic_length", ["RESET", "VDD"], ["LATCH_LEFT"]),
     ("precharge", "precharge_width", "precharge_length", ["LATCH_LEFT", "VDD", "LATCH_RIGHT"], ["PRE_B", "PRE_B"]),
     "LATCH_LEFT",
     ("latch_pmos", "latch_pmos_width", "latch_pmos_length", ["LATCH_LEFT", "VDD", "LATCH_RIGHT"],
      ["LATCH_RIGHT", "LATCH_LEFT"]),
     "LATCH_RIGHT",
-    ("precharge_tail", "precharge_width", "precharge_length", ["TAIL", "VDD"], ["PRE_B"]),
-    "TAIL",
+    ("set_buffer_p", "logic_pmos_width", "logic_length", ["SET", "VDD"], ["LATCH_RIGHT"]),
+    "SET",
+    ("gate_pass", "logic_pmos_width", "logic_length", ["VR", "TRANSFER_GATE"], ["EQ"]),
+    "TRANSFER_GATE",
     ("precharge_inverter_p", "logic_pmos_width", "logic_length", ["PRE_B", "VDD"], ["PRE"]),
     "PRE_B",
     ("data_inverter_p", "logic_pmos_width", "logic_length", ["DIN_B", "VDD"], ["DIN"]),
     "DIN_B",
-    ("reset_buffer_p", "logic_pmos_width", "logic_length", ["RESET", "VDD"], ["LATCH_LEFT"]),
-    "RESET",
-    ("set_buffer_p", "logic_pmos_width", "logic_length", ["SET", "VDD"], ["LATCH_RIGHT"]),
-    "SET",
     ("q_p", "logic_pmos_width", "logic_length", ["VDD", None, "Q"], ["RESET", "Q_B"]),
     "Q",
     ("q_b_p", "logic_pmos_width", "logic_length", ["VDD", None, "Q_B"], ["SET", "Q"]),
@@ -67,6 +81,8 @@ PMOS = (
     ("output_p", "output_pmos_width", "logic_length", ["DOUT", "VDD"], ["Q_B"]),
     "DOUT",
 )
+# parts whose centres line up: the transfer pair and the PMOS latch pair under and over the latch pair
+ANCHORS = ("transfer_pair", "latch_pair", "latch_pmos")
 # nets of the primitives' ports
 TRANSFER_NETS = {"BLL": "BLL", "BLR": "BLR", "LEFT": "LATCH_LEFT", "RIGHT": "LATCH_RIGHT",
                  "GATE": "TRANSFER_GATE", "VSS": "VSS"}
@@ -78,19 +94,27 @@ def connected(part: Part, nets: dict[str, str]) -> Part:
     return replace(part, pins=[replace(p, net=nets[p.net]) for p in part.pins])
 
 
-def row(kit: Kit, entries, polarity: str) -> list:
-    items = []
+def row(kit: Kit, entries, polarity: str) -> tuple[list, dict[str, int]]:
+    """The row's parts and feeds, and the index of each named part."""
+    items, names = [], {}
+    flip = lambda name, part: Flip(part) if name in FLIPPED else part  # noqa: E731
     for entry in entries:
         if isinstance(entry, str):
             if entry == "latch_pair":
+                names[entry] = len(items)
                 items.append(connected(latch_pair.part(kit), LATCH_NETS))
+            elif entry == "transfer_pair":
+                names[entry] = len(items)
+                items.append(flip(entry, connected(transfer_pair.part(kit), TRANSFER_NETS)))
             else:
                 items.append(Feed(entry))
             continue
         name, width, length, terminals, gates = entry
         size = kit.sense_amp
-        items.append(transistor(kit, f"{NAME}_{name}", size[width], size[length], terminals, gates, polarity))
-    return items
+        names[name] = len(items)
+        items.append(flip(name, transistor(kit, f"{NAME}_{name}", size[width], size[length], terminals, gates,
+                                           polarity)))
+    return items, names
 
 
 def ring_clearance(kit: Kit, well: bool) -> float:
@@ -103,54 +127,90 @@ def ring_clearance(kit: Kit, well: bool) -> float:
                    - rule("diffusion_space") / 2, kit.grid)
 
 
-def draw(kit: Kit) -> Drawing:
+def _centre(block: Block, row: int, index: int) -> float:
+    item, x = block.places[row][index]
+    part = item.part if isinstance(item, Flip) else item
+    return x + part.frame.center[0]
+
+
+def _plan(kit: Kit, rows: list[tuple[list, dict]], shifts: tuple[float, float]):
+    """The three rows lined up on the latch pair, moved clear of the rings, with their drops, planned."""
     rule, grid = kit.rule, kit.grid
+    m = Metrics(kit)
+    pitch = m.vertical_pitch
+    width = guard_ring.width(kit)
+    outside = guard_ring._outer_margin(kit, False)
+    inner_x0 = outside + width
+    nwell_reach = ring_clearance(kit, True) + width + rule("well_tap_nwell_enclosure")
+    # line up the anchors from rows starting at 0
+    mirrors = (False, False, True)
+    trial = Block(kit, [Row(items, mirror=mirror) for (items, _), mirror in zip(rows, mirrors)])
+    anchors = [_centre(trial, i, names[ANCHORS[i]]) for i, (_, names) in enumerate(rows)]
+    starts = [anchors[1] - a for a in anchors]
+    starts[0] += shifts[0]
+    starts[2] += shifts[1]
+    trial = Block(kit, [Row(items, mirror=mirror, x0=x0) for (items, _), mirror, x0 in zip(rows, mirrors, starts)])
+    spans = [trial.row_span(i) for i in range(3)]
+    # room on the left for the bitline jog and the substrate drop, and for the well ring
+    jog_left = snap_up(inner_x0 + ring_clearance(kit, False) + pitch / 2, grid)
+    drop_left = jog_left + pitch
+    left = min(min(s[0] for s in spans) - (drop_left + pitch / 2),
+               spans[2][0] - nwell_reach - (inner_x0 + rule("nwell_to_p_tap") + rule("implant_enclosure")))
+    starts = [snap_up(x0 - left, grid) for x0 in starts]
+    block = Block(kit, [Row(items, mirror=mirror, x0=x0) for (items, _), mirror, x0 in zip(rows, mirrors, starts)])
+    spans = [block.row_span(i) for i in range(3)]
+    drop_right = snap_up(max(max(s[1] for s in spans) + pitch / 2, spans[2][1] + nwell_reach
+                             + rule("nwell_to_p_tap") + rule("implant_enclosure") - pitch), grid)
+    jog_right = drop_right + pitch
+    inner_x1 = snap_up(jog_right + pitch / 2 + ring_clearance(kit, False), grid)
+
+    # drops to the substrate ring and the bitline terminals in the bitline channel, and to the
+    # well ring in the PMOS channel; their ends are set once the rings are placed
+    substrate = [block.drop(channel, "VSS", x, True) for channel in (0, 1) for x in (drop_left, drop_right)]
+    jogs = [block.drop(1, "BLL", jog_left, True), block.drop(1, "BLR", jog_right, True)]
+    well_clear = ring_clearance(kit, True)
+    wells = [block.drop(3, "VDD", snap_up(spans[2][0] - well_clear - width / 2, grid), True),
+             block.drop(3, "VDD", snap_up(spans[2][1] + well_clear + width / 2, grid), True)]
+    well_room = well_clear + width + rule("well_tap_nwell_enclosure")
+    block.plan(outside + width, room={2: (well_room, well_room)})
+    return block, (substrate, jogs, wells, inner_x1)
+
+
+def draw(kit: Kit) -> Drawing:
+    grid = kit.grid
     m = Metrics(kit)
     d = Drawing(kit, NAME)
     width = guard_ring.width(kit)
     outside = guard_ring._outer_margin(kit, False)
     pitch = m.vertical_pitch
-
-    # left margin: ring, bitline jog, substrate drop, then the rows
-    inner_x0 = outside + width
-    jog_left = snap_up(inner_x0 + ring_clearance(kit, False) + pitch / 2, grid)
-    drop_left = jog_left + pitch
-    nmos_x0 = drop_left + pitch / 2
-    nwell_reach = ring_clearance(kit, True) + width + rule("well_tap_nwell_enclosure")
-    pmos_x0 = snap_up(max(nmos_x0, inner_x0 + nwell_reach + rule("nwell_to_p_tap") + rule("implant_enclosure")
-                          + pitch), grid)
-
-    nmos = [connected(transfer_pair.part(kit), TRANSFER_NETS)] + row(kit, NMOS, "n")
-    pmos = row(kit, PMOS, "p")
-    block = Block(kit, [Row(nmos, x0=nmos_x0), Row(pmos, mirror=True, x0=pmos_x0)])
-    nmos_span, pmos_span = block.row_span(0), block.row_span(1)
-    right_edge = max(nmos_span[1] + pitch / 2, pmos_span[1] + nwell_reach + rule("nwell_to_p_tap")
-                     + rule("implant_enclosure") + pitch)
-    drop_right = snap_up(right_edge, grid)
-    jog_right = drop_right + pitch
-    inner_x1 = snap_up(jog_right + pitch / 2 + ring_clearance(kit, False), grid)
-
-    # drops to the substrate ring and the bitline terminals; their ends are set below
-    substrate = [block.drop(0, "VSS", drop_left, True), block.drop(0, "VSS", drop_right, True)]
-    jogs = [block.drop(0, "BLL", jog_left, True), block.drop(0, "BLR", jog_right, True)]
+    rows = [row(kit, BITLINE, "n"), row(kit, NMOS, "n"), row(kit, PMOS, "p")]
+    # the bitline and PMOS rows move right in half pitches until no two stubs bar each other's
+    # tracks, since the router has no doglegs
+    step = snap_up(pitch / 2, grid)
+    trials = [(a * step, b * step) for total in range(2 * SHIFTS) for a in range(SHIFTS) for b in range(SHIFTS)
+              if a + b == total]
+    for index, shifts in enumerate(trials):
+        try:
+            block, drops = _plan(kit, rows, shifts)
+            break
+        except KitError as error:
+            if "cycle" not in str(error) or index == len(trials) - 1:
+                raise
+    substrate, jogs, wells, inner_x1 = drops
+    pmos_span = block.row_span(2)
     well_clear = ring_clearance(kit, True)
-    well_x0, well_x1 = pmos_span[0] - well_clear - width / 2, pmos_span[1] + well_clear + width / 2
-    wells = [block.drop(2, "VDD", snap_up(well_x0, grid), True), block.drop(2, "VDD", snap_up(well_x1, grid), True)]
-
+    inner_x0 = outside + width
     inner_y0 = outside + width
-    well_room = well_clear + width + rule("well_tap_nwell_enclosure")
-    top = block.plan(inner_y0, room={1: (well_room, well_room)})
     pair = storage_cell.geometry(kit)["top"]
-    height = snap_up(top + width + outside, pair)
+    height = snap_up(block.top + width + outside, pair)
     inner_y1 = height - outside - width
 
     # rings
     outer = Rect(inner_x0, inner_y0, inner_x1, inner_y1)
     d.place(guard_ring.draw(kit, outer, name=f"{NAME}_ring"), 0.0, 0.0)
-    row_y = block.row_y[1]
-    pmos_height = block.row_height(1)
+    row_y = block.row_y[2]
     well = Rect(pmos_span[0] - well_clear, row_y - well_clear, pmos_span[1] + well_clear,
-                row_y + pmos_height + well_clear)
+                row_y + block.row_height(2) + well_clear)
     d.place(guard_ring.draw(kit, well, well=True, name=f"{NAME}_well_ring"), 0.0, 0.0)
     for drop in substrate:
         drop.y = inner_y0 - width / 2
@@ -166,8 +226,8 @@ def draw(kit: Kit) -> Drawing:
     for drop in jogs:
         drop.y = (y0 + y1) / 2
     right = inner_x1 + width + outside
-    terminals = {"BLL": Rect(0.0, y0, jog_left + m.vertical_width / 2, y1),
-                 "BLR": Rect(jog_right - m.vertical_width / 2, y0, right, y1)}
+    terminals = {"BLL": Rect(0.0, y0, jogs[0].x + m.vertical_width / 2, y1),
+                 "BLR": Rect(jogs[1].x - m.vertical_width / 2, y0, right, y1)}
     for name, rect in terminals.items():
         d.rect(m.vertical, rect)
 
