@@ -153,10 +153,13 @@ def frame_of(d: Drawing, pins: list[Pin], extra: dict[str, float] | None = None)
 # transistors
 
 def transistor(kit: Kit, name: str, width: float, length: float, terminals: list[str | None], gates: list[str],
-               polarity: str = "n") -> Part:
+               polarity: str = "n", tie_ends: bool = False, even: bool = False) -> Part:
     """A MOSFET of len(gates) fingers on one diffusion, terminals naming the source and drain
     nets from left to right. Source and drain stubs leave downwards and gate stubs upwards,
-    all on the vertical metal; a PMOS is placed mirrored in y by its block."""
+    all on the vertical metal; a PMOS is placed mirrored in y by its block. With tie_ends, an end
+    gate on the same net as its outer terminal, such as a dummy's, is tied to it on the local
+    metal and has no pin. With even, an uncontacted terminal takes the contacted one's length,
+    so that the gates keep the pitch of a device whose terminals all have contacts."""
     rule, grid = kit.rule, kit.grid
     m = Metrics(kit)
     fingers = len(gates)
@@ -180,7 +183,7 @@ def transistor(kit: Kit, name: str, width: float, length: float, terminals: list
     gates_x, cursor = [], end
     for index in range(fingers):
         gates_x.append(cursor + length / 2)
-        cursor += length + (contacted if terminals[index + 1] is not None else bare)
+        cursor += length + (contacted if terminals[index + 1] is not None or even else bare)
     right = gates_x[-1] + length / 2 + end
     d.rect("diffusion", Rect(0.0, 0.0, right, width))
 
@@ -216,11 +219,22 @@ def transistor(kit: Kit, name: str, width: float, length: float, terminals: list
         if b - a - pad_width < rule("poly_space") - EPSILON:
             raise KitError(f"kit {kit.name}: {name} gates of L={length} are too close for their contact pads")
     endcap = rule("poly_endcap")
-    for x, net in zip(gates_x, gates):
+    tied = set()
+    if tie_ends:
+        tied = {i for i, j in ((0, 0), (fingers - 1, fingers)) if gates[i] == terminals[j]}
+    local_width = rule("local_width")
+    for index, (x, net) in enumerate(zip(gates_x, gates)):
         d.rect("poly", Rect(x - length / 2, -endcap, x + length / 2, gate_y))
         hole = contact(d, x, gate_y)
         d.rect("poly", Rect(x - pad_width / 2, hole.y0 - poly_end, x + pad_width / 2, hole.y1 + poly_end))
-        local_column(d, hole)
+        gate_pad = local_column(d, hole)
+        if index in tied:
+            # up the outer column and across to the gate contact
+            outer = columns[0] if index == 0 else columns[-1]
+            d.rect(m.local, Rect(outer - local_width / 2, first, outer + local_width / 2, gate_pad.y1))
+            d.rect(m.local, Rect(min(outer, x) - local_width / 2, gate_pad.y0, max(outer, x) + local_width / 2,
+                                 gate_pad.y1))
+            continue
         _, top = local_to_vertical(d, x, gate_y)
         pins.append(Pin(net, x, top.y1, False))
 
@@ -246,9 +260,10 @@ def transistor(kit: Kit, name: str, width: float, length: float, terminals: list
     return Part(d, frame, pins)
 
 
-def tap(kit: Kit, name: str, height: float) -> Part:
+def tap(kit: Kit, name: str, height: float, ends: tuple[bool, ...] = (True, False)) -> Part:
     """A vertical strip of substrate tap with contacts at the kit's pitch and a stub on the
-    vertical metal at each end, so that it also joins its net's tracks below and above."""
+    vertical metal at the lower end, the upper end or both (ends, as down flags); with both
+    it also joins its net's tracks below and above."""
     rule, grid = kit.rule, kit.grid
     m = Metrics(kit)
     d = Drawing(kit, name)
@@ -268,6 +283,8 @@ def tap(kit: Kit, name: str, height: float) -> Part:
         contact(d, width / 2, first + i * pitch)
     pins = []
     for y, down in ((first, True), (first + (count - 1) * pitch, False)):
+        if down not in ends:
+            continue
         _, top = local_to_vertical(d, width / 2, y)
         pins.append(Pin("VSS", width / 2, top.y0 if down else top.y1, down))
     # the tap keeps its distance from diffusions and n implants of the neighbouring parts
@@ -280,6 +297,15 @@ def tap(kit: Kit, name: str, height: float) -> Part:
 
 
 # channels
+
+MAX_DOGLEGS = 4
+
+
+class Cycle(KitError):
+    def __init__(self, message: str, nets: list[str]):
+        super().__init__(message)
+        self.nets = nets
+
 
 @dataclass
 class Channel:
@@ -300,18 +326,70 @@ class Channel:
     def assign(self, metrics: Metrics) -> None:
         """Tracks by the left-edge rule under the vertical constraints: where stubs from
         below and above come closer than the vertical pitch, the lower one's net takes
-        the lower track."""
+        the lower track. A cycle of constraints is broken by doglegs: each net of the cycle
+        is split into doglegs: a track between each pair of neighbouring stubs, which the
+        stubs between them join."""
+        self.parent: dict[str, str] = {}
+        for _ in range(MAX_DOGLEGS + 1):
+            try:
+                self._assign(metrics)
+                return
+            except Cycle as cycle:
+                if self.order is not None:
+                    raise
+                self._split(cycle.nets)
+        raise KitError(f"channel {self.name}: vertical constraints still form a cycle after {MAX_DOGLEGS} doglegs")
+
+    def net_of(self, name: str) -> str:
+        return self.parent.get(name, name)
+
+    def track_of(self, net: str) -> str:
+        """The first track of a net, which may have been split."""
+        names = sorted(name for name in self.tracks if self.net_of(name) == net)
+        if not names:
+            raise KeyError(net)
+        return names[0]
+
+    def _split(self, nets: list[str]) -> None:
+        """Split every net of a cycle into one track between each pair of neighbouring stubs."""
+        split = False
+        for net in nets:
+            xs = sorted({round(x, 4) for n, x, _ in self.pins if n == net})
+            if len(xs) < 3:
+                continue
+            split = True
+            parent = self.net_of(net)
+            taken = sum(1 for name in self.parent if self.parent[name] == parent)
+            names = [f"{parent}#{taken + i + 1}" for i in range(len(xs) - 1)]
+            for name in names:
+                self.parent[name] = parent
+            pins = []
+            for name, x, below in self.pins:
+                if name != net:
+                    pins.append((name, x, below))
+                    continue
+                index = xs.index(round(x, 4))
+                if index > 0:
+                    pins.append((names[index - 1], x, below))
+                if index < len(names):
+                    pins.append((names[index], x, below))
+            self.pins = pins
+        if not split:
+            raise KitError(f"channel {self.name}: the vertical constraints form a cycle among {nets}")
+
+    def _assign(self, metrics: Metrics) -> None:
         pitch = metrics.vertical_pitch - EPSILON
         nets = sorted({net for net, _, _ in self.pins})
+        same = lambda a, b: self.net_of(a) == self.net_of(b)  # noqa: E731
         for i, (a, xa, below_a) in enumerate(self.pins):
             for b, xb, below_b in self.pins[i + 1:]:
-                if a != b and abs(xa - xb) < pitch and below_a == below_b:
+                if not same(a, b) and abs(xa - xb) < pitch and below_a == below_b:
                     raise KitError(f"channel {self.name}: stubs of {a} and {b} at x = {xa:.3f} and {xb:.3f} "
                                    "come from one side closer than the vertical pitch")
         below = {net: set() for net in nets}
         for a, xa, below_a in self.pins:
             for b, xb, below_b in self.pins:
-                if a != b and below_a and not below_b and abs(xa - xb) < pitch:
+                if not same(a, b) and below_a and not below_b and abs(xa - xb) < pitch:
                     below[b].add(a)
         if self.order is not None:
             if sorted(self.order) != nets:
@@ -339,8 +417,8 @@ class Channel:
                 end = spans[net][1]
                 progress = True
             if not progress:
-                raise KitError(f"channel {self.name}: the vertical constraints form a cycle among "
-                               f"{sorted(set(nets) - set(placed))}")
+                raise Cycle(f"channel {self.name}: the vertical constraints form a cycle among "
+                            f"{sorted(set(nets) - set(placed))}", sorted(set(nets) - set(placed)))
             track += 1
         self.tracks, self.count = placed, track
 
@@ -389,8 +467,8 @@ class Channel:
         for group in groups:
             net = group[0][0]
             y = self.track_y(net)
-            for pin in group:
-                vertical_wire(d, pin[1], ends[pin], y)
+            for name, x, below in group:
+                vertical_wire(d, x, ends[(self.net_of(name), x, below)], y)
             x0, x1 = group[0][1], group[-1][1]
             vertical_to_horizontal(d, x0, y)
             if x1 - x0 > EPSILON:
@@ -410,6 +488,12 @@ class Feed:
     """A stub on the vertical metal straight through a row, joining a net's tracks in the
     channels below and above it."""
     net: str
+
+
+@dataclass(frozen=True)
+class Gap:
+    """Empty room in a row."""
+    width: float
 
 
 @dataclass(frozen=True)
@@ -460,6 +544,8 @@ class Block:
                 if isinstance(item, Feed):
                     places.append((item, cursor + self.metrics.vertical_pitch / 2))
                     cursor += self.metrics.vertical_pitch
+                elif isinstance(item, Gap):
+                    cursor += item.width
                 else:
                     part = item.part if isinstance(item, Flip) else item
                     places.append((item, cursor - part.frame.x0))

@@ -15,8 +15,10 @@ GATES = ["VSS", "RIGHT", "LEFT", "VSS"]
 
 def part(kit: Kit) -> Part:
     size = kit.sense_amp
-    devices = transistor(kit, f"{NAME}_devices", size["latch_width"], size["latch_length"], TERMINALS, GATES)
-    strip = tap(kit, f"{NAME}_tap", size["latch_width"])
+    # the dummy gates tie to their outer sources, so that no substrate track runs beside the latch nodes above
+    devices = transistor(kit, f"{NAME}_devices", size["latch_width"], size["latch_length"], TERMINALS, GATES,
+                         tie_ends=True)
+    strip = tap(kit, f"{NAME}_tap", size["latch_width"], ends=(True,))
     # the latch nodes cross from the drains below to the gates above at the two ends
     block = Block(kit, [Row([strip, Feed("LEFT"), devices, Feed("RIGHT"), strip])])
     _, x = block.places[0][2]

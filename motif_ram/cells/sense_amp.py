@@ -6,15 +6,15 @@ from dataclasses import replace
 
 from ..draw import Drawing, Rect, pin, snap_up
 from ..kits import Kit, KitError
-from ..route import Block, Feed, Flip, Metrics, Part, Row, local_to_vertical, transistor
+from ..route import Block, Feed, Flip, Gap, Metrics, Part, Row, local_to_vertical, transistor
 from . import guard_ring, latch_pair, storage_cell, transfer_pair
 
 NAME = "sense_amp"
 PORTS = ("BLL", "BLR", "PRE", "EQ", "SENSE_SMALL", "SENSE_LARGE", "WE", "DIN", "VR", "VDD", "VSS", "DOUT")
 # row of the storage_cell pitch whose bitline the terminals continue
 BITLINE_ROW = 1
-# trials of the PMOS row's place
-SHIFTS = 16
+# trials of the bitline and PMOS rows' places, in half pitches each way
+SHIFTS = 6
 
 # Three rows, each left to right: name, width key, length key, sources and drains, gates.
 # A None terminal is a shared diffusion with no contact, inside a series stack; a string
@@ -45,16 +45,6 @@ NMOS = (
     ("set_buffer_n", "logic_nmos_width", "logic_length", ["SET", "VSS"], ["LATCH_RIGHT"]),
     "TRANSFER_GATE",
     "EQ",
-    ("precharge_inverter_n", "logic_nmos_width", "logic_length", ["PRE_B", "VSS"], ["PRE"]),
-    "PRE_B",
-    ("data_inverter_n", "logic_nmos_width", "logic_length", ["DIN_B", "VSS"], ["DIN"]),
-    "DIN_B",
-    ("q_n", "logic_nmos_width", "logic_length", ["VSS", "Q", "VSS"], ["RESET", "Q_B"]),
-    "Q",
-    ("q_b_n", "logic_nmos_width", "logic_length", ["VSS", "Q_B", "VSS"], ["SET", "Q"]),
-    "Q_B",
-    ("output_n", "output_nmos_width", "logic_length", ["DOUT", "VSS"], ["Q_B"]),
-    "DOUT",
 )
 PMOS = (
     "TAIL",
@@ -70,16 +60,20 @@ PMOS = (
     "SET",
     ("gate_pass", "logic_pmos_width", "logic_length", ["VR", "TRANSFER_GATE"], ["EQ"]),
     "TRANSFER_GATE",
-    ("precharge_inverter_p", "logic_pmos_width", "logic_length", ["PRE_B", "VDD"], ["PRE"]),
-    "PRE_B",
-    ("data_inverter_p", "logic_pmos_width", "logic_length", ["DIN_B", "VDD"], ["DIN"]),
-    "DIN_B",
-    ("q_p", "logic_pmos_width", "logic_length", ["VDD", None, "Q"], ["RESET", "Q_B"]),
-    "Q",
-    ("q_b_p", "logic_pmos_width", "logic_length", ["VDD", None, "Q_B"], ["SET", "Q"]),
-    "Q_B",
-    ("output_p", "output_pmos_width", "logic_length", ["DOUT", "VDD"], ["Q_B"]),
-    "DOUT",
+)
+# the output logic to the right of the latch, NMOS under PMOS with their gates in line, and
+# the feed that joins each gate's two outputs
+LOGIC = (
+    (("precharge_inverter_n", "logic_nmos_width", "logic_length", ["PRE_B", "VSS"], ["PRE"]),
+     ("precharge_inverter_p", "logic_pmos_width", "logic_length", ["PRE_B", "VDD"], ["PRE"]), "PRE_B"),
+    (("data_inverter_n", "logic_nmos_width", "logic_length", ["DIN_B", "VSS"], ["DIN"]),
+     ("data_inverter_p", "logic_pmos_width", "logic_length", ["DIN_B", "VDD"], ["DIN"]), "DIN_B"),
+    (("q_n", "logic_nmos_width", "logic_length", ["VSS", "Q", "VSS"], ["RESET", "Q_B"]),
+     ("q_p", "logic_pmos_width", "logic_length", ["VDD", None, "Q"], ["RESET", "Q_B"]), "Q"),
+    (("q_b_n", "logic_nmos_width", "logic_length", ["VSS", "Q_B", "VSS"], ["SET", "Q"]),
+     ("q_b_p", "logic_pmos_width", "logic_length", ["VDD", None, "Q_B"], ["SET", "Q"]), "Q_B"),
+    (("output_n", "output_nmos_width", "logic_length", ["DOUT", "VSS"], ["Q_B"]),
+     ("output_p", "output_pmos_width", "logic_length", ["DOUT", "VDD"], ["Q_B"]), "DOUT"),
 )
 # parts whose centres line up: the transfer pair and the PMOS latch pair under and over the latch pair
 ANCHORS = ("transfer_pair", "latch_pair", "latch_pmos")
@@ -117,6 +111,29 @@ def row(kit: Kit, entries, polarity: str) -> tuple[list, dict[str, int]]:
     return items, names
 
 
+def logic(kit: Kit) -> tuple[list, list]:
+    """NMOS and PMOS items of the output logic, padded so that each pair's gates line up."""
+    size = kit.sense_amp
+    nmos, pmos = [], []
+    for pair in LOGIC:
+        parts = []
+        for (name, width, length, terminals, gates), polarity in zip(pair[:2], "np"):
+            parts.append(transistor(kit, f"{NAME}_{name}", size[width], size[length], terminals, gates, polarity,
+                                    even=True))
+        # first gate from each frame's left edge
+        first = [min(p.x for p in part.pins if not p.down) - part.frame.x0 for part in parts]
+        lead = [max(first) - value for value in first]
+        ends = [lead[i] + parts[i].frame.width for i in range(2)]
+        for items, part, before, end in zip((nmos, pmos), parts, lead, ends):
+            if before > 0:
+                items.append(Gap(before))
+            items.append(part)
+            if max(ends) - end > 0:
+                items.append(Gap(max(ends) - end))
+            items.append(Feed(pair[2]))
+    return nmos, pmos
+
+
 def ring_clearance(kit: Kit, well: bool) -> float:
     """Room between a ring's inner edge and the frames of the parts inside it."""
     rule = kit.rule
@@ -133,7 +150,7 @@ def _centre(block: Block, row: int, index: int) -> float:
     return x + part.frame.center[0]
 
 
-def _plan(kit: Kit, rows: list[tuple[list, dict]], shifts: tuple[float, float]):
+def _plan(kit: Kit, rows: list[tuple[list, dict]], tail: tuple[list, list], shifts: tuple[float, float]):
     """The three rows lined up on the latch pair, moved clear of the rings, with their drops, planned."""
     rule, grid = kit.rule, kit.grid
     m = Metrics(kit)
@@ -157,7 +174,10 @@ def _plan(kit: Kit, rows: list[tuple[list, dict]], shifts: tuple[float, float]):
     left = min(min(s[0] for s in spans) - (drop_left + pitch / 2),
                spans[2][0] - nwell_reach - (inner_x0 + rule("nwell_to_p_tap") + rule("implant_enclosure")))
     starts = [snap_up(x0 - left, grid) for x0 in starts]
-    block = Block(kit, [Row(items, mirror=mirror, x0=x0) for (items, _), mirror, x0 in zip(rows, mirrors, starts)])
+    # the logic starts at one x in the NMOS and PMOS rows
+    ends = [Block(kit, [Row(rows[i][0], x0=starts[i])]).row_span(0)[1] for i in (1, 2)]
+    items = [rows[0][0]] + [rows[i][0] + [Gap(snap_up(max(ends) - ends[i - 1], grid))] + tail[i - 1] for i in (1, 2)]
+    block = Block(kit, [Row(row_items, mirror=mirror, x0=x0) for row_items, mirror, x0 in zip(items, mirrors, starts)])
     spans = [block.row_span(i) for i in range(3)]
     drop_right = snap_up(max(max(s[1] for s in spans) + pitch / 2, spans[2][1] + nwell_reach
                              + rule("nwell_to_p_tap") + rule("implant_enclosure") - pitch), grid)
@@ -172,7 +192,8 @@ def _plan(kit: Kit, rows: list[tuple[list, dict]], shifts: tuple[float, float]):
     wells = [block.drop(3, "VDD", snap_up(spans[2][0] - well_clear - width / 2, grid), True),
              block.drop(3, "VDD", snap_up(spans[2][1] + well_clear + width / 2, grid), True)]
     well_room = well_clear + width + rule("well_tap_nwell_enclosure")
-    block.plan(outside + width, room={2: (well_room, well_room)})
+    # the substrate drops' pads on the ring keep their spacing from the first track's pads
+    block.plan(outside + width + m.vertical_space, room={2: (well_room, well_room)})
     return block, (substrate, jogs, wells, inner_x1)
 
 
@@ -184,14 +205,15 @@ def draw(kit: Kit) -> Drawing:
     outside = guard_ring._outer_margin(kit, False)
     pitch = m.vertical_pitch
     rows = [row(kit, BITLINE, "n"), row(kit, NMOS, "n"), row(kit, PMOS, "p")]
-    # the bitline and PMOS rows move right in half pitches until no two stubs bar each other's
-    # tracks, since the router has no doglegs
+    tail = logic(kit)
+    # the bitline and PMOS rows move sideways in half pitches until the router can resolve
+    # every channel, nearest first
     step = snap_up(pitch / 2, grid)
-    trials = [(a * step, b * step) for total in range(2 * SHIFTS) for a in range(SHIFTS) for b in range(SHIFTS)
-              if a + b == total]
+    moves = range(-SHIFTS, SHIFTS + 1)
+    trials = sorted(((a * step, b * step) for a in moves for b in moves), key=lambda s: (abs(s[0]) + abs(s[1]), s))
     for index, shifts in enumerate(trials):
         try:
-            block, drops = _plan(kit, rows, shifts)
+            block, drops = _plan(kit, rows, tail, shifts)
             break
         except KitError as error:
             if "cycle" not in str(error) or index == len(trials) - 1:
@@ -240,9 +262,10 @@ def draw(kit: Kit) -> Drawing:
     pin(d, kit.wiring["local_metal"], "VSS", Rect(inner_x0, inner_y0 - width, inner_x1, inner_y0))
     pin(d, kit.wiring["local_metal"], "VDD", Rect(well.x0, well.y1, well.x1, well.y1 + width))
     for name in ("PRE", "EQ", "SENSE_SMALL", "SENSE_LARGE", "WE", "DIN", "VR", "DOUT"):
-        channel = next(c for c in block.channels if name in c.tracks)
-        x0, _ = channel.span(name, m)
-        y = channel.track_y(name)
+        channel = next(c for c in block.channels if any(c.net_of(n) == name for n in c.tracks))
+        track = channel.track_of(name)
+        x0, _ = channel.span(track, m)
+        y = channel.track_y(track)
         pin(d, m.horizontal, name, Rect(x0 - m.horizontal_pad_half_length, y - m.horizontal_width / 2,
                                         x0 + m.horizontal_pad_half_length, y + m.horizontal_width / 2))
     d.boundary(Rect(0.0, 0.0, right, height))
