@@ -5,7 +5,7 @@ CELLS := storage_cell latch_pair transfer_pair guard_ring sense_amp column
 BENCHES := read margin retention
 BUILD := build/$(KIT)
 
-.PHONY: cells gds spice install test signoff signoff-sky130 signoff-sg13g2 pending storage-cap check-structure
+.PHONY: cells gds spice install test signoff signoff-sky130 signoff-sg13g2 pending storage-cap sense-amp-caps sense-amp-extracted check-structure
 
 cells: install gds spice
 
@@ -47,6 +47,23 @@ signoff-sky130 signoff-sg13g2: signoff-%:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# latch-node and bitline-terminal capacitance of the sense amplifier, schematic against extracted
+sense-amp-caps: gds spice
+	signoff extract signoff/ram_$(KIT).toml sense_amp --out $(BUILD)/sense_amp_caps/log --to $(BUILD)/sense_amp_caps/net -j 1
+	$(PYTHON) benches/sense_amp_caps.py --kit $(KIT) --schematic $(BUILD)/spice/sense_amp.spice \
+	  --extracted $(BUILD)/sense_amp_caps/net/sense_amp.spice --work $(BUILD)/sense_amp_caps/sim
+
+# the column's read and margin benches at tt, once with the extracted sense amplifier in place of its schematic
+sense-amp-extracted: sense-amp-caps
+	signoff sim signoff/ram_$(KIT).toml read --schematic --corner tt
+	signoff sim signoff/ram_$(KIT).toml margin --schematic --corner tt --samples 0
+	$(PYTHON) benches/extracted_sense_amp.py --runs build/signoff/ram_$(KIT).sim.read/spec/read \
+	  --extracted $(BUILD)/sense_amp_caps/net/sense_amp.spice --work $(BUILD)/sense_amp_extracted/read \
+	  --figures signal_zero_mv signal_one_mv access_ns signal_idle_zero_read_mv signal_idle_one_read_mv dummy_zero_mv
+	$(PYTHON) benches/extracted_sense_amp.py --runs build/signoff/ram_$(KIT).sim.margin/spec/margin \
+	  --extracted $(BUILD)/sense_amp_caps/net/sense_amp.spice --work $(BUILD)/sense_amp_extracted/margin \
+	  --figures signal_zero_mv signal_one_mv offset_mv margin_mv dummy_mv
 
 # storage capacitance and node leakage of the extracted storage_cell
 storage-cap: gds

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 from motif_ram.simulation import BenchError, ERROR_PATTERNS  # noqa: E402
 
 CELL = "sense_amp"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+ASSIGNMENT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 def swap(cells: str, extracted: str) -> str:
@@ -27,7 +28,7 @@ def swap(cells: str, extracted: str) -> str:
     replacement = pattern.findall(extracted)
     if len(replacement) != 1:
         raise BenchError(f"the extracted netlist holds {len(replacement)} subcircuits {CELL}, not one")
-    ports = lambda text: text.split("\n", 1)[0].split()[2:]  # noqa: E731
+    ports = lambda text: re.sub(r"\n\+", " ", text).split("\n", 1)[0].split()[2:]  # noqa: E731
     if [p.upper() for p in ports(found[0])] != [p.upper() for p in ports(replacement[0])]:
         raise BenchError("the extracted sense_amp has other ports than its schematic")
     return cells.replace(found[0], replacement[0])
@@ -40,9 +41,12 @@ def figures(log: str) -> dict[str, list[float]]:
             raise BenchError(f"ngspice reported an error: {line.strip()}")
     found: dict[str, list[float]] = {}
     for line in log.splitlines():
+        if not ASSIGNMENT.match(line):
+            continue
         match = FIGURE.match(line)
-        if match:
-            found.setdefault(match.group(1), []).append(float(match.group(2)))
+        if not match:
+            raise BenchError(f"cannot read the figure line '{line.strip()}'")
+        found.setdefault(match.group(1), []).append(float(match.group(2)))
     if not found:
         raise BenchError("the log holds no figure")
     return found
@@ -58,10 +62,16 @@ def rerun(point: Path, extracted: Path, work: Path) -> tuple[dict, dict]:
         shutil.rmtree(work)
     shutil.copytree(point, work)
     (work / "cells.spice").write_text(swap((point / "cells.spice").read_text(), extracted.read_text()))
+    # signoff keeps the init file of its runs, which loads the kit's device models, beside spec/;
+    # ngspice reads it from the folder it starts in
+    init = point.parents[2] / "spice" / ".spiceinit"
+    if not init.is_file():
+        raise BenchError(f"{init.parent} has no .spiceinit")
+    shutil.copy(init, work / ".spiceinit")
     log = work / "run.log"
     with log.open("w") as output:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdin=subprocess.DEVNULL,
-                                stdout=output, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdin=subprocess.DEVNULL, stdout=output,
+                                stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise BenchError(f"ngspice exited with status {status}, see {log}")
     return figures((point / "run.log").read_text()), figures(log.read_text())
@@ -83,6 +93,9 @@ def main(argv=None) -> int:
             for name in args.figures:
                 if name not in schematic or name not in extracted:
                     raise BenchError(f"{point.name}: figure {name} missing")
+                if len(schematic[name]) != len(extracted[name]):
+                    raise BenchError(f"{point.name}: figure {name} printed {len(schematic[name])} times on the "
+                                     f"schematic and {len(extracted[name])} times extracted")
                 for index, (before, after) in enumerate(zip(schematic[name], extracted[name])):
                     print(f"{point.name} {name}[{index}]: schematic {before:.4g}, extracted {after:.4g}")
     except (BenchError, OSError) as error:

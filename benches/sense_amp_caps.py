@@ -20,7 +20,7 @@ INNER = ("LATCH_LEFT", "LATCH_RIGHT", "TAIL")
 PROBED = ("LATCH_LEFT", "LATCH_RIGHT", "BLL", "BLR")
 # bitline level after precharge at tt, from the read bench (design note Column, section Results)
 PRECHARGED = {"sky130": 0.669, "sg13g2": 0.636}
-VALUE = re.compile(r"^([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnu]?)F?$", re.IGNORECASE)
+VALUE = re.compile(r"^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnu]?)F?$", re.IGNORECASE)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 

@@ -23,43 +23,43 @@ SHIFTS = 6
 # gates face the NMOS gates. The latch devices sit over one another in the middle, with the
 # left latch node's devices to the left and the right node's to the right.
 BITLINE = (
-    ("small_tail", "small_tail_width", "small_tail_length", ["TAIL", "VSS"], ["SENSE_SMALL"]),
-    ("large_tail", "large_tail_width", "large_tail_length", ["TAIL", "VSS"], ["SENSE_LARGE"]),
-    "TAIL",
     "transfer_pair",
     "TRANSFER_GATE",
     ("gate_clear", "logic_nmos_width", "logic_length", ["TRANSFER_GATE", "VSS"], ["EQ"]),
     "EQ",
     ("equalize", "equalize_width", "equalize_length", ["BLL", "BLR"], ["EQ"]),
+    ("small_tail", "small_tail_width", "small_tail_length", ["TAIL", "VSS"], ["SENSE_SMALL"]),
+    ("large_tail", "large_tail_width", "large_tail_length", ["TAIL", "VSS"], ["SENSE_LARGE"]),
+    "TAIL",
 )
 # parts of the bitline row that face the other way, with their bitline and latch-node terminals up
 FLIPPED = ("transfer_pair", "equalize")
 NMOS = (
-    "TAIL",
-    ("reset_buffer_n", "logic_nmos_width", "logic_length", ["RESET", "VSS"], ["LATCH_LEFT"]),
     "RESET",
+    ("reset_buffer_n", "logic_nmos_width", "logic_length", ["RESET", "VSS"], ["LATCH_LEFT"]),
     ("write_left", "write_width", "write_length", ["LATCH_LEFT", None, "VSS"], ["WE", "DIN_B"]),
     "latch_pair",
     ("write_right", "write_width", "write_length", ["LATCH_RIGHT", None, "VSS"], ["WE", "DIN"]),
-    "SET",
     ("set_buffer_n", "logic_nmos_width", "logic_length", ["SET", "VSS"], ["LATCH_RIGHT"]),
+    "SET",
     "TRANSFER_GATE",
     "EQ",
+    "TAIL",
 )
 PMOS = (
-    "TAIL",
-    ("precharge_tail", "precharge_width", "precharge_length", ["TAIL", "VDD"], ["PRE_B"]),
     "RESET",
     ("reset_buffer_p", "logic_pmos_width", "logic_length", ["RESET", "VDD"], ["LATCH_LEFT"]),
-    ("precharge", "precharge_width", "precharge_length", ["LATCH_LEFT", "VDD", "LATCH_RIGHT"], ["PRE_B", "PRE_B"]),
     "LATCH_LEFT",
     ("latch_pmos", "latch_pmos_width", "latch_pmos_length", ["LATCH_LEFT", "VDD", "LATCH_RIGHT"],
      ["LATCH_RIGHT", "LATCH_LEFT"]),
     "LATCH_RIGHT",
     ("set_buffer_p", "logic_pmos_width", "logic_length", ["SET", "VDD"], ["LATCH_RIGHT"]),
     "SET",
+    ("precharge", "precharge_width", "precharge_length", ["LATCH_LEFT", "VDD", "LATCH_RIGHT"], ["PRE_B", "PRE_B"]),
     ("gate_pass", "logic_pmos_width", "logic_length", ["VR", "TRANSFER_GATE"], ["EQ"]),
     "TRANSFER_GATE",
+    ("precharge_tail", "precharge_width", "precharge_length", ["TAIL", "VDD"], ["PRE_B"]),
+    "TAIL",
 )
 # the output logic to the right of the latch, NMOS under PMOS with their gates in line, and
 # the feed that joins each gate's two outputs

@@ -12,9 +12,14 @@ Layouts are drawn with klayout.db from one table per kit (motif_ram/kits/), whic
 | --- | --- | --- |
 | storage_cell | DRC, LVS and extraction pass | DRC, LVS and extraction pass |
 | storage_tile, storage_tile_mirrored, storage_row_mirrored | DRC, LVS and extraction pass | DRC, LVS and extraction pass |
-| sense_amp, column | schematic only; access time, bitline ratio, sense margin and retention met on the schematic | the same |
+| latch_pair, transfer_pair | DRC, LVS and extraction pass | DRC, LVS and extraction pass |
+| guard_ring | DRC and extraction pass; LVS refused by the sign-off, which needs a device (pending as a tool row) | the same |
+| sense_amp | DRC, LVS and extraction pass; the guard-ring check passes | DRC, LVS and extraction pass; the guard-ring check passes |
+| column | schematic only; access time, bitline ratio, sense margin and retention met on the schematic | the same |
 
 The three tiles place storage_cell instances in each way the array may abut the pair (by translation, mirrored in y and mirrored in x), so that the sign-off covers every junction. The planted fault cell_spacing is caught by DRC on both kits.
+
+The sense amplifier is drawn from three primitives, latch_pair, transfer_pair and guard_ring, and placed transistors joined by a channel router (motif_ram/route.py). `make check-structure KIT=...` runs the project's guard-ring check on it, and the planted fault no_guard_ring is caught by that check. `make sense-amp-caps` compares its latch-node and bitline-terminal capacitance with the schematic's, and `make sense-amp-extracted` reruns the column's read and margin benches at tt with the extracted amplifier. Its layout and figures are in the design note Sense amplifier.
 
 The column exists at schematic level (xschem/cells), with its read, margin and retention benches (xschem/tb) run by signoff on the schematic at every corner. Its design, cycle, sizes and results are in the design note Column. Everything else in the plan is open and listed in signoff/pending. The storage cell's design and figures are in the design note Storage cell.
 
