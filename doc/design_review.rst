@@ -158,8 +158,9 @@ builds the part and its bench.
        mismatch, and the structure check requires the expected counts and
        fails on a renamed label.
      - tests of make macro and of motif_ram.structure
-     - planned, step 3 (guard-ring check), step 4 (shield check) and step 7
-       (make macro)
+     - guard-ring check done in step 3 (tests/test_structure.py, with the
+       expected count and a renamed amplifier); shield check planned in
+       step 4 and make macro in step 7
 
 Second round
 ------------

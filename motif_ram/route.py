@@ -318,6 +318,8 @@ class Channel:
     full_span: tuple[float, float] | None = None   # tracks all run over this x range
     tracks: dict[str, int] = field(default_factory=dict)
     count: int = 0
+    # nets whose stubs are kept short, such as the latch nodes
+    critical: frozenset = frozenset()
     y0: float = 0.0
 
     def add(self, net: str, x: float, from_below: bool) -> None:
@@ -421,6 +423,31 @@ class Channel:
                             f"{sorted(set(nets) - set(placed))}", sorted(set(nets) - set(placed)))
             track += 1
         self.tracks, self.count = placed, track
+        self._pull(metrics, spans, below, gap)
+
+    def _pull(self, metrics: Metrics, spans: dict, below: dict[str, set], gap: float) -> None:
+        """Move each critical net to the free track nearest the side that most of its stubs
+        come from, so that its stubs stay short; the constraints and the spacing still hold."""
+        for net in sorted(self.tracks):
+            if self.net_of(net) not in self.critical:
+                continue
+            sides = [from_below for name, _, from_below in self.pins if name == net]
+            lower, upper = sides.count(True), sides.count(False)
+            if lower == upper:
+                continue
+            step = -1 if lower > upper else 1
+            floor = max((self.tracks[other] for other in below[net]), default=-1)
+            ceiling = min((self.tracks[other] for other, lows in below.items() if net in lows),
+                          default=self.count)
+            target = self.tracks[net]
+            track = target + step
+            while floor < track < ceiling:
+                if all(self.tracks[other] != track or spans[net][0] - spans[other][1] >= gap - EPSILON
+                       or spans[other][0] - spans[net][1] >= gap - EPSILON
+                       for other in self.tracks if other != net):
+                    target = track
+                track += step
+            self.tracks[net] = target
 
     def span(self, net: str, metrics: Metrics) -> tuple[float, float]:
         xs = [x for n, x, _ in self.pins if n == net]
@@ -525,11 +552,11 @@ class Block:
     Parts in a row sit frame to frame with their lower frame edges in line."""
 
     def __init__(self, kit: Kit, rows: list[Row], orders: dict[int, list[str]] | None = None,
-                 full_span: dict[int, tuple[float, float]] | None = None):
+                 full_span: dict[int, tuple[float, float]] | None = None, critical: frozenset = frozenset()):
         self.kit = kit
         self.metrics = Metrics(kit)
         self.rows = rows
-        self.channels = [Channel(f"{i}") for i in range(len(rows) + 1)]
+        self.channels = [Channel(f"{i}", critical=critical) for i in range(len(rows) + 1)]
         for index, order in (orders or {}).items():
             self.channels[index].order = order
         for index, span in (full_span or {}).items():
@@ -538,18 +565,27 @@ class Block:
         self.exports: list[tuple[int, str, float]] = []
         # x of every part and feed, by row
         self.places: list[list[tuple[object, float]]] = []
+        # a part turned against its neighbour has its implant at other heights, so the two keep
+        # the implant spacing rather than meeting in a narrow step
+        turn = kit.rule("implant_space")
         for row in rows:
-            cursor, places = row.x0, []
+            cursor, places, last = row.x0, [], None
             for item in row.items:
                 if isinstance(item, Feed):
                     places.append((item, cursor + self.metrics.vertical_pitch / 2))
                     cursor += self.metrics.vertical_pitch
+                    last = None
                 elif isinstance(item, Gap):
                     cursor += item.width
+                    last = None
                 else:
-                    part = item.part if isinstance(item, Flip) else item
+                    flipped = isinstance(item, Flip)
+                    if last is not None and last != flipped:
+                        cursor += turn
+                    part = item.part if flipped else item
                     places.append((item, cursor - part.frame.x0))
                     cursor += part.frame.width
+                    last = flipped
             self.places.append(places)
 
     def row_span(self, index: int) -> tuple[float, float]:

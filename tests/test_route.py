@@ -260,3 +260,42 @@ def test_block_lands_every_pin_on_its_track(kit):
             near = db.Region(db.Box(round((x - m.vertical_pitch) / DBU), round(y / DBU) - 1,
                                     round((x + m.vertical_pitch) / DBU), round(y / DBU) + 1))
             assert not (near & cuts).is_empty(), (c.name, net, x)
+
+
+def test_cycle_is_broken_by_a_dogleg(kit):
+    m = Metrics(kit)
+    near = m.vertical_pitch / 2
+    # A must pass under B at the left and over it at the right, which one track cannot do
+    c = channel(("A", 0.0, True), ("A", 10.0, False), ("A", 20.0, False),
+                ("B", near, False), ("B", 20.0 + near, True))
+    c.assign(m)
+    segments = sorted(name for name in c.tracks if c.net_of(name) == "A")
+    assert len(segments) == 2
+    first, second = segments
+    assert c.tracks[first] < c.tracks["B"] < c.tracks[second]
+    assert c.track_of("A") == first
+
+
+@pytest.mark.parametrize("critical, expected", [(frozenset({"C"}), 1), (frozenset(), 0)])
+def test_critical_net_takes_the_track_nearest_its_stubs(kit, critical, expected):
+    m = Metrics(kit)
+    c = Channel("test", critical=critical)
+    for net, x in (("X", 0.0), ("X", 10.0), ("Y", 0.0 + m.vertical_pitch), ("Y", 10.0 + m.vertical_pitch)):
+        c.add(net, x, True)
+    # C, from above only, fits beside X on the lowest track, but its stubs are shorter at the top
+    c.add("C", 20.0, False)
+    c.add("C", 25.0, False)
+    c.assign(m)
+    assert c.count == 2
+    assert c.tracks["C"] == expected
+
+
+def test_critical_net_with_stubs_from_both_sides_stays(kit):
+    m = Metrics(kit)
+    c = Channel("test", critical=frozenset({"C"}))
+    for net, x in (("X", 0.0), ("X", 10.0), ("Y", 0.0 + m.vertical_pitch), ("Y", 10.0 + m.vertical_pitch)):
+        c.add(net, x, True)
+    c.add("C", 20.0, False)
+    c.add("C", 25.0, True)
+    c.assign(m)
+    assert c.tracks["C"] == 0

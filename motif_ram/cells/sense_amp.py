@@ -75,6 +75,8 @@ LOGIC = (
     (("output_n", "output_nmos_width", "logic_length", ["DOUT", "VSS"], ["Q_B"]),
      ("output_p", "output_pmos_width", "logic_length", ["DOUT", "VDD"], ["Q_B"]), "DOUT"),
 )
+# nets whose tracks sit nearest their stubs
+CRITICAL = frozenset({"LATCH_LEFT", "LATCH_RIGHT"})
 # parts whose centres line up: the transfer pair and the PMOS latch pair under and over the latch pair
 ANCHORS = ("transfer_pair", "latch_pair", "latch_pmos")
 # nets of the primitives' ports
@@ -177,7 +179,8 @@ def _plan(kit: Kit, rows: list[tuple[list, dict]], tail: tuple[list, list], shif
     # the logic starts at one x in the NMOS and PMOS rows
     ends = [Block(kit, [Row(rows[i][0], x0=starts[i])]).row_span(0)[1] for i in (1, 2)]
     items = [rows[0][0]] + [rows[i][0] + [Gap(snap_up(max(ends) - ends[i - 1], grid))] + tail[i - 1] for i in (1, 2)]
-    block = Block(kit, [Row(row_items, mirror=mirror, x0=x0) for row_items, mirror, x0 in zip(items, mirrors, starts)])
+    block = Block(kit, [Row(row_items, mirror=mirror, x0=x0) for row_items, mirror, x0 in zip(items, mirrors, starts)],
+                  critical=CRITICAL)
     spans = [block.row_span(i) for i in range(3)]
     drop_right = snap_up(max(max(s[1] for s in spans) + pitch / 2, spans[2][1] + nwell_reach
                              + rule("nwell_to_p_tap") + rule("implant_enclosure") - pitch), grid)

@@ -17,7 +17,7 @@ RULES = (
     "contact_size", "contact_space", "diffusion_contact_enclosure", "diffusion_contact_enclosure_end",
     "tap_contact_enclosure", "tap_contact_enclosure_end", "contact_to_gate",
     "poly_contact_enclosure", "poly_contact_enclosure_end", "poly_contact_to_diffusion", "poly_contact_to_p_diffusion", "poly_cut_enclosure",
-    "implant_enclosure", "implant_width", "implant_min_area", "p_implant_to_gate", "diffusion_min_area",
+    "implant_enclosure", "implant_width", "implant_min_area", "implant_space", "p_implant_to_gate", "diffusion_min_area",
     "nwell_enclosure", "thick_oxide_enclosure", "p_device_implant_enclosure",
     "well_tap_nwell_enclosure", "thick_nwell_enclosure", "thick_p_device_implant_enclosure",
     "thick_oxide_nwell_enclosure", "thick_poly_width",
