@@ -83,9 +83,10 @@ def main(argv=None) -> int:
     parser.add_argument("--extracted", required=True, type=Path)
     parser.add_argument("--work", required=True, type=Path)
     parser.add_argument("--figures", nargs="+", required=True, help="figures to print")
+    parser.add_argument("--points", default="*", help="glob of the run folders to rerun, all by default")
     args = parser.parse_args(argv)
     try:
-        points = sorted(p for p in args.runs.iterdir() if p.is_dir())
+        points = sorted(p for p in args.runs.glob(args.points) if p.is_dir())
         if not points:
             raise BenchError(f"{args.runs} holds no run")
         for point in points:

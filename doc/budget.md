@@ -6,9 +6,11 @@ CI builds and signs off both kits on two cores (taskset -c 0,1). It must finish 
 
 | run | wall time on two cores |
 | --- | --- |
-| .ci/run on a fresh clone, with an empty HOME, under taskset -c 0,1 | 15 min 46 s (30 CPU minutes) |
+| .ci/run on a fresh clone, with an empty HOME, under taskset -c 0,1 | 16 min 12 s |
 
-That run (on 2026-12-21, at commit d8c7bda, the column at schematic level) installs the Python packages, builds storage_cell, its three tiles and the column schematics and benches on both kits, runs pytest (9 s), signs off both kits side by side and then runs the checks that follow the sign-off (9 s). The sign-off's spec check took 645 s on SKY130 and 889 s on SG13G2, running side by side on the two cores, almost all of it the 40 margin samples of each kit. DRC, LVS and extraction of the four laid-out cells and the fault cell_spacing took 20 to 100 s a kit.
+That run (on 2026-12-21, at commit 2cc344b, with the sense amplifier laid out) installs the Python packages, builds storage_cell, its three tiles, the three sense-amplifier primitives, sense_amp and the column schematics and benches on both kits, runs pytest (16 s), signs off both kits side by side and then runs the checks that follow the sign-off (10 s). The spec check took 665 s on SKY130 and 902 s on SG13G2, side by side on the two cores, almost all of it the 40 margin samples of each kit. DRC of the eight laid-out cells took 22 s on SKY130 and 86 s on SG13G2, LVS and extraction 11 s each, and the two faults (cell_spacing and no_guard_ring) about 20 s a kit. The previous run of this kind (commit d8c7bda, before the sense amplifier) took 15 min 46 s.
+
+The sense amplifier's own benches, `make sense-amp-caps` and `make sense-amp-extracted` (a read and a margin run at tt, each twice) run outside CI; each takes a few minutes a kit at most. The hand check of the node capacitance runs after the sign-off in CI, in a few seconds a kit.
 
 ## Column benches
 
