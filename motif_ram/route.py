@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .draw import Drawing, Rect, centered, contact, local_pad, pin, snap_up
+from .draw import Drawing, Rect, centered, contact, pin, snap_up
 from .kits import Kit, KitError
 
 EPSILON = 1e-6

@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from ..draw import Drawing, Rect, centered, contact, pin
+from ..draw import Drawing, Rect, contact, pin
 from ..kits import Kit
 
 NAME = "guard_ring"
@@ -60,7 +60,7 @@ def draw(kit: Kit, inner: Rect = ALONE, well: bool = False, name: str = NAME, ne
 
     name_of_net = net or ("VDD" if well else "VSS")
     pin(d, kit.wiring["local_metal"], name_of_net, pieces[0])
-    d.boundary(outer(kit, inner).grown(_outer_margin(kit, well)))
+    d.boundary(outer(kit, inner).grown(outer_margin(kit, well)))
     return d
 
 
@@ -86,7 +86,7 @@ def _row(d: Drawing, start: float, stop: float, across: float, pitch: float, alo
             contact(d, across, position)
 
 
-def _outer_margin(kit: Kit, well: bool) -> float:
+def outer_margin(kit: Kit, well: bool) -> float:
     """Room outside the ring, half the spacing of its layers, so that rings abut."""
     rule = kit.rule
     margin = max(rule("diffusion_space"), rule("local_space"), 2 * rule("implant_enclosure")) / 2

@@ -158,7 +158,7 @@ def _plan(kit: Kit, rows: list[tuple[list, dict]], tail: tuple[list, list], shif
     m = Metrics(kit)
     pitch = m.vertical_pitch
     width = guard_ring.width(kit)
-    outside = guard_ring._outer_margin(kit, False)
+    outside = guard_ring.outer_margin(kit, False)
     inner_x0 = outside + width
     nwell_reach = ring_clearance(kit, True) + width + rule("well_tap_nwell_enclosure")
     # line up the anchors from rows starting at 0
@@ -205,7 +205,7 @@ def draw(kit: Kit) -> Drawing:
     m = Metrics(kit)
     d = Drawing(kit, NAME)
     width = guard_ring.width(kit)
-    outside = guard_ring._outer_margin(kit, False)
+    outside = guard_ring.outer_margin(kit, False)
     pitch = m.vertical_pitch
     rows = [row(kit, BITLINE, "n"), row(kit, NMOS, "n"), row(kit, PMOS, "p")]
     tail = logic(kit)
