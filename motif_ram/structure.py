@@ -82,6 +82,14 @@ def subtree(layout: db.Layout, placement: Placement, layer: tuple[int, int]) -> 
     return db.Region(placement.cell.begin_shapes_rec(index)).transformed(placement.trans)
 
 
+def everywhere(layout: db.Layout, placement: Placement, layer: tuple[int, int]) -> db.Region:
+    """Shapes on one layer anywhere in the placement's top cell, in top coordinates."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(layout.cell(placement.top).begin_shapes_rec(index))
+
+
 # guard ring
 
 def ring_width(kit: kits.Kit) -> float:
@@ -94,7 +102,11 @@ def guard_ring(kit: kits.Kit, layout: db.Layout, placement: Placement) -> str | 
     def shapes(role: str) -> db.Region:
         return subtree(layout, placement, kit.layer(role))
 
-    candidates = ((shapes("tap") & shapes("p_implant")) - shapes("nwell")).merged()
+    # an n-well or n implant drawn anywhere above the amplifier also makes its tap no substrate tap
+    blocking = everywhere(layout, placement, kit.layer("nwell"))
+    if kit.wiring["n_device_implant"]:
+        blocking += everywhere(layout, placement, kit.layer(kit.wiring["n_device_implant"]))
+    candidates = ((shapes("tap") & shapes("p_implant")) - shapes("nwell") - blocking).merged()
     devices = (shapes("diffusion") + shapes("poly")) - candidates
     if devices.is_empty():
         return "no devices"

@@ -153,6 +153,26 @@ def test_ring_in_nwell_does_not_count(kit, tmp_path):
     only(check(kit, write(layout, tmp_path), 1), "no closed guard ring")
 
 
+def test_nwell_over_the_ring_in_the_parent_fails(kit, tmp_path):
+    # the amplifier's own cells are clean, but the level above turns its ring into well taps
+    layout, top = pair(kit, tmp_path)
+    x0, y0, x1, y1 = INSIDE
+    rect(layout, top, kit, "nwell", 10 + x0 - 2, y0 - 2, 10 + x1 + 2, y1 + 2)
+    assert check(kit, write(layout, tmp_path), 2) == ["sense_amp at (10, 0): no closed guard ring"]
+
+
+def test_n_implant_over_the_ring_in_the_parent_fails(kit, tmp_path):
+    implant = kit.wiring["n_device_implant"]
+    layout, top = pair(kit, tmp_path)
+    x0, y0, x1, y1 = INSIDE
+    if implant:
+        rect(layout, top, kit, implant, x0 - 2, y0 - 2, x1 + 2, y1 + 2)
+        assert check(kit, write(layout, tmp_path), 2) == ["sense_amp at (0, 0): no closed guard ring"]
+    else:
+        # a kit that draws no n implant marks an n tap by the missing p implant alone
+        assert check(kit, write(layout, tmp_path), 2) == []
+
+
 def test_device_outside_the_ring_fails(kit, tmp_path):
     only(check(kit, single(kit, tmp_path, outside=True), 1), "no closed guard ring")
 
