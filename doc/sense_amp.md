@@ -105,7 +105,7 @@ The specification's margin row asks for at least 20 mV over 40 samples at tt, as
 | smallest sample | 78.3 mV | 20.8 mV | 97.8 mV | 15.4 mV |
 | offset, mean and sigma | | 17.5 and 8.4 mV | | 3.7 and 12.1 mV |
 
-The schematic columns equal the figures that signoff prints for the row (72.33 and 91.57 mV), which checks the way we computed them. With the extracted amplifier the row still holds on both kits, but with 1.6 and 4.7 mV to spare rather than 52 and 72 mV. We have not run the other corners. The margin, retention, access-time and ratio rows stay in signoff/pending until the extracted column holds them, and their reasons now give these figures.
+The schematic columns equal the figures that signoff prints for the row (72.33 and 91.57 mV), which checks the way we computed them. To find the source of the SKY130 offset, we reran sample 1 with the capacitors between the latch nodes and one other net taken out of the extracted netlist. Its offset is 13.5 mV as extracted, -2.9 mV without the couplings to TAIL, 3.3 mV without those to VDD, 10.0 mV without those to the bitlines and 20.9 mV without those to RESET and SET. TAIL falls hard when the tails fire, and it couples 0.31 fF into LATCH_LEFT against 0.61 fF into LATCH_RIGHT, because its tracks and feeds run to the right of the latch. The signal of a 1 stays near 27 to 31 mV in every one of these runs, so the weak 1 comes from the transfer and not from the latch. With the extracted amplifier the row still holds on both kits, but with 1.6 and 4.7 mV to spare rather than 52 and 72 mV. We have not run the other corners. The margin, retention, access-time and ratio rows stay in signoff/pending until the extracted column holds them, and their reasons now give these figures.
 
 ## What comes next
 
