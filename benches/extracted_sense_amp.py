@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from motif_ram.simulation import BenchError, ERROR_PATTERNS  # noqa: E402
+from motif_ram.simulation import BenchError, ERROR_PATTERNS, subcircuit  # noqa: E402
 
 CELL = "sense_amp"
 ASSIGNMENT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -28,8 +28,8 @@ def swap(cells: str, extracted: str) -> str:
     replacement = pattern.findall(extracted)
     if len(replacement) != 1:
         raise BenchError(f"the extracted netlist holds {len(replacement)} subcircuits {CELL}, not one")
-    ports = lambda text: re.sub(r"\n\+", " ", text).split("\n", 1)[0].split()[2:]  # noqa: E731
-    if [p.upper() for p in ports(found[0])] != [p.upper() for p in ports(replacement[0])]:
+    if ([p.upper() for p in subcircuit(found[0], CELL)[0]]
+            != [p.upper() for p in subcircuit(replacement[0], CELL)[0]]):
         raise BenchError("the extracted sense_amp has other ports than its schematic")
     return cells.replace(found[0], replacement[0])
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from motif_ram import kits, simulation  # noqa: E402
-from motif_ram.simulation import BenchError, capacitance, print_figures, small_signal  # noqa: E402
+from motif_ram.simulation import BenchError, capacitance, print_figures, small_signal, subcircuit  # noqa: E402
 
 CELL = "sense_amp"
 OPEN_CELL = "sense_amp_open"
@@ -22,16 +22,6 @@ PROBED = ("LATCH_LEFT", "LATCH_RIGHT", "BLL", "BLR")
 PRECHARGED = {"sky130": 0.669, "sg13g2": 0.636}
 VALUE = re.compile(r"^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnu]?)F?$", re.IGNORECASE)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-
-
-def subcircuit(text: str, cell: str) -> tuple[list[str], list[str]]:
-    """Ports and body lines of one subcircuit, with continued .subckt lines joined."""
-    found = re.search(rf"^\.subckt[ \t]+{re.escape(cell)}(?=\s)([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends\b[^\n]*$",
-                      text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not found:
-        raise BenchError(f"netlist has no subcircuit {cell}")
-    body = [line for line in found.group(2).splitlines() if line.strip() and not line.startswith("*")]
-    return found.group(1).replace("\n+", " ").split(), body
 
 
 def opened(text: str, wiring: bool = True) -> str:

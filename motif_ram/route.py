@@ -332,6 +332,7 @@ class Channel:
         is split into doglegs: a track between each pair of neighbouring stubs, which the
         stubs between them join."""
         self.parent: dict[str, str] = {}
+        self.pitch, self.margin = metrics.horizontal_pitch, metrics.channel_margin
         for _ in range(MAX_DOGLEGS + 1):
             try:
                 self._assign(metrics)
@@ -465,14 +466,12 @@ class Channel:
 
     @property
     def height(self) -> float:
-        metrics_pitch = self._pitch
-        return 2 * self._margin + max(0, self.count - 1) * metrics_pitch
+        return 2 * self.margin + max(0, self.count - 1) * self.pitch
 
     def track_y(self, net: str) -> float:
-        return self.y0 + self._margin + self.tracks[net] * self._pitch
+        return self.y0 + self.margin + self.tracks[net] * self.pitch
 
     def size(self, metrics: Metrics) -> float:
-        self._pitch, self._margin = metrics.horizontal_pitch, metrics.channel_margin
         return self.height
 
     def draw(self, d: Drawing, metrics: Metrics, ends: dict[tuple[str, float, bool], float]) -> None:

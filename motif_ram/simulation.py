@@ -85,6 +85,19 @@ def _section(path: Path, name: str, calling: tuple) -> list[str]:
     return cards
 
 
+def subcircuit(text: str, cell: str) -> tuple[list[str], list[str]]:
+    """Ports and body lines of one subcircuit of a netlist, with continued .subckt lines joined."""
+    found = re.findall(rf"^\.subckt[ \t]+{re.escape(cell)}(?=\s)([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends\b[^\n]*$",
+                       text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise BenchError(f"netlist has no subcircuit {cell}")
+    if len(found) > 1:
+        raise BenchError(f"netlist holds {len(found)} subcircuits {cell}, not one")
+    ports, body = found[0]
+    lines = [line for line in body.splitlines() if line.strip() and not line.startswith("*")]
+    return ports.replace("\n+", " ").split(), lines
+
+
 def model_lines(kit: Kit, process: str) -> list[str]:
     """The lines that load the kit's transistor models at one process corner, as the sign-off tool writes them.
 

@@ -238,3 +238,19 @@ def test_print_figures(capsys):
 
     assert simulation.print_figures("probe", failing) == 1
     assert capsys.readouterr().err == "probe: no ngspice\n"
+
+
+def test_subcircuit_reads_continued_ports_and_skips_comments():
+    from motif_ram.simulation import subcircuit
+    text = ".subckt a A B\n+ C\n* note\nX1 A B C d\n.ends\n.subckt b P\nR1 P 0 1\n.ends\n"
+    assert subcircuit(text, "a") == (["A", "B", "C"], ["X1 A B C d"])
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt b P\n.ends\n", "no subcircuit a"),
+    (".subckt a P\nR1 P 0 1\n.ends\n.subckt a P\nR1 P 0 2\n.ends\n", "holds 2 subcircuits a"),
+])
+def test_subcircuit_fails_on_none_or_two(text, message):
+    from motif_ram.simulation import BenchError, subcircuit
+    with pytest.raises(BenchError, match=message):
+        subcircuit(text, "a")
