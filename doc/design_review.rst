@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan of the macro has been through three design reviews, and the first
-measurements and the building of the storage cell turned up more cases. The
-tables below list each case, the fix we adopted, the test or run that covers
-it and where that stands. The first review ran no simulation, so its figures
-are hand estimates. Steps refer to the section Order of work of the motif-ram
-architecture.
+The plan of the macro has been reviewed in three rounds. The second and third
+rounds also took in cases from the first measurements of the storage cell and
+of the sense amplifier, and from a trial of CACE, and the building of the
+storage cell turned up two more. The tables below list each case, the fix we
+adopted, the test or run that covers it and where that stands. The first round
+ran no simulation, so its figures are hand estimates. Steps refer to the
+section Order of work of the motif-ram architecture.
 
 First review
 ------------
@@ -343,6 +344,196 @@ the kits' simulated thresholds.
      - power-up bench
      - planned, with wl_decoder and the replica. No step of the order of work
        names it yet, so it is not yet scheduled
+
+Third round
+-----------
+
+The third round started from the first laid-out sense amplifier, whose
+measurements are in the design note Sense amplifier. Its own figures, runs of
+the column benches with the extracted amplifier that the design work had not
+used (the extreme corners, a second Monte Carlo draw with seed 7331 and a sweep
+of the sense delay), the schematic read bench at eight corner crossings and a
+check of the new primitives in reuse and abutment gave M1 to M7. The plan
+change that followed puts a compact mirror-symmetric amplifier at the slice
+pitch in a sense strip with shielded bitline tracks and a slot. It also reads
+with one sense delay per kit near the signal's peak, holds the word line for
+the restore and makes a margin sample cheaper. A reviewer who had no part in
+that change found E1 to E4, which are hand calculations and have not been
+simulated. A trial of CACE 2.13.0 on a copy of the column's read bench (both
+kits, schematic source, three corners) gave K1 to K3 for the datasheets of
+step 8. The figures of M1 to M7 are those reported with the cases, and only the
+capacitances and the 40-sample margin at tt are also in the design note Sense
+amplifier with the runs that made them. The sense delay and the restore are
+tracked on the project tracker as Read timing at the signal's peak, and a
+margin sample in one transient. No requirement was eased in this round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - M1
+     - high
+     - In the first layout, placed in rows and joined by a channel router,
+       each latch node carries 2.4 to 2.5 times the capacitance of its
+       devices, and the peak signal drops to about a third. On SKY130 the
+       margin row (mean less 3 sigma of 40 samples at tt) held by 1.6 mV with
+       the fixed seeds and came to 16.9 mV with seed 7331, below the
+       specification's 20 mV. With 10 samples the same figure was 18.2 mV at
+       ss_cold and 12.2 mV at ff_hot.
+     - A compact core, mirror-symmetric by construction and placed by
+       explicit geometry, in which each latch node carries at most 1.4 times
+       the capacitance of its devices.
+     - sense-amplifier capacitance bench, and the margin row on the extracted
+       column
+     - in progress, step 3a (sense amplifier in a sense strip)
+   * - M2
+     - high
+     - TAIL couples 0.31 fF into one latch node and 0.61 fF into the other.
+       That makes a systematic offset of about 17 to 20 mV on SKY130 at every
+       corner, and the offset moved by tens of millivolts between placements
+       that differed by less than a micrometre.
+     - Each device and wire on a latch node has a mirror twin on the other
+       node, and every control that switches during the decision reaches both
+       nodes alike. Summed over those controls, the couplings into the two
+       nodes differ by at most 0.025 fF, and the offset without mismatch is at
+       most 3 mV.
+     - capacitance bench, and the margin bench without mismatch at every
+       corner
+     - in progress, step 3a (sense amplifier in a sense strip)
+   * - M3
+     - high
+     - The amplifier fails DRC against a storage pair and against a second
+       amplifier. Its ring's implant stops 0.01 um inside the edge on SKY130
+       and 0.075 um on SG13G2, which breaks psdm.1 and pSD.b, and on SG13G2
+       its diffusion breaks TGO.b against the pair's thick-oxide marker, which
+       runs to the pair's edge.
+     - Each layer at the amplifier's edges either runs onto the edge or stays
+       at least half its rule inside, and the SG13G2 diffusion keeps 0.27 um
+       from the left and right edges. Tiles of the amplifier with storage
+       pairs and with a second amplifier are signed off as cells.
+     - DRC of the tiles on both kits
+     - in progress, step 3a (sense amplifier in a sense strip)
+   * - M4
+     - high
+     - The amplifier is 23 storage pair heights tall on SKY130 and 17 on
+       SG13G2. Slices stacked at that height would leave their storage rows
+       as far apart, and the word lines, which join only by abutment, would
+       break between slices.
+     - k amplifiers stand side by side in a sense strip, each k pair heights
+       tall, with the bitline tracks of all k slices over them and a slot
+       parameter. The slices stack at the pair height.
+     - the macro's layout, with the word lines' continuity checked by LVS
+     - in progress, step 3a (sense amplifier in a sense strip)
+   * - M5
+     - high
+     - The small tail fires 3 to 6 ns after the word line, early in the
+       transfer, while the weaker signal still grows by 1.2 to 2.5 times up to
+       8.5 to 9.5 ns. The window really ends when the word line falls, 11.5 ns
+       after its half point. That cuts short the restore of a 0 and weakens
+       the next read of a 1.
+     - One sense delay per kit near the peak of the weaker signal, and the
+       word line held until a 0 is back at 50 mV or less (below ground is
+       fine). The read bench prints the restored level.
+     - read bench at every corner, with the restored level
+     - planned, sense delay and restore (issue Read timing at the signal's
+       peak, and a margin sample in one transient)
+   * - M6
+     - medium
+     - The deck picks the sense delay from VDD, so ss at -40 C with a high
+       supply got the 3 ns meant for ff. On SKY130 the first 1 after idle
+       then dropped to 47 mV (schematic).
+     - One fixed delay per kit, until the replica sets it.
+     - crossing study
+     - planned, the fixed delay with M5, and the crossing study in step 8
+       (load sweep, crossing study and CACE datasheets)
+   * - M7
+     - medium
+     - On SG13G2 at fs, 85 C and low supply the signal of a 0 peaks at 81 mV
+       3 ns after the word line and falls back to 65 mV by 7 ns (schematic,
+       tails held off). At tt it keeps rising. We do not know why yet.
+     - The crossing study keeps it as a row, or as a listed miss, until it is
+       explained.
+     - crossing study
+     - planned, step 8 (load sweep, crossing study and CACE datasheets)
+   * - E1
+     - high
+     - The strip is A / h wide for any k, and the longest bitline crosses
+       nearly all of it. On SKY130, with 120 um2 and 0.2 fF/um, that run adds
+       18 to 22 fF to the 51 fF of the schematic column, a ratio of 15.2 to
+       16.2 against the specification's 15 at most.
+     - Each kit keeps a bitline budget in its column note, starting from one
+       extracted shielded strip track measured before the core is drawn. The
+       budget sets the SKY130 area target of about 85 um2. Where it cannot be
+       met, a larger storage capacitance or an output latch outside the strip
+       are the choices.
+     - the bitline budget in the design note Column, and the bitline_ratio
+       row on the extracted column
+     - in progress, step 3a (sense amplifier in a sense strip)
+   * - E2
+     - high
+     - A neighbour in the same strip that reads a 0 dips its bitline by about
+       60 mV next to ours for up to 100 um. The transfer device refills the
+       coupled dip, so it lands on one latch node only, 4 to 16 mV for 0.01 to
+       0.04 fF/um. The plan shielded the tracks only from below.
+     - Grounded side shields run between all strip tracks, on met2 on SKY130,
+       where met3 and met4 are too coarse for a track and a shield in each
+       pair height. The shield check counts the run through the strip, and
+       the margin bench adds cases with the neighbours holding the opposite
+       data and with all data equal.
+     - shield check, and the margin bench with neighbours
+     - planned, step 4 (column layout, with the shield check)
+   * - E3
+     - medium
+     - When the column is signed off alone, the tracks of the other slices
+       float. That can stop ngspice from finding an operating point, makes
+       them quiet lines on which E2 cannot show, and gives a ratio that
+       differs from the macro's.
+     - The other tracks are pins, and the benches drive them as neighbouring
+       bitlines carrying the worst data.
+     - column benches
+     - planned, step 4 (column layout, with the benches on the extracted
+       column)
+   * - E4
+     - medium
+     - A tolerance of 0.05 fF on each net does not hold the offset to 3 mV.
+       In the first layout 0.30 fF of imbalance from TAIL on a 16 fF node gave
+       17 mV, so 0.05 fF on a 9 fF node gives about 5 mV, and the tails
+       switch together, so their shares add.
+     - The tolerance is 0.025 fF on the sum over all nets that switch during
+       the decision.
+     - capacitance bench
+     - in progress, step 3a (sense amplifier in a sense strip)
+   * - K1
+     - high
+     - When a measure finds nothing, the vector keeps its earlier value and
+       ngspice still exits 0. CACE then reported the stale figure as a pass,
+       4.615 ns for a read of 1 that never reached its point. signoff refused
+       the same deck.
+     - Every measure in a CACE template makes ngspice exit non-zero when it
+       fails. A test plants a failing measure and expects the datasheet run
+       to fail.
+     - CACE datasheet test
+     - planned, step 8 (load sweep, crossing study and CACE datasheets)
+   * - K2
+     - medium
+     - CACE goes on after xschem reports an error, such as an undriven node.
+     - The datasheet run reads the netlister's log and fails on any error.
+     - CACE datasheet test
+     - planned, step 8 (load sweep, crossing study and CACE datasheets)
+   * - K3
+     - medium
+     - On SG13G2 the Magic extraction that CACE runs itself leaves out
+       ``pre_layout=0``. The model then adds its own overlap estimates to the
+       extracted wiring, and the storage capacitance reads about 6 % high.
+     - Datasheets take signoff's extracted netlists as their layout source.
+     - CACE datasheets
+     - planned, step 8 (load sweep, crossing study and CACE datasheets)
 
 Found while building
 --------------------

@@ -7,13 +7,18 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .kits import Kit, KitError
+from .kits import Kit
 
 DBU = 0.001
 
 
 def snap_up(value: float, grid: float) -> float:
     return math.ceil(round(value / grid, 6)) * grid
+
+
+def snap(value: float, grid: float) -> float:
+    """Nearest grid point, halves up."""
+    return math.floor(round(value / grid, 6) + 0.5) * grid
 
 
 @dataclass(frozen=True)
@@ -182,63 +187,35 @@ def cut_enclosure_below(kit: Kit, vertical_end: bool) -> tuple[float, float]:
     return (size / 2 + side, size / 2 + end) if vertical_end else (size / 2 + end, size / 2 + side)
 
 
-# devices
+def contact_count(kit: Kit, length: float, enclosure: float) -> int:
+    """Contacts at the kit's pitch that fit along length with enclosure from both ends; at least one."""
+    size, space = kit.rule("contact_size"), kit.rule("contact_space")
+    return max(1, math.floor(round((length - 2 * enclosure + space) / (size + space), 6)))
 
-def mosfet(drawing: Drawing, role: str, width: float, length: float, fingers: int = 1,
-           x: float = 0.0, y: float = 0.0, polarity: str = "n", thick: bool = False) -> dict:
-    """A MOSFET with contacted source and drain, fingers side by side along x.
 
-    (x, y) is the lower left corner of the diffusion. Returns the gate, diffusion and
-    source/drain contact rectangles so that callers can wire it."""
-    kit, rule = drawing.kit, drawing.kit.rule
-    if role not in kit.devices:
-        raise KitError(f"kit {kit.name}: no device role '{role}'")
-    if width < rule("diffusion_width") or length < rule("poly_width") or fingers < 1:
-        raise KitError(f"kit {kit.name}: {role} of W={width} L={length} nf={fingers} is below the rules")
+def contact_array(drawing: Drawing, span: Rect, enclosure: float, along_x: bool = True) -> list[Rect]:
+    """Contacts at the kit's pitch along span, centred, as many as fit with enclosure from both ends; at least one."""
+    kit = drawing.kit
+    size, space, grid = kit.rule("contact_size"), kit.rule("contact_space"), kit.grid
+    x, y = span.center
+    length, along, across = (span.width, x, y) if along_x else (span.height, y, x)
+    count = contact_count(kit, length, enclosure)
 
-    size, to_gate = rule("contact_size"), rule("contact_to_gate")
-    enclosure = rule("diffusion_contact_enclosure_end")
-    terminal = max(size + 2 * to_gate, rule("source_drain_extension"))
-    end_terminal = max(size + to_gate + enclosure, rule("source_drain_extension"))
-    gates, terminals = [], []
-    cursor = x + end_terminal
-    for _ in range(fingers):
-        gates.append(Rect(cursor, y, cursor + length, y + width))
-        cursor += length + terminal
-    cursor += end_terminal - terminal
-    diffusion = drawing.rect("diffusion", Rect(x, y, cursor, y + width))
+    # corner of the first contact on grid, so that all are
+    extent = count * size + (count - 1) * space
+    first = snap(along - extent / 2, grid)
+    side = snap(across - size / 2, grid)
+    cuts = []
+    for i in range(count):
+        low = first + i * (size + space)
+        if along_x:
+            cuts.append(drawing.rect("contact", Rect(low, side, low + size, side + size)))
+        else:
+            cuts.append(drawing.rect("contact", Rect(side, low, side + size, low + size)))
+    return cuts
 
-    # contacts centered between gates and at both ends
-    edges = [x + end_terminal - to_gate - size / 2]
-    edges += [g.x1 + terminal / 2 for g in gates[:-1]]
-    edges += [gates[-1].x1 + to_gate + size / 2]
-    columns = max(1, int((width - 2 * rule("diffusion_contact_enclosure") + rule("contact_space"))
-                         // (size + rule("contact_space"))))
-    pitch = size + rule("contact_space")
-    first = y + width / 2 - (columns - 1) * pitch / 2
-    for cx in edges:
-        cuts = [contact(drawing, cx, first + i * pitch) for i in range(columns)]
-        span = Rect(cuts[0].x0, cuts[0].y0, cuts[-1].x1, cuts[-1].y1)
-        terminals.append(local_pad(drawing, span))
 
-    endcap = rule("poly_endcap")
-    for gate in gates:
-        drawing.rect("poly", Rect(gate.x0, gate.y0 - endcap, gate.x1, gate.y1 + endcap))
-
-    implant = rule("implant_enclosure")
-    if polarity == "n":
-        if kit.wiring["n_device_implant"]:
-            drawing.rect(kit.wiring["n_device_implant"], diffusion.grown(implant))
-    else:
-        prefix = "thick_" if thick else ""
-        drawing.rect("p_implant", diffusion.grown(rule(f"{prefix}p_device_implant_enclosure")))
-        well = drawing.rect("nwell", diffusion.grown(rule(f"{prefix}nwell_enclosure")))
-        if thick:
-            drawing.rect("thick_oxide", well.grown(rule("thick_oxide_nwell_enclosure")))
-    if thick:
-        drawing.rect("thick_oxide", diffusion.grown(rule("thick_oxide_enclosure")))
-    return {"diffusion": diffusion, "gates": gates, "terminals": terminals}
-
+# taps
 
 def substrate_tap(drawing: Drawing, rect: Rect, implant_rect: Rect | None = None) -> Rect:
     """A p tap on the substrate over rect, with one contact row and a local pad."""
@@ -246,32 +223,8 @@ def substrate_tap(drawing: Drawing, rect: Rect, implant_rect: Rect | None = None
     for role in kit.wiring["tap_layers"]:
         drawing.rect(role, rect)
     drawing.rect("p_implant", implant_rect or rect.grown(rule("implant_enclosure")))
-    return _contact_row(drawing, rect)
-
-
-def well_tap(drawing: Drawing, rect: Rect, thick: bool = False) -> Rect:
-    """An n tap in its own n-well over rect, with one contact row and a local pad.
-    A tap in the well of thick-oxide devices is thick too."""
-    kit, rule = drawing.kit, drawing.kit.rule
-    for role in kit.wiring["tap_layers"]:
-        drawing.rect(role, rect)
-    if kit.wiring["n_device_implant"]:
-        drawing.rect(kit.wiring["n_device_implant"], rect.grown(rule("implant_enclosure")))
-    well = drawing.rect("nwell", rect.grown(rule("thick_nwell_enclosure" if thick else "well_tap_nwell_enclosure")))
-    if thick:
-        drawing.rect("thick_oxide", well.grown(rule("thick_oxide_nwell_enclosure")))
-    return _contact_row(drawing, rect)
-
-
-def _contact_row(drawing: Drawing, rect: Rect) -> Rect:
-    rule = drawing.kit.rule
-    size, space = rule("contact_size"), rule("contact_space")
-    count = max(1, int((rect.width - 2 * rule("diffusion_contact_enclosure") + space) // (size + space)))
-    pitch = size + space
-    cx0 = rect.center[0] - (count - 1) * pitch / 2
-    cuts = [contact(drawing, cx0 + i * pitch, rect.center[1]) for i in range(count)]
-    span = Rect(cuts[0].x0, cuts[0].y0, cuts[-1].x1, cuts[-1].y1)
-    return local_pad(drawing, span)
+    cuts = contact_array(drawing, rect, rule("diffusion_contact_enclosure"))
+    return local_pad(drawing, Rect(cuts[0].x0, cuts[0].y0, cuts[-1].x1, cuts[-1].y1))
 
 
 # wires and pins

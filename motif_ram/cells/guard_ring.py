@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from ..draw import Drawing, Rect, contact, pin
+from ..draw import Drawing, Rect, contact_array, pin
 from ..kits import Kit
 
 NAME = "guard_ring"
@@ -50,13 +50,10 @@ def draw(kit: Kit, inner: Rect = ALONE, well: bool = False, name: str = NAME, ne
             d.rect("p_implant", piece)
 
     # contacts at the kit's pitch, the corners in the bottom and top rows
-    size, space = rule("contact_size"), rule("contact_space")
-    pitch = size + space
-    w = width(kit)
     for piece in pieces[:2]:
-        _row(d, piece.x0 + w / 2, piece.x1 - w / 2, piece.center[1], pitch, along_x=True)
+        contact_array(d, piece, rule("tap_contact_enclosure_end"))
     for piece in pieces[2:]:
-        _row(d, inner.y0 + space + size / 2, inner.y1 - space - size / 2, piece.center[0], pitch, along_x=False)
+        contact_array(d, piece, rule("contact_space"), along_x=False)
 
     name_of_net = net or ("VDD" if well else "VSS")
     pin(d, kit.wiring["local_metal"], name_of_net, pieces[0])
@@ -72,18 +69,6 @@ def _implant_pieces(kit: Kit, inner: Rect, enclosure: float) -> list[Rect]:
         Rect(inner.x0 - w - enclosure, inner.y1 - enclosure, inner.x1 + w + enclosure, inner.y1 + w + enclosure),
         Rect(inner.x0 - w - enclosure, inner.y0, inner.x0 + enclosure, inner.y1),
         Rect(inner.x1 - enclosure, inner.y0, inner.x1 + w + enclosure, inner.y1)]
-
-
-def _row(d: Drawing, start: float, stop: float, across: float, pitch: float, along_x: bool) -> None:
-    count = max(1, int((stop - start) / pitch + 1e-6) + 1)
-    grid = d.kit.grid
-    first = round(((start + stop) / 2 - (count - 1) * pitch / 2) / grid) * grid
-    for i in range(count):
-        position = first + i * pitch
-        if along_x:
-            contact(d, position, across)
-        else:
-            contact(d, across, position)
 
 
 def outer_margin(kit: Kit, well: bool) -> float:
