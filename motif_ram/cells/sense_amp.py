@@ -1,275 +1,616 @@
-"""Charge-transfer sense amplifier between two open bitlines, in a substrate guard ring."""
+"""Charge-transfer sense amplifier: a mirror-symmetric core under the strip's bitline tracks, in a guard ring."""
 
 from __future__ import annotations
 
-from dataclasses import replace
+from dataclasses import dataclass, field
 
-from ..draw import Drawing, Rect, pin, snap_up
+from ..devices import EPSILON, Gate, Terminal, draw_column, draw_row, gate_contact, gate_contact_offset, local_via, \
+    mirror_item, n_implant, route_via, row_length, tap_column, terminal_lengths, upright_height, upright_width
+from ..draw import Drawing, Rect, centered, contact, contact_array, local_pad, pin, snap_up
 from ..kits import Kit, KitError
-from ..route import Block, Feed, Flip, Gap, Metrics, Part, Row, local_to_vertical, transistor
 from . import guard_ring, latch_pair, storage_cell, transfer_pair
 
 NAME = "sense_amp"
-PORTS = ("BLL", "BLR", "PRE", "EQ", "SENSE_SMALL", "SENSE_LARGE", "WE", "DIN", "VR", "VDD", "VSS", "DOUT")
-# row of the storage_cell pitch whose bitline the terminals continue
-BITLINE_ROW = 1
-# trials of the bitline and PMOS rows' places, in half pitches each way
-SHIFTS = 6
-
-# Three rows, each left to right: name, width key, length key, sources and drains, gates.
-# A None terminal is a shared diffusion with no contact, inside a series stack; a string
-# alone is a feed of that net through the row. The bitline row and the PMOS row are mirrored
-# in y, so that the transfer pair's latch-node terminals face the latch pair, and the PMOS
-# gates face the NMOS gates. The latch devices sit over one another in the middle, with the
-# left latch node's devices to the left and the right node's to the right.
-BITLINE = (
-    "transfer_pair",
-    "TRANSFER_GATE",
-    ("gate_clear", "logic_nmos_width", "logic_length", ["TRANSFER_GATE", "VSS"], ["EQ"]),
-    "EQ",
-    ("equalize", "equalize_width", "equalize_length", ["BLL", "BLR"], ["EQ"]),
-    ("small_tail", "small_tail_width", "small_tail_length", ["TAIL", "VSS"], ["SENSE_SMALL"]),
-    ("large_tail", "large_tail_width", "large_tail_length", ["TAIL", "VSS"], ["SENSE_LARGE"]),
-    "TAIL",
-)
-# parts of the bitline row that face the other way, with their bitline and latch-node terminals up
-FLIPPED = ("transfer_pair", "equalize")
-NMOS = (
-    "RESET",
-    ("reset_buffer_n", "logic_nmos_width", "logic_length", ["RESET", "VSS"], ["LATCH_LEFT"]),
-    ("write_left", "write_width", "write_length", ["LATCH_LEFT", None, "VSS"], ["WE", "DIN_B"]),
-    "latch_pair",
-    ("write_right", "write_width", "write_length", ["LATCH_RIGHT", None, "VSS"], ["WE", "DIN"]),
-    ("set_buffer_n", "logic_nmos_width", "logic_length", ["SET", "VSS"], ["LATCH_RIGHT"]),
-    "SET",
-    "TRANSFER_GATE",
-    "EQ",
-    "TAIL",
-)
-PMOS = (
-    "RESET",
-    ("reset_buffer_p", "logic_pmos_width", "logic_length", ["RESET", "VDD"], ["LATCH_LEFT"]),
-    "LATCH_LEFT",
-    ("latch_pmos", "latch_pmos_width", "latch_pmos_length", ["LATCH_LEFT", "VDD", "LATCH_RIGHT"],
-     ["LATCH_RIGHT", "LATCH_LEFT"]),
-    "LATCH_RIGHT",
-    ("set_buffer_p", "logic_pmos_width", "logic_length", ["SET", "VDD"], ["LATCH_RIGHT"]),
-    "SET",
-    ("precharge", "precharge_width", "precharge_length", ["LATCH_LEFT", "VDD", "LATCH_RIGHT"], ["PRE_B", "PRE_B"]),
-    ("gate_pass", "logic_pmos_width", "logic_length", ["VR", "TRANSFER_GATE"], ["EQ"]),
-    "TRANSFER_GATE",
-    ("precharge_tail", "precharge_width", "precharge_length", ["TAIL", "VDD"], ["PRE_B"]),
-    "TAIL",
-)
-# the output logic to the right of the latch, NMOS under PMOS with their gates in line, and
-# the feed that joins each gate's two outputs
-LOGIC = (
-    (("precharge_inverter_n", "logic_nmos_width", "logic_length", ["PRE_B", "VSS"], ["PRE"]),
-     ("precharge_inverter_p", "logic_pmos_width", "logic_length", ["PRE_B", "VDD"], ["PRE"]), "PRE_B"),
-    (("data_inverter_n", "logic_nmos_width", "logic_length", ["DIN_B", "VSS"], ["DIN"]),
-     ("data_inverter_p", "logic_pmos_width", "logic_length", ["DIN_B", "VDD"], ["DIN"]), "DIN_B"),
-    (("q_n", "logic_nmos_width", "logic_length", ["VSS", "Q", "VSS"], ["RESET", "Q_B"]),
-     ("q_p", "logic_pmos_width", "logic_length", ["VDD", None, "Q"], ["RESET", "Q_B"]), "Q"),
-    (("q_b_n", "logic_nmos_width", "logic_length", ["VSS", "Q_B", "VSS"], ["SET", "Q"]),
-     ("q_b_p", "logic_pmos_width", "logic_length", ["VDD", None, "Q_B"], ["SET", "Q"]), "Q_B"),
-    (("output_n", "output_nmos_width", "logic_length", ["DOUT", "VSS"], ["Q_B"]),
-     ("output_p", "output_pmos_width", "logic_length", ["DOUT", "VDD"], ["Q_B"]), "DOUT"),
-)
-# nets whose tracks sit nearest their stubs
-CRITICAL = frozenset({"LATCH_LEFT", "LATCH_RIGHT"})
-# parts whose centres line up: the transfer pair and the PMOS latch pair under and over the latch pair
-ANCHORS = ("transfer_pair", "latch_pair", "latch_pmos")
-# nets of the primitives' ports
-TRANSFER_NETS = {"BLL": "BLL", "BLR": "BLR", "LEFT": "LATCH_LEFT", "RIGHT": "LATCH_RIGHT",
-                 "GATE": "TRANSFER_GATE", "VSS": "VSS"}
-LATCH_NETS = {"LEFT": "LATCH_LEFT", "RIGHT": "LATCH_RIGHT", "TAIL": "TAIL", "VSS": "VSS"}
+PORTS = ("BLL", "BLR", "PRE", "EQ", "SENSE_SMALL", "SENSE_LARGE", "WE", "DIN", "DIN_B", "VR", "VDD", "VSS",
+         "RESET", "SET")
+# ports drawn as two mirrored pieces, which the level above joins
+JOINED = ("EQ", "WE", "VDD")
 
 
-def connected(part: Part, nets: dict[str, str]) -> Part:
-    """The part with its pins renamed to the nets they meet here."""
-    return replace(part, pins=[replace(p, net=nets[p.net]) for p in part.pins])
+def slots(kit: Kit) -> int:
+    """Storage pair heights of one amplifier, and so the slices of one sense strip."""
+    return int(kit.sense_amp["slots"])
 
 
-def row(kit: Kit, entries, polarity: str) -> tuple[list, dict[str, int]]:
-    """The row's parts and feeds, and the index of each named part."""
-    items, names = [], {}
-    flip = lambda name, part: Flip(part) if name in FLIPPED else part  # noqa: E731
-    for entry in entries:
-        if isinstance(entry, str):
-            if entry == "latch_pair":
-                names[entry] = len(items)
-                items.append(connected(latch_pair.part(kit), LATCH_NETS))
-            elif entry == "transfer_pair":
-                names[entry] = len(items)
-                items.append(flip(entry, connected(transfer_pair.part(kit), TRANSFER_NETS)))
-            else:
-                items.append(Feed(entry))
-            continue
-        name, width, length, terminals, gates = entry
-        size = kit.sense_amp
-        names[name] = len(items)
-        items.append(flip(name, transistor(kit, f"{NAME}_{name}", size[width], size[length], terminals, gates,
-                                           polarity)))
-    return items, names
+@dataclass
+class Core:
+    """Where the core's parts landed, in the core's own coordinates (axis at x = 0)."""
+    top: float = 0.0
+    half_width: float = 0.0
+    spines: dict = field(default_factory=dict)
+    bottom: float = 0.0
+    below: dict = field(default_factory=dict)
+    side: dict = field(default_factory=dict)
+    above: dict = field(default_factory=dict)
+    pins: list = field(default_factory=list)
+    nwell: Rect | None = None
+    rows: dict = field(default_factory=dict)
 
 
-def logic(kit: Kit) -> tuple[list, list]:
-    """NMOS and PMOS items of the output logic, padded so that each pair's gates line up."""
+class Sheet:
+    """The core's drawing with helpers for wires on the kit's layers; every shape drawn
+    through both() is drawn again as its mirror image about the axis."""
+
+    def __init__(self, d: Drawing):
+        self.d = d
+        self.kit = d.kit
+        rule = d.kit.rule
+        self.local = d.kit.wiring["local_metal"]
+        self.metal = d.kit.vertical_metal
+        self.local_half = rule("local_width") / 2
+        self.metal_half = rule(f"{self.metal}_width") / 2
+
+    def both(self, role: str, rect: Rect) -> None:
+        self.d.rect(role, rect)
+        self.d.rect(role, Rect(-rect.x1, rect.y0, -rect.x0, rect.y1))
+
+    def local_h(self, x0: float, x1: float, y: float, mirror: bool = False) -> Rect:
+        rect = Rect(min(x0, x1) - self.local_half, y - self.local_half, max(x0, x1) + self.local_half,
+                    y + self.local_half)
+        (self.both if mirror else self.d.rect)(self.local, rect)
+        return rect
+
+    def local_v(self, x: float, y0: float, y1: float, mirror: bool = False) -> Rect:
+        rect = Rect(x - self.local_half, min(y0, y1), x + self.local_half, max(y0, y1))
+        (self.both if mirror else self.d.rect)(self.local, rect)
+        return rect
+
+    def metal_v(self, x: float, y0: float, y1: float, mirror: bool = False) -> Rect:
+        rect = Rect(x - self.metal_half, min(y0, y1), x + self.metal_half, max(y0, y1))
+        (self.both if mirror else self.d.rect)(self.metal, rect)
+        return rect
+
+    def via(self, x: float, y: float, mirror: bool = False) -> Rect:
+        pad = local_via(self.d, x, y)
+        if mirror:
+            local_via(self.d, -x, y)
+        return pad
+
+
+
+
+
+
+def write_items(kit: Kit) -> list:
+    """The left node's write path from the outside in: node, enable, data, ground by the latch pair's tap."""
+    size, rule = kit.sense_amp, kit.rule
+    # the shared diffusion leaves room for both gates' contact pads, one above and one below
+    pad = rule("contact_size") + 2 * rule("poly_contact_enclosure")
+    extra = snap_up(max(0.0, pad - size["write_length"]), 2 * kit.grid)
+    return [Terminal("LATCH_LEFT"), Gate("WE", size["write_length"], size["write_width"]), Terminal(None, extra),
+            Gate("DIN_B", size["write_length"], size["write_width"]), Terminal("VSS")]
+
+
+def pmos_items(kit: Kit) -> list:
+    """The left node's PMOS from the outside in: precharge, then latch, ending at the split VDD terminal
+    beside the axis. The node terminal is stretched so that its contact lands on the latch node."""
     size = kit.sense_amp
-    nmos, pmos = [], []
-    for pair in LOGIC:
-        parts = []
-        for (name, width, length, terminals, gates), polarity in zip(pair[:2], "np"):
-            parts.append(transistor(kit, f"{NAME}_{name}", size[width], size[length], terminals, gates, polarity,
-                                    even=True))
-        # first gate from each frame's left edge
-        first = [min(p.x for p in part.pins if not p.down) - part.frame.x0 for part in parts]
-        lead = [max(first) - value for value in first]
-        ends = [lead[i] + parts[i].frame.width for i in range(2)]
-        for items, part, before, end in zip((nmos, pmos), parts, lead, ends):
-            if before > 0:
-                items.append(Gap(before))
-            items.append(part)
-            if max(ends) - end > 0:
-                items.append(Gap(max(ends) - end))
-            items.append(Feed(pair[2]))
-    return nmos, pmos
-
-
-def ring_clearance(kit: Kit, well: bool) -> float:
-    """Room between a ring's inner edge and the frames of the parts inside it."""
     rule = kit.rule
-    if well:
-        return snap_up(max(rule("tap_to_diffusion") - rule("diffusion_space") / 2,
-                           rule("p_implant_to_n_diffusion"), rule("implant_enclosure")), kit.grid)
-    return snap_up(max(rule("tap_to_diffusion"), rule("implant_enclosure") + rule("p_implant_to_n_diffusion"))
-                   - rule("diffusion_space") / 2, kit.grid)
+    items = [Terminal("VDD"), Gate("PRE_B", size["precharge_length"], size["precharge_width"]),
+             Terminal("LATCH_LEFT"), Gate("LATCH_RIGHT", size["latch_pmos_length"], size["latch_pmos_width"]),
+             Terminal("VDD")]
+    natural = terminal_lengths(kit, items)[1]
+    length = 2 * (latch_pair.geometry(kit)["node_x"] - latch_gate_x(kit) - items[3].length / 2)
+    if length < natural - EPSILON:
+        raise KitError(f"kit {kit.name}: the PMOS latch gate is too close to the latch node")
+    items[2] = Terminal("LATCH_LEFT", snap_up(length - natural, kit.grid))
+    return items
 
 
-def _centre(block: Block, row: int, index: int) -> float:
-    item, x = block.places[row][index]
-    part = item.part if isinstance(item, Flip) else item
-    return x + part.frame.center[0]
+def latch_gate_x(kit: Kit) -> float:
+    """Distance of the latch devices' gate centres from the axis."""
+    lengths = terminal_lengths(kit, latch_pair.geometry(kit)["items"])
+    return lengths[2] / 2 + kit.sense_amp["latch_length"] / 2
 
 
-def _plan(kit: Kit, rows: list[tuple[list, dict]], tail: tuple[list, list], shifts: tuple[float, float]):
-    """The three rows lined up on the latch pair, moved clear of the rings, with their drops, planned."""
+def inverter_items(kit: Kit, output: str, gate: str, source: str, polarity: str) -> list:
+    """One inverter half, output on the left."""
+    size = kit.sense_amp
+    width = size["logic_pmos_width"] if polarity == "p" else size["logic_nmos_width"]
+    return [Terminal(output), Gate(gate, size["logic_length"], width), Terminal(source)]
+
+
+def poly_contact_at(d: Drawing, x: float, y: float) -> Rect:
+    """A poly pad with its contact and upright local pad at (x, y); returns the local pad."""
+    rule = d.kit.rule
+    cut = contact(d, x, y)
+    d.rect("poly", cut.grown(rule("poly_contact_enclosure"), rule("poly_contact_enclosure_end")))
+    if d.kit.wiring["poly_contact_marker"]:
+        d.rect(d.kit.wiring["poly_contact_marker"], cut.grown(rule("poly_cut_enclosure")))
+    return d.rect(d.kit.wiring["local_metal"], centered(x, y, upright_width(d.kit), upright_height(d.kit)))
+
+
+def core(kit: Kit) -> tuple[Drawing, Core]:
+    """The amplifier's devices and wiring, mirror-symmetric about x = 0, from y = 0 up."""
     rule, grid = kit.rule, kit.grid
-    m = Metrics(kit)
-    pitch = m.vertical_pitch
-    width = guard_ring.width(kit)
-    outside = guard_ring.outer_margin(kit, False)
-    inner_x0 = outside + width
-    nwell_reach = ring_clearance(kit, True) + width + rule("well_tap_nwell_enclosure")
-    # line up the anchors from rows starting at 0
-    mirrors = (False, False, True)
-    trial = Block(kit, [Row(items, mirror=mirror) for (items, _), mirror in zip(rows, mirrors)])
-    anchors = [_centre(trial, i, names[ANCHORS[i]]) for i, (_, names) in enumerate(rows)]
-    starts = [anchors[1] - a for a in anchors]
-    starts[0] += shifts[0]
-    starts[2] += shifts[1]
-    trial = Block(kit, [Row(items, mirror=mirror, x0=x0) for (items, _), mirror, x0 in zip(rows, mirrors, starts)])
-    spans = [trial.row_span(i) for i in range(3)]
-    # room on the left for the bitline jog and the substrate drop, and for the well ring
-    jog_left = snap_up(inner_x0 + ring_clearance(kit, False) + pitch / 2, grid)
-    drop_left = jog_left + pitch
-    left = min(min(s[0] for s in spans) - (drop_left + pitch / 2),
-               spans[2][0] - nwell_reach - (inner_x0 + rule("nwell_to_p_tap") + rule("implant_enclosure")))
-    starts = [snap_up(x0 - left, grid) for x0 in starts]
-    # the logic starts at one x in the NMOS and PMOS rows
-    ends = [Block(kit, [Row(rows[i][0], x0=starts[i])]).row_span(0)[1] for i in (1, 2)]
-    items = [rows[0][0]] + [rows[i][0] + [Gap(snap_up(max(ends) - ends[i - 1], grid))] + tail[i - 1] for i in (1, 2)]
-    block = Block(kit, [Row(row_items, mirror=mirror, x0=x0) for row_items, mirror, x0 in zip(items, mirrors, starts)],
-                  critical=CRITICAL)
-    spans = [block.row_span(i) for i in range(3)]
-    drop_right = snap_up(max(max(s[1] for s in spans) + pitch / 2, spans[2][1] + nwell_reach
-                             + rule("nwell_to_p_tap") + rule("implant_enclosure") - pitch), grid)
-    jog_right = drop_right + pitch
-    inner_x1 = snap_up(jog_right + pitch / 2 + ring_clearance(kit, False), grid)
+    size_of = kit.sense_amp
+    d = Drawing(kit, f"{NAME}_core")
+    s = Sheet(d)
+    c = Core()
+    local, metal = s.local, s.metal
+    size = rule("contact_size")
+    lh, ls = s.local_half, rule("local_space")
+    off_n, off_p = gate_contact_offset(kit), gate_contact_offset(kit, True)
+    up_h, up_w = upright_height(kit), upright_width(kit)
+    overhang = max(0.0, rule("local_contact_enclosure_end") - rule("diffusion_contact_enclosure"))
+    row_pad_half = size / 2 + rule("local_contact_enclosure")
+    space = rule("diffusion_space")
 
-    # drops to the substrate ring and the bitline terminals in the bitline channel, and to the
-    # well ring in the PMOS channel; their ends are set once the rings are placed
-    substrate = [block.drop(channel, "VSS", x, True) for channel in (0, 1) for x in (drop_left, drop_right)]
-    jogs = [block.drop(1, "BLL", jog_left, True), block.drop(1, "BLR", jog_right, True)]
-    well_clear = ring_clearance(kit, True)
-    wells = [block.drop(3, "VDD", snap_up(spans[2][0] - well_clear - width / 2, grid), True),
-             block.drop(3, "VDD", snap_up(spans[2][1] + well_clear + width / 2, grid), True)]
-    well_room = well_clear + width + rule("well_tap_nwell_enclosure")
-    # the substrate drops' pads on the ring keep their spacing from the first track's pads
-    block.plan(outside + width + m.vertical_space, room={2: (well_room, well_room)})
-    return block, (substrate, jogs, wells, inner_x1)
+    def snap(value: float) -> float:
+        return snap_up(value, grid)
+
+    tp, lp = transfer_pair.geometry(kit), latch_pair.geometry(kit)
+    x1, x2 = lp["node_x"], latch_gate_x(kit)
+    # VSS to the ring below and above, as (x, y) on the local or the bitline metal
+    below = {"local": [], "metal": []}
+    above = {"local": [], "metal": []}
+
+    # place: small tail, upright on the axis, its gate contacted on both sides
+    small = draw_column(d, [Terminal("VSS"), Gate("SENSE_SMALL", size_of["small_tail_length"],
+                                                  size_of["small_tail_width"]), Terminal("TAIL")], 0.0, 0.0)
+    below["local"].append((0.0, small.terminals[0][1]))
+    y_small_tail = small.terminals[1][1]
+    gate = small.gates[0][1]
+    x_small = snap(gate.x1 + rule("poly_contact_to_diffusion") + size / 2)
+    y_small = gate.center[1]
+    for side in (-1, 1):
+        poly_contact_at(d, side * x_small, y_small)
+    d.rect("poly", Rect(-x_small, gate.y0, x_small, gate.y1))
+    c.pins.append((local, "SENSE_SMALL", s.local_h(-x_small, x_small, y_small)))
+
+    # place: transfer pair with the large tail between its halves, top edge at y1
+    y_gate = snap(y_small_tail + row_pad_half + ls + lh)
+    y1 = snap(y_gate + tp["width"] + off_n)
+    if y1 - tp["width"] < small.diffusion.y1 + space:
+        raise KitError(f"kit {kit.name}: the small tail reaches the transfer row")
+    d.place(transfer_pair.draw(kit), 0.0, y1)
+    tails = transfer_pair.tail_items(kit)
+    tail_row = draw_row(d, tails, -row_length(kit, tails) / 2, y1, align="top")
+    # one n implant over the small tail, the large tail and the transfer pair
+    n_implant(d, Rect(-tp["outer"], small.diffusion.y0, tp["outer"], y1))
+    y_tail_middle = y1 - size_of["large_tail_width"] / 4
+    for x in tail_row.terminal_x("VSS"):
+        below["metal"].append((x, y_tail_middle))
+
+    # large tail's gates joined by poly above the row and contacted on the axis
+    y_large = snap(y1 + off_n)
+    gates = tail_row.gate_rects("SENSE_LARGE")
+    half_pad = size / 2 + rule("poly_contact_enclosure_end")
+    for gate in gates:
+        d.rect("poly", Rect(gate.x0, gate.y1, gate.x1, y_large))
+    d.rect("poly", Rect(gates[0].x0, y_large - half_pad, gates[-1].x1, y_large + half_pad))
+    c.pins.append((local, "SENSE_LARGE", poly_contact_at(d, 0.0, y_large)))
+
+    # place: latch pair at y2, with the write paths beyond its taps
+    y_node = snap(y1 + overhang + ls + lh)
+    y_data = snap(y_node + lh + ls + up_h / 2)
+    y2 = snap(max(y_data + off_n, y_large + up_h / 2 + ls + overhang))
+    d.place(latch_pair.draw(kit), 0.0, y2)
+    writes = write_items(kit)
+    inner = lp["tap_x"] + lp["tap"] / 2 + rule("tap_to_diffusion")
+    length = row_length(kit, writes)
+    width_w = size_of["write_width"]
+    y_enable = snap(y2 + width_w + off_n)
+    write_grounds = []
+    for side in (-1, 1):
+        items = writes if side < 0 else [mirror_item(item) for item in writes[::-1]]
+        row = draw_row(d, items, -inner - length if side < 0 else inner, y2)
+        n_implant(d, row.diffusion)
+        node, data = ("LATCH_LEFT", "DIN_B") if side < 0 else ("LATCH_RIGHT", "DIN")
+        c.pins.append((local, "WE", gate_contact(d, row.gate_rects("WE")[0], y_enable)))
+        c.pins.append((local, data, gate_contact(d, row.gate_rects(data)[0], y_data)))
+        # ground to the latch pair's tap, and the node under the row back to the latch node
+        s.local_h(row.terminal_x("VSS")[0], side * lp["tap_x"], y2 + width_w / 2)
+        write_grounds.append(row.terminal_x("VSS")[0])
+        x_node = row.terminal_x(node)[0]
+        s.local_v(x_node, y_node, y2 + width_w / 2)
+        s.local_h(x_node, side * x1, y_node)
+
+    # wire the latch nodes from the transfer pair to the latch pair
+    s.local_v(-x1, y1 - size, y2 + size, mirror=True)
+
+    # place: PMOS row at y3, its latch gates in line with the latch pair's
+    y_low, y_high = lp["gate_y"]
+    pmos = pmos_items(kit)
+    width_pre, width_p = pmos[1].width, pmos[3].width
+    length_p = pmos[3].length
+    y3 = snap(max(y2 + y_high + up_h / 2 + ls + overhang, y2 + y_high + off_p,
+                  y2 + lp["width"] + rule("nwell_to_n_diffusion") + rule("nwell_enclosure")))
+    lengths = terminal_lengths(kit, pmos)
+    x_pmos = -x2 + length_p / 2 + lengths[2] - row_length(kit, pmos)
+    rows = [draw_row(d, pmos, x_pmos, y3),
+            draw_row(d, [mirror_item(item) for item in pmos[::-1]], -x_pmos - row_length(kit, pmos), y3)]
+    implant = rule("p_device_implant_enclosure")
+    p_region = Rect(x_pmos, y3, -x_pmos, y3 + width_pre)
+    for side in (-1, 1):
+        # latch gates run up from the latch pair
+        d.rect("poly", Rect(side * x2 - length_p / 2, y2 + y_low, side * x2 + length_p / 2, y3))
+    s.local_v(-x1, y2 + y_low, y3 + size, mirror=True)
+    c.rows["pmos"] = rows
+
+    # place: precharge of the tail, upright on the axis over the PMOS row; its gate is the PRE_B bar
+    terminal = terminal_lengths(kit, pmos)[0]
+    y_ptail = snap(max(y3 + width_p + space,
+                       y3 + width_pre + rule("poly_to_diffusion") - terminal,
+                       y3 + width_p + rule("poly_endcap") + rule("poly_space") - terminal,
+                       y3 + width_p + overhang + ls + row_pad_half - rule("diffusion_contact_enclosure_end")
+                       - row_pad_half))
+    ptail = draw_column(d, [Terminal("TAIL"), Gate("PRE_B", size_of["precharge_length"], width_pre),
+                            Terminal("VDD")], 0.0, y_ptail)
+    bar = ptail.gates[0][1]
+    y_bar = bar.center[1]
+
+    # the two transfer-gate and PRE_B lines run outside the transfer pair, at mirror places
+    metal_space = rule(f"{metal}_space")
+    (cut, _, _), = kit.cuts()
+    via_pad = max(2 * s.metal_half, rule(f"{cut}_size") + 2 * rule(f"{cut}_enclosure_above"))
+    x_bitline = tp["outer"] - rule("diffusion_contact_enclosure_end") - size / 2
+    precharge = rows[0].gate_rects("PRE_B")[0]
+    x_outer_vdd = rows[0].terminal_x("VDD")[0]
+    x_line = snap(max(x_bitline + via_pad + metal_space,
+                      -x_outer_vdd + lh + ls + up_w / 2,
+                      tp["outer"] + rule("diffusion_space") / 2))
+    c.spines["bitline"] = x_bitline
+    c.spines["line"] = x_line
+
+    # PRE_B bar: the tail precharge's gate, joined to both precharge gates and contacted at both ends
+    d.rect("poly", Rect(-x_line, bar.y0, x_line, bar.y1))
+    for side in (-1, 1):
+        d.rect("poly", Rect(-precharge.x1 if side > 0 else precharge.x0, y3, -precharge.x0 if side > 0
+                            else precharge.x1, bar.y1))
+        poly_contact_at(d, side * x_line, y_bar)
+
+    # place: n-well tap over the tail precharge, on VDD
+    tap_clear = max(rule("tap_to_diffusion"), rule("p_device_implant_enclosure") + rule("p_implant_to_n_diffusion"))
+    tap_height = size + 2 * rule("tap_contact_enclosure_end")
+    y_tap = snap(ptail.diffusion.y1 + tap_clear)
+    size_logic = size_of["logic_length"]
+    to_output = size_logic / 2 + rule("contact_to_gate") + size / 2
+    x_tap = snap(max(-x_pmos, x_line + 2 * to_output + size / 2 + rule("diffusion_contact_enclosure")))
+    tap_rect = Rect(-x_tap, y_tap, x_tap, y_tap + tap_height)
+    for role in kit.wiring["tap_layers"]:
+        d.rect(role, tap_rect)
+    if kit.wiring["n_device_implant"]:
+        d.rect(kit.wiring["n_device_implant"], tap_rect.grown(rule("implant_enclosure")))
+    cuts = contact_array(d, tap_rect, rule("diffusion_contact_enclosure"))
+    vdd = d.rect(local, Rect(tap_rect.x0, tap_rect.y0, tap_rect.x1, tap_rect.y1))
+    del cuts
+    c.pins.append((local, "VDD", vdd))
+    y_vdd = tap_rect.center[1]
+    s.local_v(0.0, ptail.terminals[1][1], y_vdd)
+    s.local_v(x_outer_vdd, y3 + width_pre / 2, y_vdd, mirror=True)
+    x_inner_vdd = rows[0].terminal_x("VDD")[1]
+    s.via(x_inner_vdd, y3 + width_p / 2, mirror=True)
+    s.via(x_inner_vdd, y_vdd, mirror=True)
+    s.metal_v(x_inner_vdd, y3 + width_p / 2, y_vdd, mirror=True)
+
+    # place: inverters, PMOS over the tap and NMOS above the well. The buffers' inputs sit on the
+    # latch nodes' lines; the outer pair drives the transfer gate and PRE_B on the mirror lines
+    step_in = snap(max(0.0, up_w / 2 + ls + lh - to_output))
+    width_pl, width_nl = size_of["logic_pmos_width"], size_of["logic_nmos_width"]
+    y4 = snap(y_tap + tap_height + tap_clear)
+    y_in = snap(y4 + width_pl + off_p)
+    y5 = snap(max(y_in + off_n, y4 + width_pl + rule("nwell_enclosure") + rule("nwell_to_n_diffusion")))
+    nwell = Rect(x_pmos - rule("nwell_enclosure"), y3 - rule("nwell_enclosure"), -x_pmos + rule("nwell_enclosure"),
+                 y4 + width_pl + rule("nwell_enclosure"))
+    columns = (("RESET", "LATCH_LEFT", -x1 - step_in, "VDD", "VSS", True),
+               ("TRANSFER_GATE", "EQ", -x_line - to_output, "VR", "VSS", False))
+    extents, upper_n = [], []
+    for output, gate_net, x_gate, source_p, source_n, buffer in columns:
+        for side in (-1, 1):
+            names = {"RESET": "SET", "LATCH_LEFT": "LATCH_RIGHT", "TRANSFER_GATE": "PRE_B", "EQ": "PRE", "VR": "VDD"}
+            out = output if side < 0 else names[output]
+            gate_name = gate_net if side < 0 else names[gate_net]
+            src_p = source_p if side < 0 else names.get(source_p, source_p)
+            # output outwards for the buffers, inwards for the outer pair
+            x = side * -x_gate if side > 0 else x_gate
+            x = -x_gate if side > 0 else x_gate
+            outward = buffer
+            p_items = [Terminal(out), Gate(gate_name, size_logic, width_pl), Terminal(src_p)]
+            n_items = [Terminal(out), Gate(gate_name, size_logic, width_nl), Terminal(source_n)]
+            if (side < 0) != outward:
+                p_items, n_items = p_items[::-1], n_items[::-1]
+            length_row = row_length(kit, p_items)
+            x0 = x - length_row / 2
+            p_row = draw_row(d, p_items, x0, y4)
+            n_row = draw_row(d, n_items, x0, y5)
+            upper_n.append(n_row.diffusion)
+            extents.append(p_row.diffusion)
+            d.rect("poly", Rect(x - size_logic / 2, y4 + width_pl, x + size_logic / 2, y5))
+            x_output = p_row.terminal_x(out)[0]
+            x_input = x + (step_in if (x_output < x) else -step_in)
+            d.rect("poly", Rect(min(x, x_input), y_in - half_pad_of(kit), max(x, x_input), y_in + half_pad_of(kit)))
+            pad = poly_contact_at(d, x_input, y_in)
+            s.local_v(x_output, y4 + width_pl / 2, y5 + width_nl / 2)
+            # sources: PMOS down to the well tap, NMOS up to the ring on the bitline metal
+            x_source = [x for x in p_row.terminal_x(src_p)][0]
+            if src_p == "VDD":
+                s.local_v(x_source, y_vdd, y4 + width_pl / 2)
+            else:
+                c.pins.append((local, src_p, p_row.pads[[t.net for t, _, _ in p_row.terminals].index(src_p)]))
+            above["metal"].append((n_row.terminal_x(source_n)[0], y5 + width_nl / 2))
+            if buffer:
+                c.pins.append((local, out, s.local_v(x_output, y4 + width_pl / 2, y5 + width_nl / 2)))
+                # latch node line from the PMOS row to the buffer's input
+                x_node = side * x1
+                s.via(x_node, y3 + width_p / 2)
+                s.via(x_node, y_in)
+                s.metal_v(x_node, y3 + width_p / 2, y_in)
+            else:
+                c.pins.append((local, gate_name, pad))
+                s.via(x_output, y_in)
+    # well and implant over every PMOS
+    x_low = min(e.x0 for e in extents + [p_region, tap_rect])
+    x_high = max(e.x1 for e in extents + [p_region, tap_rect])
+    c.nwell = Rect(x_low, y3, x_high, y4 + width_pl).grown(rule("nwell_enclosure"))
+    d.rect("nwell", c.nwell)
+    d.rect("p_implant", Rect(x_low, y3, x_high, ptail.diffusion.y1).grown(implant))
+    d.rect("p_implant", Rect(x_low, y4, x_high, y4 + width_pl).grown(implant))
+
+    # run the controls: transfer gate from the outer inverter down to the transfer pair's gate bar,
+    # PRE_B from the other one down to the bar's contact
+    gate_y = y1 + tp["gate_y"]
+    x_gate_bar = transfer_pair_gate_x(kit)
+    s.local_h(-x_gate_bar, -x_line, gate_y)
+    s.via(-x_line, gate_y)
+    s.metal_v(-x_line, gate_y, y_in)
+    s.via(x_line, y_bar)
+    s.metal_v(x_line, y_bar, y_in)
+
+    # place: equalize across the bitlines at the top, on the axis
+    equalize = [Terminal("BLL"), Gate("EQ", size_of["equalize_length"], size_of["equalize_width"]), Terminal("BLR")]
+    width_e = size_of["equalize_width"]
+    y_equalize = snap(max(y5 + width_nl + space, y5 + width_nl + overhang + ls + lh - width_e / 2))
+    eq_row = draw_row(d, equalize, -row_length(kit, equalize) / 2, y_equalize)
+    upper_n.append(eq_row.diffusion)
+    n_implant(d, Rect(min(r.x0 for r in upper_n), min(r.y0 for r in upper_n), max(r.x1 for r in upper_n),
+                      max(r.y1 for r in upper_n)))
+    y_eq = snap(y_equalize + width_e + off_n)
+    c.pins.append((local, "EQ", gate_contact(d, eq_row.gate_rects("EQ")[0], y_eq)))
+    y_mid = y_equalize + width_e / 2
+    x_eq = eq_row.terminal_x("BLR")[0]
+    s.local_h(x_eq, x_bitline, y_mid, mirror=True)
+    s.via(x_bitline, y_mid, mirror=True)
+    s.via(x_bitline, y1 - tp["width"] / 2, mirror=True)
+    c.top = y_eq + up_h / 2
+
+    # bitline spines over the whole height, from which the strip tracks are reached
+    c.spines["bitline_span"] = (0.0, c.top)
+    s.metal_v(x_bitline, 0.0, c.top, mirror=True)
+
+    # tail line on the axis: small tail, large tail, latch pair, tail precharge
+    y_ptail_tail = ptail.terminals[0][1]
+    for y in (y_small_tail, y_tail_middle, y2 + lp["width"] / 2, y_ptail_tail):
+        s.via(0.0, y)
+    s.metal_v(0.0, y_small_tail, y_ptail_tail)
+
+    # ground: drops to the ring below and rises to the ring above, ends recorded for the ring step
+    c.below, c.above = below, above
+    below["metal"] += [(x, y2 + width_w / 2) for x in write_grounds]
+    c.side = {"local": [(side * tp["tap_x"], y1 - tp["width"] / 2) for side in (-1, 1)]}
+    bbox = d.cell.dbbox()
+    c.half_width = max(-bbox.left, bbox.right)
+    c.bottom = bbox.bottom
+    c.top = bbox.top
+    return d, c
 
 
-def draw(kit: Kit) -> Drawing:
-    grid = kit.grid
-    m = Metrics(kit)
-    d = Drawing(kit, NAME)
-    width = guard_ring.width(kit)
-    outside = guard_ring.outer_margin(kit, False)
-    pitch = m.vertical_pitch
-    rows = [row(kit, BITLINE, "n"), row(kit, NMOS, "n"), row(kit, PMOS, "p")]
-    tail = logic(kit)
-    # the bitline and PMOS rows move sideways in half pitches until the router can resolve
-    # every channel, nearest first
-    step = snap_up(pitch / 2, grid)
-    moves = range(-SHIFTS, SHIFTS + 1)
-    trials = sorted(((a * step, b * step) for a in moves for b in moves), key=lambda s: (abs(s[0]) + abs(s[1]), s))
-    for index, shifts in enumerate(trials):
-        try:
-            block, drops = _plan(kit, rows, tail, shifts)
-            break
-        except KitError as error:
-            if "cycle" not in str(error) or index == len(trials) - 1:
-                raise
-    substrate, jogs, wells, inner_x1 = drops
-    pmos_span = block.row_span(2)
-    well_clear = ring_clearance(kit, True)
-    inner_x0 = outside + width
-    inner_y0 = outside + width
-    pair = storage_cell.geometry(kit)["top"]
-    height = snap_up(block.top + width + outside, pair)
-    inner_y1 = height - outside - width
+def transfer_pair_gate_x(kit: Kit) -> float:
+    """Distance of the transfer devices' gate centres from the axis."""
+    g = transfer_pair.geometry(kit)
+    lengths = terminal_lengths(kit, g["items"])
+    return g["outer"] - lengths[0] - kit.sense_amp["transfer_length"] / 2
 
-    # rings
-    outer = Rect(inner_x0, inner_y0, inner_x1, inner_y1)
-    d.place(guard_ring.draw(kit, outer, name=f"{NAME}_ring"), 0.0, 0.0)
-    row_y = block.row_y[2]
-    well = Rect(pmos_span[0] - well_clear, row_y - well_clear, pmos_span[1] + well_clear,
-                row_y + block.row_height(2) + well_clear)
-    d.place(guard_ring.draw(kit, well, well=True, name=f"{NAME}_well_ring"), 0.0, 0.0)
-    for drop in substrate:
-        drop.y = inner_y0 - width / 2
-        local_to_vertical(d, drop.x, drop.y)
-    for drop in wells:
-        drop.y = well.y1 + width / 2
-        local_to_vertical(d, drop.x, drop.y)
 
-    # bitline terminals on the storage_cell's bitline track
-    bitline = [r for metal, name, r in storage_cell.draw(kit).pins if name == "BL"][0]
-    offset = BITLINE_ROW * pair
-    y0, y1 = offset + bitline.y0, offset + bitline.y1
-    for drop in jogs:
-        drop.y = (y0 + y1) / 2
-    right = inner_x1 + width + outside
-    terminals = {"BLL": Rect(0.0, y0, jogs[0].x + m.vertical_width / 2, y1),
-                 "BLR": Rect(jogs[1].x - m.vertical_width / 2, y0, right, y1)}
-    for name, rect in terminals.items():
-        d.rect(m.vertical, rect)
+def half_pad_of(kit: Kit) -> float:
+    rule = kit.rule
+    return rule("contact_size") / 2 + rule("poly_contact_enclosure_end")
 
-    block.draw(d)
 
-    # ports
-    for name, rect in terminals.items():
-        edge = rect.x0 if name == "BLL" else rect.x1 - m.vertical_width
-        pin(d, m.vertical, name, Rect(edge, y0, edge + m.vertical_width, y1))
-    pin(d, kit.wiring["local_metal"], "VSS", Rect(inner_x0, inner_y0 - width, inner_x1, inner_y0))
-    pin(d, kit.wiring["local_metal"], "VDD", Rect(well.x0, well.y1, well.x1, well.y1 + width))
-    for name in ("PRE", "EQ", "SENSE_SMALL", "SENSE_LARGE", "WE", "DIN", "VR", "DOUT"):
-        channel = next(c for c in block.channels if any(c.net_of(n) == name for n in c.tracks))
-        track = channel.track_of(name)
-        x0, _ = channel.span(track, m)
-        y = channel.track_y(track)
-        pin(d, m.horizontal, name, Rect(x0 - m.horizontal_pad_half_length, y - m.horizontal_width / 2,
-                                        x0 + m.horizontal_pad_half_length, y + m.horizontal_width / 2))
-    d.boundary(Rect(0.0, 0.0, right, height))
+def track_lines(kit: Kit) -> list[tuple[str, int, float]]:
+    """The strip's lines from the bottom up as (kind, row, y): in each pair height a shield, the
+    row's left bitline and its right bitline, and one more shield at the top, evenly spaced."""
+    k = slots(kit)
+    height = k * storage_cell.geometry(kit)["top"]
+    count = 3 * k + 1
+    pitch = height / count
+    metal = kit.horizontal_metal
+    rule = kit.rule
+    if pitch < rule(f"{metal}_width") + rule(f"{metal}_space") - EPSILON:
+        raise KitError(f"kit {kit.name}: {count} strip lines do not fit {height:g} um")
+    lines = []
+    for index in range(count):
+        kind = ("SHIELD", "LEFT", "RIGHT")[index % 3]
+        lines.append((kind, index // 3, snap_up((index + 0.5) * pitch - kit.grid / 2, kit.grid)))
+    return lines
+
+
+def track_name(kind: str, row: int, slot: int) -> str:
+    if kind == "SHIELD":
+        return "VSS"
+    if row == slot:
+        return "BLL" if kind == "LEFT" else "BLR"
+    return f"{'BLL' if kind == 'LEFT' else 'BLR'}_{row}"
+
+
+def track_pieces(moves: list[tuple[float, float, float]], width: float) -> list[tuple[float, float, float]]:
+    """A track from 0 to width as (x0, x1, shift) pieces: shifted over each move, straight between."""
+    pieces, cursor = [], 0.0
+    for x0, x1, shift in sorted(moves):
+        x0, x1 = max(cursor, x0), min(width, x1)
+        if x0 > cursor:
+            pieces.append((cursor, x0, 0.0))
+        if x1 > x0:
+            pieces.append((x0, x1, shift))
+        cursor = max(cursor, x1)
+    if cursor < width:
+        pieces.append((cursor, width, 0.0))
+    return pieces
+
+
+def track_step(kit: Kit) -> float:
+    """How far a track steps aside beside a neighbour's cut pad, where the pad is wider than the line."""
+    rule = kit.rule
+    metal = kit.horizontal_metal
+    (cut, _), = kit.wiring["route_stack"]
+    lines = track_lines(kit)
+    pitch = min(b[2] - a[2] for a, b in zip(lines, lines[1:]))
+    pad_half = rule(f"{cut}_size") / 2 + rule(f"{cut}_enclosure_above")
+    return snap_up(max(0.0, pad_half + rule(f"{metal}_space") + rule(f"{metal}_width") / 2 - pitch), kit.grid)
+
+
+def edges(kit: Kit) -> dict:
+    """Room between the cell's edges and its ring, and between the ring and the core."""
+    rule = kit.rule
+    metal = kit.vertical_metal
+    (cut, above), = kit.wiring["route_stack"]
+    pad = max(2 * rule(f"{metal}_width") / 2, rule(f"{cut}_size") + 2 * rule(f"{cut}_enclosure_below"))
+    pad_long = rule(f"{cut}_size") + 2 * rule(f"{cut}_enclosure_below_end")
+    space = rule(f"{metal}_space")
+    # risers sit between the edge and the ring, the shields' ties on the ring
+    riser_x = snap_up(space / 2 + pad_long / 2, kit.grid)
+    outer = guard_ring.outer_margin(kit, False)
+    if kit.thick_capacitor:
+        outer = max(outer, rule("thick_oxide_diffusion_enclosure"))
+    ring_x = snap_up(max(outer, riser_x + pad_long / 2 + space + pad / 2 - guard_ring.width(kit) / 2), kit.grid)
+    if track_step(kit) > 0:
+        # the ties' steps in the tracks keep clear of the risers'
+        line = rule(f"{kit.horizontal_metal}_width")
+        tie_x = riser_x + 2 * (pad_long / 2 + rule(f"{kit.horizontal_metal}_space")) + 2 * line
+        ring_x = max(ring_x, snap_up(tie_x - guard_ring.width(kit) / 2, kit.grid))
+    clear = snap_up(max(rule("tap_to_diffusion"), rule("implant_enclosure") + rule("p_implant_to_n_diffusion"),
+                        rule("nwell_to_p_tap") + rule("nwell_enclosure"), rule("local_space")), kit.grid)
+    return {"riser_x": riser_x, "ring_x": ring_x, "ring_y": snap_up(guard_ring.outer_margin(kit, False), kit.grid),
+            "clear": clear}
+
+
+def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name: str = NAME) -> Drawing:
+    """The amplifier of one slot of its strip: core, ring, strip tracks with the slot's taps, and
+    risers from the storage pairs' bitlines at the edges that face an array."""
+    rule, grid = kit.rule, kit.grid
+    k = slots(kit)
+    if not 0 <= slot < k:
+        raise KitError(f"kit {kit.name}: slot {slot} is outside the strip's {k} slots")
+    pair = storage_cell.geometry(kit)
+    height = k * pair["top"]
+    e = edges(kit)
+    ring = guard_ring.width(kit)
+    core_d, c = core(kit)
+    width = snap_up(2 * (e["ring_x"] + ring + e["clear"] + c.half_width), 2 * grid)
+    core_height = c.top - c.bottom
+    room = height - 2 * (e["ring_y"] + ring + e["clear"])
+    if core_height > room + EPSILON:
+        raise KitError(f"kit {kit.name}: the core is {core_height:.3f} um tall, {room:.3f} um fit in {k} pair heights")
+    d = Drawing(kit, name)
+    local, metal, horizontal = kit.wiring["local_metal"], kit.vertical_metal, kit.horizontal_metal
+    axis = width / 2
+    y_core = snap_up((height - core_height) / 2 - c.bottom, grid)
+
+    # place the core
+    d.place(core_d, axis, y_core)
+
+    # ring, with its implant run onto the cell's edges so that neighbours' implants merge
+    inner = Rect(e["ring_x"] + ring, e["ring_y"] + ring, width - e["ring_x"] - ring, height - e["ring_y"] - ring)
+    d.place(guard_ring.draw(kit, inner, name=f"{name}_ring"), 0.0, 0.0)
+    enclosure = rule("implant_enclosure")
+    for rect in (Rect(0.0, 0.0, width, inner.y0 + enclosure), Rect(0.0, inner.y1 - enclosure, width, height),
+                 Rect(0.0, 0.0, inner.x0 + enclosure, height), Rect(inner.x1 - enclosure, 0.0, width, height)):
+        d.rect("p_implant", rect)
+
+    # ground from the core to the ring
+    s = Sheet(d)
+    for x, y in c.below["local"]:
+        s.local_v(axis + x, y_core + y, inner.y0 - ring / 2)
+    for x, y in c.below["metal"]:
+        s.via(axis + x, y_core + y)
+        s.via(axis + x, inner.y0 - ring / 2)
+        s.metal_v(axis + x, y_core + y, inner.y0 - ring / 2)
+    for x, y in c.above["metal"]:
+        s.via(axis + x, y_core + y)
+        s.via(axis + x, inner.y1 + ring / 2)
+        s.metal_v(axis + x, y_core + y, inner.y1 + ring / 2)
+    for x, y in c.side["local"]:
+        edge = inner.x0 - ring / 2 if x < 0 else inner.x1 + ring / 2
+        s.local_h(axis + x, edge, y_core + y)
+
+    # add the strip tracks: shields, and the slot's bitlines reached from the spines
+    (cut_role, _), = kit.wiring["route_stack"]
+    lines = track_lines(kit)
+    line_width = rule(f"{horizontal}_width")
+    taps = []    # (line index, x) of each cut onto a track
+    x_spine = c.spines["bitline"]
+    own = {kind: next(i for i, (k_, r, _) in enumerate(lines) if k_ == kind and r == slot) for kind in ("LEFT", "RIGHT")}
+    for kind, side in (("LEFT", -1), ("RIGHT", 1)):
+        index = own[kind]
+        x = axis + side * x_spine
+        y_line = lines[index][2]
+        low, high = y_core + c.spines["bitline_span"][0], y_core + c.spines["bitline_span"][1]
+        s.metal_v(x, min(low, y_line), max(high, y_line))
+        route_via(d, x, y_line)
+        taps.append((index, x))
+
+    # risers from the storage pairs' bitlines at the edges that face an array
+    bitline = [rect for role, port, rect in storage_cell.draw(kit).pins if port == "BL"][0]
+    riser_half = max(rule(f"{metal}_width"), rule(f"{cut_role}_size") + 2 * rule(f"{cut_role}_enclosure_below")) / 2
+    for (kind, side), wanted in zip((("LEFT", -1), ("RIGHT", 1)), risers):
+        if not wanted:
+            continue
+        x = e["riser_x"] if side < 0 else width - e["riser_x"]
+        for row in range(k):
+            index = next(i for i, (k_, r, _) in enumerate(lines) if k_ == kind and r == row)
+            y_line = lines[index][2]
+            y0, y1 = row * pair["top"] + bitline.y0, row * pair["top"] + bitline.y1
+            pad = route_via(d, x, y_line)
+            edge = 0.0 if side < 0 else width
+            d.rect(metal, Rect(min(edge, x), y0, max(edge, x), y1))
+            d.rect(metal, Rect(x - riser_half, min(y0, y_line), x + riser_half, max(y1, y_line)))
+            del pad
+            taps.append((index, x))
+
+    # shields tied to the ring on both sides
+    tie = e["ring_x"] + ring / 2
+    for index, (kind, row, y_line) in enumerate(lines):
+        if kind != "SHIELD":
+            continue
+        for x in (tie, width - tie):
+            route_via(d, x, y_line)
+            s.via(x, y_line)
+            taps.append((index, x))
+
+    # the tracks, each stepped aside where a neighbour's cut pad needs the room
+    (cut, _), = kit.wiring["route_stack"]
+    pad_half = rule(f"{cut}_size") / 2 + rule(f"{cut}_enclosure_above")
+    pad_long = rule(f"{cut}_size") / 2 + rule(f"{cut}_enclosure_above_end")
+    space = rule(f"{horizontal}_space")
+    step = track_step(kit)
+    for index, (kind, row, y_line) in enumerate(lines):
+        moves = sorted((x - pad_long - space, x + pad_long + space, step if index > other else -step)
+                       for other, x in taps if abs(other - index) == 1 and step > 0)
+        for x0, x1, shift in track_pieces(moves, width):
+            d.rect(horizontal, Rect(x0, y_line + shift - line_width / 2, x1, y_line + shift + line_width / 2))
+        for x0, x1, shift in moves:
+            # a block over each step, so that the line keeps its width across it
+            for x in (x0, x1):
+                if 0.0 < x < width:
+                    d.rect(horizontal, Rect(x - line_width / 2, y_line - line_width / 2 + min(0.0, shift),
+                                            x + line_width / 2, y_line + line_width / 2 + max(0.0, shift)))
+        if kind != "SHIELD":
+            pin(d, horizontal, track_name(kind, row, slot),
+                Rect(0.0, y_line - line_width / 2, width, y_line + line_width / 2))
+
+    # pins
+    for role, port, rect in c.pins:
+        pin(d, role, port, Rect(rect.x0 + axis, rect.y0 + y_core, rect.x1 + axis, rect.y1 + y_core))
+    pin(d, local, "VSS", Rect(inner.x0, inner.y0 - ring, inner.x1, inner.y0))
+    d.boundary(Rect(0.0, 0.0, width, height))
     return d

@@ -37,18 +37,28 @@ C {lab_pin.sym} -60 300 0 0 {name=l_xleft_dummy_2 lab=VWLL}
 C {lab_pin.sym} -60 320 0 0 {name=l_xleft_dummy_3 lab=PLATE}
 C {lab_pin.sym} -60 340 0 0 {name=l_xleft_dummy_4 lab=VSS}
 C {sense_amp.sym} 500 0 0 0 {name=xsense}
-C {lab_pin.sym} 400 -100 0 0 {name=l_xsense_0 lab=BLL}
-C {lab_pin.sym} 400 -80 0 0 {name=l_xsense_1 lab=BLR}
-C {lab_pin.sym} 400 -60 0 0 {name=l_xsense_2 lab=PRE}
-C {lab_pin.sym} 400 -40 0 0 {name=l_xsense_3 lab=EQ}
-C {lab_pin.sym} 400 -20 0 0 {name=l_xsense_4 lab=SENSE_SMALL}
-C {lab_pin.sym} 400 0 0 0 {name=l_xsense_5 lab=SENSE_LARGE}
-C {lab_pin.sym} 400 20 0 0 {name=l_xsense_6 lab=WE}
-C {lab_pin.sym} 400 40 0 0 {name=l_xsense_7 lab=DIN}
-C {lab_pin.sym} 400 60 0 0 {name=l_xsense_8 lab=VR}
-C {lab_pin.sym} 400 80 0 0 {name=l_xsense_9 lab=VDD}
-C {lab_pin.sym} 400 100 0 0 {name=l_xsense_10 lab=VSS}
-C {lab_pin.sym} 600 -100 0 1 {name=l_xsense_11 lab=DOUT}
+C {lab_pin.sym} 400 -110 0 0 {name=l_xsense_0 lab=BLL}
+C {lab_pin.sym} 400 -90 0 0 {name=l_xsense_1 lab=BLR}
+C {lab_pin.sym} 400 -70 0 0 {name=l_xsense_2 lab=PRE}
+C {lab_pin.sym} 400 -50 0 0 {name=l_xsense_3 lab=EQ}
+C {lab_pin.sym} 400 -30 0 0 {name=l_xsense_4 lab=SENSE_SMALL}
+C {lab_pin.sym} 400 -10 0 0 {name=l_xsense_5 lab=SENSE_LARGE}
+C {lab_pin.sym} 400 10 0 0 {name=l_xsense_6 lab=WE}
+C {lab_pin.sym} 400 30 0 0 {name=l_xsense_7 lab=DIN}
+C {lab_pin.sym} 400 50 0 0 {name=l_xsense_8 lab=DIN_B}
+C {lab_pin.sym} 400 70 0 0 {name=l_xsense_9 lab=VR}
+C {lab_pin.sym} 400 90 0 0 {name=l_xsense_10 lab=VDD}
+C {lab_pin.sym} 400 110 0 0 {name=l_xsense_11 lab=VSS}
+C {lab_pin.sym} 600 -110 0 1 {name=l_xsense_12 lab=RESET}
+C {lab_pin.sym} 600 -90 0 1 {name=l_xsense_13 lab=SET}
+C {data_io.sym} 500 450 0 0 {name=xdata_io}
+C {lab_pin.sym} 400 410 0 0 {name=l_xdata_io_0 lab=DIN}
+C {lab_pin.sym} 400 430 0 0 {name=l_xdata_io_1 lab=RESET}
+C {lab_pin.sym} 400 450 0 0 {name=l_xdata_io_2 lab=SET}
+C {lab_pin.sym} 400 470 0 0 {name=l_xdata_io_3 lab=VDD}
+C {lab_pin.sym} 400 490 0 0 {name=l_xdata_io_4 lab=VSS}
+C {lab_pin.sym} 600 410 0 1 {name=l_xdata_io_5 lab=DIN_B}
+C {lab_pin.sym} 600 430 0 1 {name=l_xdata_io_6 lab=DOUT}
 C {storage_cell.sym} 1000 300 0 0 {name=xright_dummy}
 C {lab_pin.sym} 940 260 0 0 {name=l_xright_dummy_0 lab=BLR}
 C {lab_pin.sym} 940 280 0 0 {name=l_xright_dummy_1 lab=DWR}

@@ -14,10 +14,12 @@ C {ipin.sym} -400 -480 0 0 {name=p5 lab=SENSE_SMALL}
 C {ipin.sym} -400 -450 0 0 {name=p6 lab=SENSE_LARGE}
 C {ipin.sym} -400 -420 0 0 {name=p7 lab=WE}
 C {ipin.sym} -400 -390 0 0 {name=p8 lab=DIN}
-C {ipin.sym} -400 -360 0 0 {name=p9 lab=VR}
-C {iopin.sym} -400 -330 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -400 -300 0 0 {name=p11 lab=VSS}
-C {opin.sym} -400 -270 0 0 {name=p12 lab=DOUT}
+C {ipin.sym} -400 -360 0 0 {name=p9 lab=DIN_B}
+C {ipin.sym} -400 -330 0 0 {name=p10 lab=VR}
+C {iopin.sym} -400 -300 0 0 {name=p11 lab=VDD}
+C {iopin.sym} -400 -270 0 0 {name=p12 lab=VSS}
+C {opin.sym} -400 -240 0 0 {name=p13 lab=RESET}
+C {opin.sym} -400 -210 0 0 {name=p14 lab=SET}
 C {nmos_role.sym} 0 -600 0 0 {name=transfer_left role=core_nmos width=sense_amp.transfer_width length=sense_amp.transfer_length}
 C {lab_pin.sym} 20 -630 0 1 {name=l_transfer_left_1 lab=LATCH_LEFT}
 C {lab_pin.sym} -20 -600 0 0 {name=l_transfer_left_2 lab=TRANSFER_GATE}
@@ -128,83 +130,23 @@ C {lab_pin.sym} 680 -210 0 1 {name=l_write_data_right_1 lab=WRITE_RIGHT}
 C {lab_pin.sym} 640 -180 0 0 {name=l_write_data_right_2 lab=DIN}
 C {lab_pin.sym} 680 -150 0 1 {name=l_write_data_right_3 lab=VSS}
 C {lab_pin.sym} 680 -180 0 1 {name=l_write_data_right_4 lab=VSS}
-C {nmos_role.sym} 880 -180 0 0 {name=data_inverter_n role=core_nmos width=sense_amp.logic_nmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 900 -210 0 1 {name=l_data_inverter_n_1 lab=DIN_B}
-C {lab_pin.sym} 860 -180 0 0 {name=l_data_inverter_n_2 lab=DIN}
-C {lab_pin.sym} 900 -150 0 1 {name=l_data_inverter_n_3 lab=VSS}
-C {lab_pin.sym} 900 -180 0 1 {name=l_data_inverter_n_4 lab=VSS}
-C {pmos_role.sym} 1100 -180 0 0 {name=data_inverter_p role=core_pmos width=sense_amp.logic_pmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 1120 -210 0 1 {name=l_data_inverter_p_1 lab=DIN_B}
-C {lab_pin.sym} 1080 -180 0 0 {name=l_data_inverter_p_2 lab=DIN}
-C {lab_pin.sym} 1120 -150 0 1 {name=l_data_inverter_p_3 lab=VDD}
-C {lab_pin.sym} 1120 -180 0 1 {name=l_data_inverter_p_4 lab=VDD}
-C {nmos_role.sym} 0 -40 0 0 {name=reset_buffer_n role=core_nmos width=sense_amp.logic_nmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 20 -70 0 1 {name=l_reset_buffer_n_1 lab=RESET}
-C {lab_pin.sym} -20 -40 0 0 {name=l_reset_buffer_n_2 lab=LATCH_LEFT}
-C {lab_pin.sym} 20 -10 0 1 {name=l_reset_buffer_n_3 lab=VSS}
-C {lab_pin.sym} 20 -40 0 1 {name=l_reset_buffer_n_4 lab=VSS}
-C {pmos_role.sym} 220 -40 0 0 {name=reset_buffer_p role=core_pmos width=sense_amp.logic_pmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 240 -70 0 1 {name=l_reset_buffer_p_1 lab=RESET}
-C {lab_pin.sym} 200 -40 0 0 {name=l_reset_buffer_p_2 lab=LATCH_LEFT}
-C {lab_pin.sym} 240 -10 0 1 {name=l_reset_buffer_p_3 lab=VDD}
-C {lab_pin.sym} 240 -40 0 1 {name=l_reset_buffer_p_4 lab=VDD}
-C {nmos_role.sym} 440 -40 0 0 {name=set_buffer_n role=core_nmos width=sense_amp.logic_nmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 460 -70 0 1 {name=l_set_buffer_n_1 lab=SET}
-C {lab_pin.sym} 420 -40 0 0 {name=l_set_buffer_n_2 lab=LATCH_RIGHT}
-C {lab_pin.sym} 460 -10 0 1 {name=l_set_buffer_n_3 lab=VSS}
-C {lab_pin.sym} 460 -40 0 1 {name=l_set_buffer_n_4 lab=VSS}
-C {pmos_role.sym} 660 -40 0 0 {name=set_buffer_p role=core_pmos width=sense_amp.logic_pmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 680 -70 0 1 {name=l_set_buffer_p_1 lab=SET}
-C {lab_pin.sym} 640 -40 0 0 {name=l_set_buffer_p_2 lab=LATCH_RIGHT}
-C {lab_pin.sym} 680 -10 0 1 {name=l_set_buffer_p_3 lab=VDD}
-C {lab_pin.sym} 680 -40 0 1 {name=l_set_buffer_p_4 lab=VDD}
-C {nmos_role.sym} 880 -40 0 0 {name=q_n_reset role=core_nmos width=sense_amp.logic_nmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 900 -70 0 1 {name=l_q_n_reset_1 lab=Q}
-C {lab_pin.sym} 860 -40 0 0 {name=l_q_n_reset_2 lab=RESET}
-C {lab_pin.sym} 900 -10 0 1 {name=l_q_n_reset_3 lab=VSS}
-C {lab_pin.sym} 900 -40 0 1 {name=l_q_n_reset_4 lab=VSS}
-C {nmos_role.sym} 1100 -40 0 0 {name=q_n_hold role=core_nmos width=sense_amp.logic_nmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 1120 -70 0 1 {name=l_q_n_hold_1 lab=Q}
-C {lab_pin.sym} 1080 -40 0 0 {name=l_q_n_hold_2 lab=Q_B}
-C {lab_pin.sym} 1120 -10 0 1 {name=l_q_n_hold_3 lab=VSS}
-C {lab_pin.sym} 1120 -40 0 1 {name=l_q_n_hold_4 lab=VSS}
-C {pmos_role.sym} 0 100 0 0 {name=q_p_reset role=core_pmos width=sense_amp.logic_pmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 20 70 0 1 {name=l_q_p_reset_1 lab=Q_STACK}
-C {lab_pin.sym} -20 100 0 0 {name=l_q_p_reset_2 lab=RESET}
-C {lab_pin.sym} 20 130 0 1 {name=l_q_p_reset_3 lab=VDD}
-C {lab_pin.sym} 20 100 0 1 {name=l_q_p_reset_4 lab=VDD}
-C {pmos_role.sym} 220 100 0 0 {name=q_p_hold role=core_pmos width=sense_amp.logic_pmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 240 70 0 1 {name=l_q_p_hold_1 lab=Q}
-C {lab_pin.sym} 200 100 0 0 {name=l_q_p_hold_2 lab=Q_B}
-C {lab_pin.sym} 240 130 0 1 {name=l_q_p_hold_3 lab=Q_STACK}
-C {lab_pin.sym} 240 100 0 1 {name=l_q_p_hold_4 lab=VDD}
-C {nmos_role.sym} 440 100 0 0 {name=q_b_n_set role=core_nmos width=sense_amp.logic_nmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 460 70 0 1 {name=l_q_b_n_set_1 lab=Q_B}
-C {lab_pin.sym} 420 100 0 0 {name=l_q_b_n_set_2 lab=SET}
-C {lab_pin.sym} 460 130 0 1 {name=l_q_b_n_set_3 lab=VSS}
-C {lab_pin.sym} 460 100 0 1 {name=l_q_b_n_set_4 lab=VSS}
-C {nmos_role.sym} 660 100 0 0 {name=q_b_n_hold role=core_nmos width=sense_amp.logic_nmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 680 70 0 1 {name=l_q_b_n_hold_1 lab=Q_B}
-C {lab_pin.sym} 640 100 0 0 {name=l_q_b_n_hold_2 lab=Q}
-C {lab_pin.sym} 680 130 0 1 {name=l_q_b_n_hold_3 lab=VSS}
-C {lab_pin.sym} 680 100 0 1 {name=l_q_b_n_hold_4 lab=VSS}
-C {pmos_role.sym} 880 100 0 0 {name=q_b_p_set role=core_pmos width=sense_amp.logic_pmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 900 70 0 1 {name=l_q_b_p_set_1 lab=Q_B_STACK}
-C {lab_pin.sym} 860 100 0 0 {name=l_q_b_p_set_2 lab=SET}
-C {lab_pin.sym} 900 130 0 1 {name=l_q_b_p_set_3 lab=VDD}
-C {lab_pin.sym} 900 100 0 1 {name=l_q_b_p_set_4 lab=VDD}
-C {pmos_role.sym} 1100 100 0 0 {name=q_b_p_hold role=core_pmos width=sense_amp.logic_pmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 1120 70 0 1 {name=l_q_b_p_hold_1 lab=Q_B}
-C {lab_pin.sym} 1080 100 0 0 {name=l_q_b_p_hold_2 lab=Q}
-C {lab_pin.sym} 1120 130 0 1 {name=l_q_b_p_hold_3 lab=Q_B_STACK}
-C {lab_pin.sym} 1120 100 0 1 {name=l_q_b_p_hold_4 lab=VDD}
-C {nmos_role.sym} 0 240 0 0 {name=output_n role=core_nmos width=sense_amp.output_nmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 20 210 0 1 {name=l_output_n_1 lab=DOUT}
-C {lab_pin.sym} -20 240 0 0 {name=l_output_n_2 lab=Q_B}
-C {lab_pin.sym} 20 270 0 1 {name=l_output_n_3 lab=VSS}
-C {lab_pin.sym} 20 240 0 1 {name=l_output_n_4 lab=VSS}
-C {pmos_role.sym} 220 240 0 0 {name=output_p role=core_pmos width=sense_amp.output_pmos_width length=sense_amp.logic_length}
-C {lab_pin.sym} 240 210 0 1 {name=l_output_p_1 lab=DOUT}
-C {lab_pin.sym} 200 240 0 0 {name=l_output_p_2 lab=Q_B}
-C {lab_pin.sym} 240 270 0 1 {name=l_output_p_3 lab=VDD}
-C {lab_pin.sym} 240 240 0 1 {name=l_output_p_4 lab=VDD}
+C {nmos_role.sym} 880 -180 0 0 {name=reset_buffer_n role=core_nmos width=sense_amp.logic_nmos_width length=sense_amp.logic_length}
+C {lab_pin.sym} 900 -210 0 1 {name=l_reset_buffer_n_1 lab=RESET}
+C {lab_pin.sym} 860 -180 0 0 {name=l_reset_buffer_n_2 lab=LATCH_LEFT}
+C {lab_pin.sym} 900 -150 0 1 {name=l_reset_buffer_n_3 lab=VSS}
+C {lab_pin.sym} 900 -180 0 1 {name=l_reset_buffer_n_4 lab=VSS}
+C {pmos_role.sym} 1100 -180 0 0 {name=reset_buffer_p role=core_pmos width=sense_amp.logic_pmos_width length=sense_amp.logic_length}
+C {lab_pin.sym} 1120 -210 0 1 {name=l_reset_buffer_p_1 lab=RESET}
+C {lab_pin.sym} 1080 -180 0 0 {name=l_reset_buffer_p_2 lab=LATCH_LEFT}
+C {lab_pin.sym} 1120 -150 0 1 {name=l_reset_buffer_p_3 lab=VDD}
+C {lab_pin.sym} 1120 -180 0 1 {name=l_reset_buffer_p_4 lab=VDD}
+C {nmos_role.sym} 0 -40 0 0 {name=set_buffer_n role=core_nmos width=sense_amp.logic_nmos_width length=sense_amp.logic_length}
+C {lab_pin.sym} 20 -70 0 1 {name=l_set_buffer_n_1 lab=SET}
+C {lab_pin.sym} -20 -40 0 0 {name=l_set_buffer_n_2 lab=LATCH_RIGHT}
+C {lab_pin.sym} 20 -10 0 1 {name=l_set_buffer_n_3 lab=VSS}
+C {lab_pin.sym} 20 -40 0 1 {name=l_set_buffer_n_4 lab=VSS}
+C {pmos_role.sym} 220 -40 0 0 {name=set_buffer_p role=core_pmos width=sense_amp.logic_pmos_width length=sense_amp.logic_length}
+C {lab_pin.sym} 240 -70 0 1 {name=l_set_buffer_p_1 lab=SET}
+C {lab_pin.sym} 200 -40 0 0 {name=l_set_buffer_p_2 lab=LATCH_RIGHT}
+C {lab_pin.sym} 240 -10 0 1 {name=l_set_buffer_p_3 lab=VDD}
+C {lab_pin.sym} 240 -40 0 1 {name=l_set_buffer_p_4 lab=VDD}

@@ -255,3 +255,71 @@ C0 is the small-signal capacitance of one latch node with the nodes at VDD, the 
 | a stored 1 lies below the bitline level while the dummy sits at half of it | VR below VDD brings the precharge level down to the stored 1 on SKY130 (within 2 mV) and to within 24 to 42 mV of it on SG13G2; with the transfer gates off during EQ the dummy takes about half the precharge level |
 | SG13G2 at ss_cold is the slowest read | it is, at 6.97 ns against SKY130's 6.93 ns, both well inside 15 ns; there its weakest read is the first 1 after idle at the longest PRE (90 mV) |
 | SKY130 with VR at VDD takes a stored 1 out of inversion at ff_hot | VR is 1.4 V and the stored 1 stays at 0.60 to 0.73 V |
+
+## Bitline budget
+
+The sense amplifiers of k neighbouring slices stand side by side in a sense strip between the left and the right array, each amplifier k pair heights tall. The bitlines of all k slices cross the strip on the strip metal (met2 on SKY130, Metal3 on SG13G2), above the amplifiers' own wiring on the local metal and the bitline metal. Each pair height h (1.02 um on SKY130, 1.53 um on SG13G2) holds three lines at a pitch of h/3, a grounded shield and the left and right bitline of its row's slice. Both bitlines of a slice run the whole strip, which is A / h wide for an amplifier of area A whatever k is. Everything on a bitline has to stay within 15 times the storage capacitance Cs (the specification's bitline_ratio row), and the strip run gets what the column leaves.
+
+### Strip track
+
+benches/strip_track.py draws lines at the metal's minimum width over a grounded plane on the metal below, which covers the whole structure, and extracts them with `signoff extract` from a configuration of its own that includes the kit's limits file and lists only the test cells, each with a schematic of its ports and no device. A 20 um and a 40 um copy of each arrangement give the figure per um as their difference over 20 um, so that the ends cancel. The capacitors of the extracted netlist give the total and its parts.
+
+| arrangement | lines, from the bottom | metal and pitch | plane | measures |
+| --- | --- | --- | --- | --- |
+| shielded | shield, track, shield | strip metal, h/3 | bitline metal | one shielded track |
+| strip | shield, left bitline, right bitline, shield | strip metal, h/3 | bitline metal | the strip as built, for the left bitline and its coupling to the right |
+| terminal | shield, wire, shield | bitline metal, minimum width and space | local metal | the worst case for a wire on the bitline metal at the strip's edge and in the amplifier |
+
+The figures come from `make strip-track KIT=sky130` and `make strip-track KIT=sg13g2` (Magic 8.3.629 through signoff), run on 2026-12-21 on the working tree on top of commit 325b2fe, like every figure of this section.
+
+| fF per um | SKY130 | SG13G2 |
+| --- | --- | --- |
+| strip metal, width and pitch | met2, 0.14 and 0.34 um | Metal3, 0.20 and 0.51 um |
+| shielded track: to the plane | 0.0607 | 0.0384 |
+| shielded track: to both shields | 0.200 | 0.279 |
+| shielded track: total | 0.261 | 0.318 |
+| strip, left bitline: to the plane | 0.0607 | 0.0384 |
+| strip, left bitline: to its shield | 0.100 | 0.140 |
+| strip, left bitline: to the right bitline | 0.100 | 0.140 |
+| strip, left bitline: total | 0.261 | 0.318 |
+| terminal wire on the bitline metal: total | 0.265 | 0.486 |
+
+No track keeps any capacitance to the substrate under the plane. The two arrangements give the same total, because Magic treats the right bitline like a shield at the same distance. The right bitline counts in full, as it does in the read bench's ratio probe, where it holds its level. The plan assumed 0.2 fF/um. A plane is the worst case for what lies below the strip, and it is about a quarter of the SKY130 figure and an eighth of the SG13G2 one.
+
+### Budget
+
+The cells and the amplifier's device terminals come from a small-signal analysis of the schematic column at each corner of the specification, with the method and code of the hand check of the bitline ratio (tests/test_column_checks.py, reused in benches/strip_track.py). The left bitline sits at the read bench's precharged level with the word lines on VWLL and the transfer gates off. The amplifier alone gives its terminal, and the column less the amplifier gives the cells. Cs is the storage node's capacitance averaged over 0, the precharged level and the stored 1, with the levels of the Results tables. The array wire is the kit table's bitline_wire_capacitance, an estimate until the column is extracted. A riser is one cut from the bitline metal to the strip metal, with its two pads counted as wire of their length (0.32 um on SKY130, 0.29 um on SG13G2), and a jog of h/2 on the bitline metal. The amplifier's terminal is the same cut with a wire of k h on the bitline metal, with k = 8 on SKY130 and 6 on SG13G2. Wires on the bitline metal take the terminal wire's figure and pads on the strip metal the strip's. The strip run is what remains up to 15 Cs, and the largest area is h times that run over the strip's figure.
+
+SKY130, in fF:
+
+| part | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| 64 cells and the dummy pair | 21.71 | 23.73 | 19.45 |
+| amplifier's device terminals | 1.49 | 1.63 | 1.33 |
+| array wire | 26.9 | 26.9 | 26.9 |
+| riser | 0.30 | 0.30 | 0.30 |
+| amplifier's terminal | 2.33 | 2.33 | 2.33 |
+| sum without the strip | 52.73 | 54.89 | 50.32 |
+| 15 Cs (Cs = 4.455, 4.467, 4.430 fF) | 66.83 | 67.01 | 66.45 |
+| strip run | 14.10 | 12.11 | 16.12 |
+| largest amplifier area | 55.2 um2 | 47.4 um2 | 63.1 um2 |
+| ratio with an 85 um2 amplifier | 16.71 | 17.15 | 16.26 |
+
+SG13G2, in fF:
+
+| part | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| 64 cells and the dummy pair | 47.04 | 48.36 | 45.76 |
+| amplifier's device terminals | 1.72 | 1.78 | 1.67 |
+| array wire | 44.1 | 44.1 | 44.1 |
+| riser | 0.60 | 0.60 | 0.60 |
+| amplifier's terminal | 4.70 | 4.70 | 4.70 |
+| sum without the strip | 98.15 | 99.54 | 96.83 |
+| 15 Cs (Cs = 9.002, 8.806, 9.231 fF) | 135.0 | 132.1 | 138.5 |
+| strip run | 36.87 | 32.55 | 41.64 |
+| largest amplifier area | 177.7 um2 | 156.9 um2 | 200.7 um2 |
+| ratio with a 160 um2 amplifier | 14.59 | 15.07 | 14.09 |
+
+ss_cold is the worst corner on both kits. The amplifier may take at most 47.4 um2 on SKY130 and 156.9 um2 on SG13G2. The plan's 85 um2 on SKY130 rested on 0.2 fF/um and gives a ratio of 17.15 with the measured track. On SG13G2 a 160 um2 amplifier gives 15.07 at ss_cold, over the limit, where the plan expected about 13.8. The amplifiers as built are 556.7 and 730.0 um2 (design note Sense amplifier, section Area), 11.7 and 4.7 times these budgets.
+
+Without the strip, this calculation gives ratios of 11.24 and 10.32 at tt, against the hand values of 11.24 and 10.31 in the section Hand checks, which took the bitline level from the bench's own ratio probe. At ss_cold it gives 11.70 and 10.70, where the bench gives 11.34 and 10.57. The budget is therefore about 3 % and 1 % on the safe side. With the bench's ratio in place of the cells, the amplifier's devices and the array wire, the largest areas would be 53.7 and 162.4 um2.
