@@ -138,7 +138,7 @@ def draw_row(d: Drawing, items: list, x0: float, y: float, align: str = "bottom"
         size = rule("contact_size")
         cuts = contact_array(d, Rect(x - size / 2, y0, x + size / 2, y1), enclosure, along_x=False)
         column = Rect(cuts[0].x0, cuts[0].y0, cuts[-1].x1, cuts[-1].y1)
-        pads[index] = local_pad(d, column)
+        pads[index] = column_pad(d, column)
         terminals.append((terminal, x, pads[index]))
     x_end = spans[-1][1]
     widths = [g.width for g in gates]
@@ -151,6 +151,29 @@ def draw_row(d: Drawing, items: list, x0: float, y: float, align: str = "bottom"
 MIRROR_NETS = {"LEFT": "RIGHT", "BLL": "BLR", "LATCH_LEFT": "LATCH_RIGHT", "DIN_B": "DIN",
                "WRITE_LEFT": "WRITE_RIGHT", "RESET": "SET"}
 MIRROR_NETS |= {value: key for key, value in MIRROR_NETS.items()}
+
+
+def column_pad(d: Drawing, column: Rect) -> Rect:
+    """Local metal over a column of contacts, grown along the column to its minimum area, so that
+    columns side by side keep their spacing."""
+    rule = d.kit.rule
+    width = max(rule("local_width"), column.width + 2 * rule("local_contact_enclosure"))
+    height = snap_up(max(column.height + 2 * rule("local_contact_enclosure_end"), rule("local_min_area") / width),
+                     2 * d.kit.grid)
+    x, y = column.center
+    return d.rect(d.kit.wiring["local_metal"], centered(x, y, width, height))
+
+
+def overhang(kit: Kit) -> float:
+    """How far a contact column's local pad may reach beyond its diffusion, for the narrowest
+    device of the sense amplifier."""
+    rule = kit.rule
+    size = rule("contact_size")
+    width = max(rule("local_width"), size + 2 * rule("local_contact_enclosure"))
+    narrowest = min(value for key, value in kit.sense_amp.items() if key.endswith("_width"))
+    height = max(size + 2 * rule("local_contact_enclosure_end"), rule("local_min_area") / width)
+    return snap_up(max(0.0, rule("local_contact_enclosure_end") - rule("diffusion_contact_enclosure"),
+                       (height - narrowest) / 2), kit.grid)
 
 
 def mirror_net(net: str | None) -> str | None:
@@ -170,8 +193,8 @@ def mirrored(half: list, center) -> list:
 
 def local_via(d: Drawing, x: float, y: float, vertical: bool = True, below_vertical: bool = True) -> Rect:
     """Cut from the local metal to the bitline metal with both pads; returns the upper pad,
-    long along y when vertical. The lower pad lands on a local shape that has its own area,
-    so it is not grown to the minimum area."""
+    long along y when vertical. Both pads land on wires that have their own area, so neither
+    is grown to the minimum area."""
     (cut_role, below, above), = d.kit.cuts()
     rule = d.kit.rule
     size = rule(f"{cut_role}_size")
@@ -179,20 +202,35 @@ def local_via(d: Drawing, x: float, y: float, vertical: bool = True, below_verti
     pad(d, below, cut, rule(f"{cut_role}_enclosure_below"), rule(f"{cut_role}_enclosure_below_end"),
         0.0, rule(f"{below}_width"), below_vertical)
     return pad(d, above, cut, rule(f"{cut_role}_enclosure_above"), rule(f"{cut_role}_enclosure_above_end"),
-               rule(f"{above}_min_area"), rule(f"{above}_width"), vertical)
+               0.0, rule(f"{above}_width"), vertical)
 
 
 def route_via(d: Drawing, x: float, y: float, vertical_below: bool = True) -> Rect:
-    """Cut from the bitline metal to the strip metal; returns the upper pad, long along x."""
+    """Cut from the bitline metal to the strip metal; returns the lower pad. Both pads sit on
+    wires, a spine below and a track above, so neither is grown to the minimum area."""
     kit, rule = d.kit, d.kit.rule
     (cut_role, above), = kit.wiring["route_stack"]
     below = kit.vertical_metal
     size = rule(f"{cut_role}_size")
     cut = d.rect(cut_role, centered(x, y, size, size))
-    pad(d, below, cut, rule(f"{cut_role}_enclosure_below"), rule(f"{cut_role}_enclosure_below_end"),
-        rule(f"{below}_min_area"), rule(f"{below}_width"), vertical_below)
-    return pad(d, above, cut, rule(f"{cut_role}_enclosure_above"), rule(f"{cut_role}_enclosure_above_end"),
-               rule(f"{above}_min_area"), rule(f"{above}_width"), False)
+    pad(d, above, cut, rule(f"{cut_role}_enclosure_above"), rule(f"{cut_role}_enclosure_above_end"),
+        0.0, rule(f"{above}_width"), False)
+    return pad(d, below, cut, rule(f"{cut_role}_enclosure_below"), rule(f"{cut_role}_enclosure_below_end"),
+               0.0, rule(f"{below}_width"), vertical_below)
+
+
+def via_pad_width(kit: Kit) -> float:
+    """Width of the local metal's pad under a cut to the bitline metal."""
+    (cut, _, _), = kit.cuts()
+    rule = kit.rule
+    return max(rule("local_width"), rule(f"{cut}_size") + 2 * rule(f"{cut}_enclosure_below"))
+
+
+def via_pad_half(kit: Kit) -> float:
+    """Half height of the local metal's pad under a cut to the bitline metal, long along y."""
+    (cut, _, _), = kit.cuts()
+    rule = kit.rule
+    return rule(f"{cut}_size") / 2 + rule(f"{cut}_enclosure_below_end")
 
 
 def gate_contact(d: Drawing, gate: Rect, y: float) -> Rect:
@@ -252,10 +290,9 @@ def gate_contact_offset(kit: Kit, p_diffusion: bool = False) -> float:
     rule = kit.rule
     size = rule("contact_size")
     to_diffusion = rule("poly_contact_to_p_diffusion" if p_diffusion else "poly_contact_to_diffusion")
-    overhang = max(0.0, rule("local_contact_enclosure_end") - rule("diffusion_contact_enclosure"))
     return snap_up(max(to_diffusion + size / 2,
                        rule("poly_to_diffusion") + rule("poly_contact_enclosure_end") + size / 2,
-                       overhang + rule("local_space") + rule("local_contact_enclosure_end") + size / 2), kit.grid)
+                       overhang(kit) + rule("local_space") + upright_height(kit) / 2), kit.grid)
 
 
 @dataclass

@@ -5,7 +5,9 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from ..devices import EPSILON, Gate, Terminal, draw_column, draw_row, gate_contact, gate_contact_offset, local_via, \
-    mirror_item, n_implant, route_via, row_length, tap_column, terminal_lengths, upright_height, upright_width
+    mirror_item, n_implant, route_via, row_length, tap_column, terminal_lengths, upright_height, upright_width, \
+    via_pad_half, via_pad_width
+from .. import devices
 from ..draw import Drawing, Rect, centered, contact, contact_array, local_pad, pin, snap_up
 from ..kits import Kit, KitError
 from . import guard_ring, latch_pair, storage_cell, transfer_pair
@@ -142,7 +144,7 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     lh, ls = s.local_half, rule("local_space")
     off_n, off_p = gate_contact_offset(kit), gate_contact_offset(kit, True)
     up_h, up_w = upright_height(kit), upright_width(kit)
-    overhang = max(0.0, rule("local_contact_enclosure_end") - rule("diffusion_contact_enclosure"))
+    overhang = devices.overhang(kit)
     row_pad_half = size / 2 + rule("local_contact_enclosure")
     space = rule("diffusion_space")
 
@@ -161,7 +163,8 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     below["local"].append((0.0, small.terminals[0][1]))
     y_small_tail = small.terminals[1][1]
     gate = small.gates[0][1]
-    x_small = snap(gate.x1 + rule("poly_contact_to_diffusion") + size / 2)
+    row_pad_x = small.terminals[1][2].x1
+    x_small = snap(max(gate.x1 + rule("poly_contact_to_diffusion") + size / 2, row_pad_x + ls + up_w / 2))
     y_small = gate.center[1]
     for side in (-1, 1):
         poly_contact_at(d, side * x_small, y_small)
@@ -169,7 +172,7 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     c.pins.append((local, "SENSE_SMALL", s.local_h(-x_small, x_small, y_small)))
 
     # place: transfer pair with the large tail between its halves, top edge at y1
-    y_gate = snap(y_small_tail + row_pad_half + ls + lh)
+    y_gate = snap(y_small_tail + max(row_pad_half, via_pad_half(kit)) + ls + lh)
     y1 = snap(y_gate + tp["width"] + off_n)
     if y1 - tp["width"] < small.diffusion.y1 + space:
         raise KitError(f"kit {kit.name}: the small tail reaches the transfer row")
@@ -290,13 +293,18 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     s.local_v(0.0, ptail.terminals[1][1], y_vdd)
     s.local_v(x_outer_vdd, y3 + width_pre / 2, y_vdd, mirror=True)
     x_inner_vdd = rows[0].terminal_x("VDD")[1]
-    s.via(x_inner_vdd, y3 + width_p / 2, mirror=True)
-    s.via(x_inner_vdd, y_vdd, mirror=True)
-    s.metal_v(x_inner_vdd, y3 + width_p / 2, y_vdd, mirror=True)
+    # the split VDD terminals rise on the bitline metal, moved out on the local metal where the
+    # tail line on the axis needs the room
+    x_vdd_line = -snap(max(-x_inner_vdd, s.metal_half + rule(f"{metal}_space") + via_upper_width(kit) / 2))
+    y_vdd_low = y3 + width_p / 2
+    s.local_h(x_inner_vdd, x_vdd_line, y_vdd_low, mirror=True)
+    s.via(x_vdd_line, y_vdd_low, mirror=True)
+    s.via(x_vdd_line, y_vdd, mirror=True)
+    s.metal_v(x_vdd_line, y_vdd_low, y_vdd, mirror=True)
 
     # place: inverters, PMOS over the tap and NMOS above the well. The buffers' inputs sit on the
     # latch nodes' lines; the outer pair drives the transfer gate and PRE_B on the mirror lines
-    step_in = snap(max(0.0, up_w / 2 + ls + lh - to_output))
+    step_in = snap(max(0.0, up_w / 2 + ls + via_pad_width(kit) / 2 - to_output))
     width_pl, width_nl = size_of["logic_pmos_width"], size_of["logic_nmos_width"]
     y4 = snap(y_tap + tap_height + tap_clear)
     y_in = snap(y4 + width_pl + off_p)
@@ -403,6 +411,13 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     c.bottom = bbox.bottom
     c.top = bbox.top
     return d, c
+
+
+def via_upper_width(kit: Kit) -> float:
+    """Width of the bitline metal's pad over a cut from the local metal."""
+    rule = kit.rule
+    (cut, _, above), = kit.cuts()
+    return max(rule(f"{above}_width"), rule(f"{cut}_size") + 2 * rule(f"{cut}_enclosure_above"))
 
 
 def transfer_pair_gate_x(kit: Kit) -> float:
@@ -573,7 +588,13 @@ def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name
             pad = route_via(d, x, y_line)
             edge = 0.0 if side < 0 else width
             d.rect(metal, Rect(min(edge, x), y0, max(edge, x), y1))
-            d.rect(metal, Rect(x - riser_half, min(y0, y_line), x + riser_half, max(y1, y_line)))
+            low, high = min(y0, y_line), max(y1, y_line)
+            short = rule(f"{metal}_min_area") / (2 * riser_half) - (high - low)
+            if short > 0:
+                # a riser standing alone keeps its minimum area
+                grow = snap_up(short / 2, grid)
+                low, high = low - grow, high + grow
+            d.rect(metal, Rect(x - riser_half, low, x + riser_half, high))
             del pad
             taps.append((index, x))
 
@@ -583,8 +604,12 @@ def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name
         if kind != "SHIELD":
             continue
         for x in (tie, width - tie):
-            route_via(d, x, y_line)
+            below = route_via(d, x, y_line)
             s.via(x, y_line)
+            # the island on the bitline metal grows along y to its minimum area
+            island = max(below.height, snap_up(rule(f"{metal}_min_area") / below.width, 2 * grid))
+            y0 = min(max(y_line - island / 2, rule(f"{metal}_space") / 2), height - rule(f"{metal}_space") / 2 - island)
+            d.rect(metal, Rect(x - below.width / 2, y0, x + below.width / 2, y0 + island))
             taps.append((index, x))
 
     # the tracks, each stepped aside where a neighbour's cut pad needs the room
