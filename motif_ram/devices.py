@@ -164,16 +164,17 @@ def column_pad(d: Drawing, column: Rect) -> Rect:
     return d.rect(d.kit.wiring["local_metal"], centered(x, y, width, height))
 
 
-def overhang(kit: Kit) -> float:
-    """How far a contact column's local pad may reach beyond its diffusion, for the narrowest
-    device of the sense amplifier."""
+def overhang(kit: Kit, width: float | None = None) -> float:
+    """How far a contact column's local pad reaches beyond a diffusion of the given width; by
+    default for the narrowest device of the sense amplifier."""
     rule = kit.rule
     size = rule("contact_size")
-    width = max(rule("local_width"), size + 2 * rule("local_contact_enclosure"))
-    narrowest = min(value for key, value in kit.sense_amp.items() if key.endswith("_width"))
-    height = max(size + 2 * rule("local_contact_enclosure_end"), rule("local_min_area") / width)
+    pad_width = max(rule("local_width"), size + 2 * rule("local_contact_enclosure"))
+    if width is None:
+        width = min(value for key, value in kit.sense_amp.items() if key.endswith("_width"))
+    height = max(size + 2 * rule("local_contact_enclosure_end"), rule("local_min_area") / pad_width)
     return snap_up(max(0.0, rule("local_contact_enclosure_end") - rule("diffusion_contact_enclosure"),
-                       (height - narrowest) / 2), kit.grid)
+                       (height - width) / 2), kit.grid)
 
 
 def mirror_net(net: str | None) -> str | None:
@@ -284,15 +285,15 @@ def n_implant(d: Drawing, rect: Rect) -> None:
         d.rect(role, rect.grown(d.kit.rule("implant_enclosure")))
 
 
-def gate_contact_offset(kit: Kit, p_diffusion: bool = False) -> float:
-    """Distance from a diffusion's edge to the centre of a gate contact beyond it, clear of the
-    diffusion and of the local pads of the contact columns in it."""
+def gate_contact_offset(kit: Kit, p_diffusion: bool = False, width: float | None = None) -> float:
+    """Distance from the edge of a diffusion of the given width to the centre of a gate contact
+    beyond it, clear of the diffusion and of the local pads of the contact columns in it."""
     rule = kit.rule
     size = rule("contact_size")
     to_diffusion = rule("poly_contact_to_p_diffusion" if p_diffusion else "poly_contact_to_diffusion")
     return snap_up(max(to_diffusion + size / 2,
                        rule("poly_to_diffusion") + rule("poly_contact_enclosure_end") + size / 2,
-                       overhang(kit) + rule("local_space") + upright_height(kit) / 2), kit.grid)
+                       overhang(kit, width) + rule("local_space") + upright_height(kit) / 2), kit.grid)
 
 
 @dataclass

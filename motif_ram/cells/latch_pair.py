@@ -51,7 +51,7 @@ def geometry(kit: Kit) -> dict:
 
     # gate contacts above the diffusion: the right node's gate first, then the left node's
     size = rule("contact_size")
-    first = width + gate_contact_offset(kit)
+    first = width + gate_contact_offset(kit, width=width)
     pitch = snap_up(max(upright_height(kit) / 2 + rule("local_space") + rule("local_width") / 2,
                         size + 2 * rule("poly_contact_enclosure_end") + rule("poly_space")), grid)
     return {"items": parts, "length": length, "width": width, "tap": tap, "tap_x": tap_x,

@@ -3,6 +3,9 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from functools import partial
+
+import klayout.db as db
 
 from ..devices import EPSILON, Gate, Terminal, draw_column, draw_row, gate_contact, gate_contact_offset, local_via, \
     mirror_item, n_implant, route_via, row_length, tap_column, terminal_lengths, upright_height, upright_width, \
@@ -31,6 +34,7 @@ class Core:
     half_width: float = 0.0
     spines: dict = field(default_factory=dict)
     bottom: float = 0.0
+    body: Rect | None = None
     below: dict = field(default_factory=dict)
     side: dict = field(default_factory=dict)
     above: dict = field(default_factory=dict)
@@ -142,9 +146,15 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     local, metal = s.local, s.metal
     size = rule("contact_size")
     lh, ls = s.local_half, rule("local_space")
-    off_n, off_p = gate_contact_offset(kit), gate_contact_offset(kit, True)
+
+    def off_n(width: float) -> float:
+        return gate_contact_offset(kit, width=width)
+
+    def off_p(width: float) -> float:
+        return gate_contact_offset(kit, True, width)
+
     up_h, up_w = upright_height(kit), upright_width(kit)
-    overhang = devices.overhang(kit)
+    overhang = partial(devices.overhang, kit)
     row_pad_half = size / 2 + rule("local_contact_enclosure")
     space = rule("diffusion_space")
 
@@ -173,7 +183,7 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
 
     # place: transfer pair with the large tail between its halves, top edge at y1
     y_gate = snap(y_small_tail + max(row_pad_half, via_pad_half(kit)) + ls + lh)
-    y1 = snap(y_gate + tp["width"] + off_n)
+    y1 = snap(y_gate + tp["width"] + off_n(tp["width"]))
     if y1 - tp["width"] < small.diffusion.y1 + space:
         raise KitError(f"kit {kit.name}: the small tail reaches the transfer row")
     d.place(transfer_pair.draw(kit), 0.0, y1)
@@ -186,7 +196,7 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
         below["metal"].append((x, y_tail_middle))
 
     # large tail's gates joined by poly above the row and contacted on the axis
-    y_large = snap(y1 + off_n)
+    y_large = snap(y1 + off_n(size_of["large_tail_width"] / 2))
     gates = tail_row.gate_rects("SENSE_LARGE")
     half_pad = size / 2 + rule("poly_contact_enclosure_end")
     for gate in gates:
@@ -195,15 +205,15 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     c.pins.append((local, "SENSE_LARGE", poly_contact_at(d, 0.0, y_large)))
 
     # place: latch pair at y2, with the write paths beyond its taps
-    y_node = snap(y1 + overhang + ls + lh)
+    y_node = snap(y1 + overhang(tp["width"]) + ls + lh)
     y_data = snap(y_node + lh + ls + up_h / 2)
-    y2 = snap(max(y_data + off_n, y_large + up_h / 2 + ls + overhang))
+    y2 = snap(max(y_data + off_n(size_of["write_width"]), y_large + up_h / 2 + ls + overhang(lp["width"])))
     d.place(latch_pair.draw(kit), 0.0, y2)
     writes = write_items(kit)
     inner = lp["tap_x"] + lp["tap"] / 2 + rule("tap_to_diffusion")
     length = row_length(kit, writes)
     width_w = size_of["write_width"]
-    y_enable = snap(y2 + width_w + off_n)
+    y_enable = snap(y2 + width_w + off_n(width_w))
     write_grounds = []
     for side in (-1, 1):
         items = writes if side < 0 else [mirror_item(item) for item in writes[::-1]]
@@ -227,7 +237,7 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     pmos = pmos_items(kit)
     width_pre, width_p = pmos[1].width, pmos[3].width
     length_p = pmos[3].length
-    y3 = snap(max(y2 + y_high + up_h / 2 + ls + overhang, y2 + y_high + off_p,
+    y3 = snap(max(y2 + y_high + up_h / 2 + ls + overhang(width_p), y2 + y_high + off_p(width_p),
                   y2 + lp["width"] + rule("nwell_to_n_diffusion") + rule("nwell_enclosure")))
     lengths = terminal_lengths(kit, pmos)
     x_pmos = -x2 + length_p / 2 + lengths[2] - row_length(kit, pmos)
@@ -246,7 +256,7 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     y_ptail = snap(max(y3 + width_p + space,
                        y3 + width_pre + rule("poly_to_diffusion") - terminal,
                        y3 + width_p + rule("poly_endcap") + rule("poly_space") - terminal,
-                       y3 + width_p + overhang + ls + row_pad_half - rule("diffusion_contact_enclosure_end")
+                       y3 + width_p + overhang(width_p) + ls + row_pad_half - rule("diffusion_contact_enclosure_end")
                        - row_pad_half))
     ptail = draw_column(d, [Terminal("TAIL"), Gate("PRE_B", size_of["precharge_length"], width_pre),
                             Terminal("VDD")], 0.0, y_ptail)
@@ -307,13 +317,13 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     step_in = snap(max(0.0, up_w / 2 + ls + via_pad_width(kit) / 2 - to_output))
     width_pl, width_nl = size_of["logic_pmos_width"], size_of["logic_nmos_width"]
     y4 = snap(y_tap + tap_height + tap_clear)
-    y_in = snap(y4 + width_pl + off_p)
-    y5 = snap(max(y_in + off_n, y4 + width_pl + rule("nwell_enclosure") + rule("nwell_to_n_diffusion")))
+    y_in = snap(y4 + width_pl + off_p(width_pl))
+    y5 = snap(max(y_in + off_n(width_nl), y4 + width_pl + rule("nwell_enclosure") + rule("nwell_to_n_diffusion")))
     nwell = Rect(x_pmos - rule("nwell_enclosure"), y3 - rule("nwell_enclosure"), -x_pmos + rule("nwell_enclosure"),
                  y4 + width_pl + rule("nwell_enclosure"))
     columns = (("RESET", "LATCH_LEFT", -x1 - step_in, "VDD", "VSS", True),
                ("TRANSFER_GATE", "EQ", -x_line - to_output, "VR", "VSS", False))
-    extents, upper_n = [], []
+    extents, upper_n, outer_grounds = [], [], []
     for output, gate_net, x_gate, source_p, source_n, buffer in columns:
         for side in (-1, 1):
             names = {"RESET": "SET", "LATCH_LEFT": "LATCH_RIGHT", "TRANSFER_GATE": "PRE_B", "EQ": "PRE", "VR": "VDD"}
@@ -346,7 +356,10 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
                 s.local_v(x_source, y_vdd, y4 + width_pl / 2)
             else:
                 c.pins.append((local, src_p, p_row.pads[[t.net for t, _, _ in p_row.terminals].index(src_p)]))
-            above["metal"].append((n_row.terminal_x(source_n)[0], y5 + width_nl / 2))
+            if buffer:
+                above["metal"].append((n_row.terminal_x(source_n)[0], y5 + width_nl / 2))
+            else:
+                outer_grounds.append((n_row.terminal_x(source_n)[0], y5 + width_nl / 2))
             if buffer:
                 c.pins.append((local, out, s.local_v(x_output, y4 + width_pl / 2, y5 + width_nl / 2)))
                 # latch node line from the PMOS row to the buffer's input
@@ -378,12 +391,12 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     # place: equalize across the bitlines at the top, on the axis
     equalize = [Terminal("BLL"), Gate("EQ", size_of["equalize_length"], size_of["equalize_width"]), Terminal("BLR")]
     width_e = size_of["equalize_width"]
-    y_equalize = snap(max(y5 + width_nl + space, y5 + width_nl + overhang + ls + lh - width_e / 2))
+    y_equalize = snap(max(y5 + width_nl + space, y5 + width_nl + overhang(width_nl) + ls + lh - width_e / 2))
     eq_row = draw_row(d, equalize, -row_length(kit, equalize) / 2, y_equalize)
     upper_n.append(eq_row.diffusion)
     n_implant(d, Rect(min(r.x0 for r in upper_n), min(r.y0 for r in upper_n), max(r.x1 for r in upper_n),
                       max(r.y1 for r in upper_n)))
-    y_eq = snap(y_equalize + width_e + off_n)
+    y_eq = snap(y_equalize + width_e + off_n(width_e))
     c.pins.append((local, "EQ", gate_contact(d, eq_row.gate_rects("EQ")[0], y_eq)))
     y_mid = y_equalize + width_e / 2
     x_eq = eq_row.terminal_x("BLR")[0]
@@ -404,13 +417,31 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
 
     # ground: drops to the ring below and rises to the ring above, ends recorded for the ring step
     c.below, c.above = below, above
-    below["metal"] += [(x, y2 + width_w / 2) for x in write_grounds]
+    for x in write_grounds:
+        s.via(x, y2 + width_w / 2)
+    c.spines["ground"] = write_grounds[1]
+    # the outer inverters' grounds reach the ground lines on the local metal
+    for x, y in outer_grounds:
+        x_line_ground = write_grounds[1] if x > 0 else write_grounds[0]
+        s.local_h(x, x_line_ground, y)
+        s.via(x_line_ground, y)
     c.side = {"local": [(side * tp["tap_x"], y1 - tp["width"] / 2) for side in (-1, 1)]}
-    bbox = d.cell.dbbox()
-    c.half_width = max(-bbox.left, bbox.right)
-    c.bottom = bbox.bottom
-    c.top = bbox.top
+    c.body = drawn_extent(d)
+    c.top = c.body.y1
     return d, c
+
+
+def drawn_extent(d: Drawing) -> Rect:
+    """Extent of a drawing's diffusion, poly and metal, its implants and well left out."""
+    kit = d.kit
+    roles = ["diffusion", "tap", "poly", kit.wiring["local_metal"], kit.vertical_metal]
+    box = db.DBox()
+    for role in roles:
+        layer, datatype = kit.layer(role)
+        index = d.layout.find_layer(layer, datatype)
+        if index is not None:
+            box += d.cell.dbbox_per_layer(index)
+    return Rect(box.left, box.bottom, box.right, box.top)
 
 
 def via_upper_width(kit: Kit) -> float:
@@ -487,26 +518,18 @@ def track_step(kit: Kit) -> float:
 def edges(kit: Kit) -> dict:
     """Room between the cell's edges and its ring, and between the ring and the core."""
     rule = kit.rule
-    metal = kit.vertical_metal
-    (cut, above), = kit.wiring["route_stack"]
-    pad = max(2 * rule(f"{metal}_width") / 2, rule(f"{cut}_size") + 2 * rule(f"{cut}_enclosure_below"))
+    (cut, _), = kit.wiring["route_stack"]
     pad_long = rule(f"{cut}_size") + 2 * rule(f"{cut}_enclosure_below_end")
-    space = rule(f"{metal}_space")
-    # risers sit between the edge and the ring, the shields' ties on the ring
-    riser_x = snap_up(space / 2 + pad_long / 2, kit.grid)
+    # risers sit between the edge and the core, over the ring
+    riser_x = snap_up(rule(f"{kit.vertical_metal}_space") / 2 + pad_long / 2, kit.grid)
     outer = guard_ring.outer_margin(kit, False)
     if kit.thick_capacitor:
         outer = max(outer, rule("thick_oxide_diffusion_enclosure"))
-    ring_x = snap_up(max(outer, riser_x + pad_long / 2 + space + pad / 2 - guard_ring.width(kit) / 2), kit.grid)
-    if track_step(kit) > 0:
-        # the ties' steps in the tracks keep clear of the risers'
-        line = rule(f"{kit.horizontal_metal}_width")
-        tie_x = riser_x + 2 * (pad_long / 2 + rule(f"{kit.horizontal_metal}_space")) + 2 * line
-        ring_x = max(ring_x, snap_up(tie_x - guard_ring.width(kit) / 2, kit.grid))
+    # from the ring's inner edge to the core's drawn shapes
     clear = snap_up(max(rule("tap_to_diffusion"), rule("implant_enclosure") + rule("p_implant_to_n_diffusion"),
-                        rule("nwell_to_p_tap") + rule("nwell_enclosure"), rule("local_space")), kit.grid)
-    return {"riser_x": riser_x, "ring_x": ring_x, "ring_y": snap_up(guard_ring.outer_margin(kit, False), kit.grid),
-            "clear": clear}
+                        rule("local_space"), rule("poly_to_diffusion")), kit.grid)
+    return {"riser_x": riser_x, "ring_x": snap_up(outer, kit.grid),
+            "ring_y": snap_up(guard_ring.outer_margin(kit, False), kit.grid), "clear": clear}
 
 
 def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name: str = NAME) -> Drawing:
@@ -521,15 +544,19 @@ def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name
     e = edges(kit)
     ring = guard_ring.width(kit)
     core_d, c = core(kit)
-    width = snap_up(2 * (e["ring_x"] + ring + e["clear"] + c.half_width), 2 * grid)
-    core_height = c.top - c.bottom
-    room = height - 2 * (e["ring_y"] + ring + e["clear"])
-    if core_height > room + EPSILON:
-        raise KitError(f"kit {kit.name}: the core is {core_height:.3f} um tall, {room:.3f} um fit in {k} pair heights")
+    body, well = c.body, c.nwell
+    well_clear = rule("nwell_to_p_tap")
+    half = max(body.x1 + e["clear"], well.x1 + well_clear)
+    width = snap_up(2 * (e["ring_x"] + ring + half), 2 * grid)
+    room = height - 2 * (e["ring_y"] + ring)
+    needed = max(body.y1 + e["clear"], well.y1 + well_clear) - min(body.y0 - e["clear"], well.y0 - well_clear)
+    if needed > room + EPSILON:
+        raise KitError(f"kit {kit.name}: the core needs {needed:.3f} um, {room:.3f} um fit in {k} pair heights")
     d = Drawing(kit, name)
     local, metal, horizontal = kit.wiring["local_metal"], kit.vertical_metal, kit.horizontal_metal
     axis = width / 2
-    y_core = snap_up((height - core_height) / 2 - c.bottom, grid)
+    low = min(body.y0 - e["clear"], well.y0 - well_clear)
+    y_core = snap_up((height - needed) / 2 - low, grid)
 
     # place the core
     d.place(core_d, axis, y_core)
@@ -598,19 +625,16 @@ def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name
             del pad
             taps.append((index, x))
 
-    # shields tied to the ring on both sides
-    tie = e["ring_x"] + ring / 2
-    for index, (kind, row, y_line) in enumerate(lines):
-        if kind != "SHIELD":
-            continue
-        for x in (tie, width - tie):
-            below = route_via(d, x, y_line)
-            s.via(x, y_line)
-            # the island on the bitline metal grows along y to its minimum area
-            island = max(below.height, snap_up(rule(f"{metal}_min_area") / below.width, 2 * grid))
-            y0 = min(max(y_line - island / 2, rule(f"{metal}_space") / 2), height - rule(f"{metal}_space") / 2 - island)
-            d.rect(metal, Rect(x - below.width / 2, y0, x + below.width / 2, y0 + island))
-            taps.append((index, x))
+    # ground lines through the core from ring to ring, with every shield tied to them
+    for side in (-1, 1):
+        x = axis + side * c.spines["ground"]
+        s.metal_v(x, inner.y0 - ring / 2, inner.y1 + ring / 2)
+        for y in (inner.y0 - ring / 2, inner.y1 + ring / 2):
+            s.via(x, y)
+        for index, (kind, row, y_line) in enumerate(lines):
+            if kind == "SHIELD":
+                route_via(d, x, y_line)
+                taps.append((index, x))
 
     # the tracks, each stepped aside where a neighbour's cut pad needs the room
     (cut, _), = kit.wiring["route_stack"]

@@ -45,7 +45,8 @@ def geometry(kit: Kit) -> dict:
     tap = rule("contact_size") + 2 * rule("tap_contact_enclosure_end")
     tap_x = snap_up(outer + rule("tap_to_diffusion") + tap / 2, grid)
     size = rule("contact_size")
-    gate_y = -kit.sense_amp["transfer_width"] - gate_contact_offset(kit)
+    width = kit.sense_amp["transfer_width"]
+    gate_y = -width - gate_contact_offset(kit, width=width)
     return {"items": parts, "inner": inner, "outer": outer, "width": kit.sense_amp["transfer_width"],
             "tap": tap, "tap_x": tap_x, "gate_y": gate_y, "bar_pitch": metal_pitch(kit)}
 
