@@ -1,11 +1,11 @@
 # motif-ram build, one kit at a time: make cells KIT=sky130 or KIT=sg13g2
 KIT ?= sky130
 PYTHON ?= python3
-CELLS := storage_cell latch_pair transfer_pair guard_ring sense_amp column
+CELLS := storage_cell latch_pair transfer_pair guard_ring sense_amp data_io column
 BENCHES := read margin retention
 BUILD := build/$(KIT)
 
-.PHONY: cells gds spice install test signoff signoff-sky130 signoff-sg13g2 pending storage-cap sense-amp-caps sense-amp-extracted check-structure
+.PHONY: cells gds spice install test signoff signoff-sky130 signoff-sg13g2 pending storage-cap sense-amp-caps sense-amp-extracted check-structure strip-track
 
 cells: install gds spice
 
@@ -48,22 +48,31 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# latch-node and bitline-terminal capacitance of the sense amplifier, schematic against extracted
+# latch-node and bitline-terminal capacitance of the sense amplifier, schematic against extracted,
+# and the latch nodes' couplings to the nets that switch, at each corner
 sense-amp-caps: gds spice
 	signoff extract signoff/ram_$(KIT).toml sense_amp --out $(BUILD)/sense_amp_caps/log --to $(BUILD)/sense_amp_caps/net -j 1
-	$(PYTHON) benches/sense_amp_caps.py --kit $(KIT) --schematic $(BUILD)/spice/sense_amp.spice \
-	  --extracted $(BUILD)/sense_amp_caps/net/sense_amp.spice --work $(BUILD)/sense_amp_caps/sim
+	@for corner in tt ss_cold ff_hot; do \
+	  $(PYTHON) benches/sense_amp_caps.py --kit $(KIT) --corner $$corner --schematic $(BUILD)/spice/sense_amp.spice \
+	    --extracted $(BUILD)/sense_amp_caps/net/sense_amp.spice --work $(BUILD)/sense_amp_caps/sim/$$corner || exit 1; \
+	done
 
-# the column's read and margin benches at tt, once with the extracted sense amplifier in place of its schematic
+# the column's read bench and margin bench without mismatch at each corner, once with the extracted
+# sense amplifier in place of its schematic
 sense-amp-extracted: sense-amp-caps
-	signoff sim signoff/ram_$(KIT).toml read --schematic --corner tt
-	signoff sim signoff/ram_$(KIT).toml margin --schematic --corner tt --samples 0
-	$(PYTHON) benches/extracted_sense_amp.py --runs build/signoff/ram_$(KIT).sim.read/spec/read \
-	  --extracted $(BUILD)/sense_amp_caps/net/sense_amp.spice --work $(BUILD)/sense_amp_extracted/read \
-	  --figures signal_zero_mv signal_one_mv access_ns signal_idle_zero_read_mv signal_idle_one_read_mv dummy_zero_mv
-	$(PYTHON) benches/extracted_sense_amp.py --runs build/signoff/ram_$(KIT).sim.margin/spec/margin \
-	  --extracted $(BUILD)/sense_amp_caps/net/sense_amp.spice --work $(BUILD)/sense_amp_extracted/margin \
-	  --figures signal_zero_mv signal_one_mv offset_mv margin_mv dummy_mv
+	@for corner in tt ss_cold ff_hot; do \
+	  runs=$(BUILD)/sense_amp_extracted/$$corner; \
+	  signoff sim signoff/ram_$(KIT).toml read --schematic --corner $$corner -j 1 --out $$runs/read_runs || exit 1; \
+	  $(PYTHON) benches/extracted_sense_amp.py --kit $(KIT) --corner $$corner --runs $$runs/read_runs/spec/read \
+	    --extracted $(BUILD)/sense_amp_caps/net/sense_amp.spice --work $$runs/read \
+	    --figures signal_zero_mv signal_one_mv access_ns signal_idle_zero_read_mv signal_idle_one_read_mv \
+	    dummy_zero_mv || exit 1; \
+	  signoff sim signoff/ram_$(KIT).toml margin --schematic --corner $$corner --samples 0 -j 1 \
+	    --out $$runs/margin_runs || exit 1; \
+	  $(PYTHON) benches/extracted_sense_amp.py --kit $(KIT) --corner $$corner --runs $$runs/margin_runs/spec/margin \
+	    --extracted $(BUILD)/sense_amp_caps/net/sense_amp.spice --work $$runs/margin \
+	    --figures signal_zero_mv signal_one_mv offset_mv margin_mv dummy_mv || exit 1; \
+	done
 
 # storage capacitance and node leakage of the extracted storage_cell
 storage-cap: gds
@@ -73,3 +82,11 @@ storage-cap: gds
 # guard ring around the built sense amplifier
 check-structure:
 	$(PYTHON) -m motif_ram.structure --kit $(KIT) --gds $(BUILD)/gds/sense_amp.gds --amplifiers 1
+
+# capacitance per um of a bitline track in the sense strip, and the largest amplifier the bitline budget allows
+strip-track: spice
+	$(PYTHON) benches/strip_track.py cells --kit $(KIT) --out $(BUILD)/strip_track/cells
+	rm -rf $(BUILD)/strip_track/net
+	signoff extract $(BUILD)/strip_track/cells/strip_track.toml --out $(BUILD)/strip_track/log --to $(BUILD)/strip_track/net -j 1
+	$(PYTHON) benches/strip_track.py budget --kit $(KIT) --netlists $(BUILD)/strip_track/net \
+	  --column $(BUILD)/spice/column.spice --work $(BUILD)/strip_track/sim

@@ -36,6 +36,8 @@ SENSE_AMP = (
     "precharge_width", "precharge_length", "small_tail_width", "small_tail_length",
     "large_tail_width", "large_tail_length", "equalize_width", "equalize_length", "write_width", "write_length",
     "logic_nmos_width", "logic_pmos_width", "logic_length", "output_nmos_width", "output_pmos_width",
+    # area of one amplifier in um2 (design note Column, section Bitline budget)
+    "area_budget", "slots",
 )
 COLUMN = ("reference_voltage", "sense_delay_tt", "sense_delay_ss", "sense_delay_ff", "bitline_wire_capacitance",
           "required_signal")
