@@ -207,17 +207,17 @@ def local_via(d: Drawing, x: float, y: float, vertical: bool = True, below_verti
 
 
 def route_via(d: Drawing, x: float, y: float, vertical_below: bool = True) -> Rect:
-    """Cut from the bitline metal to the strip metal; returns the lower pad. Both pads sit on
+    """Cut from the bitline metal to the strip metal; returns the upper pad. Both pads sit on
     wires, a spine below and a track above, so neither is grown to the minimum area."""
     kit, rule = d.kit, d.kit.rule
     (cut_role, above), = kit.wiring["route_stack"]
     below = kit.vertical_metal
     size = rule(f"{cut_role}_size")
     cut = d.rect(cut_role, centered(x, y, size, size))
-    pad(d, above, cut, rule(f"{cut_role}_enclosure_above"), rule(f"{cut_role}_enclosure_above_end"),
-        0.0, rule(f"{above}_width"), False)
-    return pad(d, below, cut, rule(f"{cut_role}_enclosure_below"), rule(f"{cut_role}_enclosure_below_end"),
-               0.0, rule(f"{below}_width"), vertical_below)
+    pad(d, below, cut, rule(f"{cut_role}_enclosure_below"), rule(f"{cut_role}_enclosure_below_end"),
+        0.0, rule(f"{below}_width"), vertical_below)
+    return pad(d, above, cut, rule(f"{cut_role}_enclosure_above"), rule(f"{cut_role}_enclosure_above_end"),
+               0.0, rule(f"{above}_width"), False)
 
 
 def via_pad_width(kit: Kit) -> float:

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +13,8 @@ import klayout.db as db
 from . import kits
 
 AMPLIFIER = "sense_amp"
+# amplifier cells: sense_amp alone, and sense_amp_slot<N> for the amplifier of slot N of a sense strip
+AMPLIFIER_CELL = re.compile(r"sense_amp(_slot(0|[1-9][0-9]*))?")
 
 
 class StructureError(Exception):
@@ -55,23 +58,32 @@ def read_layout(path) -> db.Layout:
     return layout
 
 
-def placements(layout: db.Layout, name: str) -> list[Placement]:
-    """Every placement of the cell called name under every top cell, array members one by one,
-    in order of top cell and origin."""
-    cell = layout.cell(name)
-    if cell is None:
-        return []
+def is_amplifier(name: str) -> bool:
+    return AMPLIFIER_CELL.fullmatch(name) is not None
+
+
+def placements(layout: db.Layout, names: list[str]) -> list[Placement]:
+    """Every placement of the cells called by one of names under every top cell, array members one by
+    one, in order of top cell and origin."""
     found = []
-    for top in layout.top_cells():
-        if top.cell_index() == cell.cell_index():
-            found.append(Placement(cell, top.name, db.ICplxTrans(), layout.dbu))
+    for name in names:
+        cell = layout.cell(name)
+        if cell is None:
             continue
-        walk = db.RecursiveInstanceIterator(layout, top)
-        walk.targets = [cell.cell_index()]
-        while not walk.at_end():
-            found.append(Placement(cell, top.name, walk.trans() * walk.inst_trans(), layout.dbu))
-            walk.next()
+        for top in layout.top_cells():
+            if top.cell_index() == cell.cell_index():
+                found.append(Placement(cell, top.name, db.ICplxTrans(), layout.dbu))
+                continue
+            walk = db.RecursiveInstanceIterator(layout, top)
+            walk.targets = [cell.cell_index()]
+            while not walk.at_end():
+                found.append(Placement(cell, top.name, walk.trans() * walk.inst_trans(), layout.dbu))
+                walk.next()
     return sorted(found, key=lambda placement: (placement.top, placement.origin))
+
+
+def amplifier_cells(layout: db.Layout) -> list[str]:
+    return [cell.name for cell in layout.each_cell() if is_amplifier(cell.name)]
 
 
 def subtree(layout: db.Layout, placement: Placement, layer: tuple[int, int]) -> db.Region:
@@ -147,13 +159,13 @@ def survey(kit, path, amplifiers: int) -> tuple[list[str], list[str]]:
         layout = read_layout(path)
     except StructureError as error:
         return [], [str(error)]
-    found = placements(layout, AMPLIFIER)
+    found = placements(layout, amplifier_cells(layout))
     several = len(layout.top_cells()) > 1
     passes, failures = [], []
     if len(found) != amplifiers:
         failures.append(f"found {len(found)} {AMPLIFIER}, expected {amplifiers}")
     for placement in found:
-        name = f"{AMPLIFIER} at {point(*placement.origin)}" + (f" in {placement.top}" if several else "")
+        name = f"{placement.cell.name} at {point(*placement.origin)}" + (f" in {placement.top}" if several else "")
         problem = guard_ring(kit, layout, placement)
         if problem:
             failures.append(f"{name}: {problem}")

@@ -114,96 +114,173 @@ def test_well_ring_sits_in_its_nwell(kit):
 
 # primitives
 
+def mirror_difference(layout, cell, kit, roles, window=None, crossing=None) -> db.Region:
+    """Shapes on roles that are not matched by their mirror image about x = 0, inside window and
+    outside the band crossing (y0, y1) of the latch's cross-coupling."""
+    difference = db.Region()
+    for role in roles:
+        shapes = region(layout, cell, kit, role).merged()
+        if window is not None:
+            shapes &= db.Region(window)
+        difference += shapes ^ shapes.transformed(db.Trans(db.Trans.M90, 0, 0))
+    if crossing is not None:
+        band = db.Box(-10 ** 7, units(crossing[0]), 10 ** 7, units(crossing[1]))
+        difference -= db.Region(band)
+    return difference
+
+
+def latch_crossing(kit) -> tuple[float, float]:
+    from motif_ram.devices import upright_height
+    low, high = latch_pair.geometry(kit)["gate_y"]
+    return low - upright_height(kit) / 2, high + upright_height(kit) / 2
+
+
+WIRING = ("diffusion", "poly", "contact", "local")
+
+
 @pytest.mark.parametrize("module", [latch_pair, transfer_pair], ids=lambda m: m.NAME)
-def test_primitive_labels_each_port_once_on_the_vertical_metal(kit, module):
-    d = module.part(kit).drawing
-    metal = kit.vertical_metal
-    labels = texts(d.layout, d.cell, kit.layer(f"{metal}_label"))
-    assert Counter(t.string for t in labels) == Counter(module.PORTS)
-    shapes = region(d.layout, d.cell, kit, metal)
+def test_primitive_labels_each_port_on_the_local_metal(kit, module):
+    d = module.draw(kit)
+    local = kit.wiring["local_metal"]
+    labels = texts(d.layout, d.cell, kit.layer(f"{local}_label"))
+    # the substrate taps at both ends each carry VSS
+    assert Counter(t.string for t in labels) == Counter(module.PORTS) + Counter({"VSS": 1})
+    shapes = region(d.layout, d.cell, kit, local)
     for text in labels:
         assert on(shapes, text), text.string
 
 
-def test_transfer_halves_are_equal(kit):
-    d = transfer_pair.part(kit).drawing
+@pytest.mark.parametrize("module", [latch_pair, transfer_pair], ids=lambda m: m.NAME)
+def test_primitive_is_mirror_symmetric(kit, module):
+    d = module.draw(kit)
+    roles = WIRING + (kit.wiring["tap_layers"][0],)
+    crossing = latch_crossing(kit) if module is latch_pair else None
+    assert not region(d.layout, d.cell, kit, "poly").is_empty()
+    assert mirror_difference(d.layout, d.cell, kit, roles, crossing=crossing).is_empty()
+
+
+def test_latch_cross_coupling_is_the_only_break_of_symmetry(kit):
+    # each node crosses the axis to the other device's gate, the left node one contact row above
+    # the right; the two crossings are mirror images but for their height
+    d = latch_pair.draw(kit)
+    difference = mirror_difference(d.layout, d.cell, kit, WIRING)
+    low, high = latch_crossing(kit)
+    assert not difference.is_empty()
+    assert difference.bbox().bottom >= units(low) and difference.bbox().top <= units(high)
+
+
+def test_transfer_devices_have_their_size(kit):
+    d = transfer_pair.draw(kit)
     gates = region(d.layout, d.cell, kit, "diffusion") & region(d.layout, d.cell, kit, "poly")
     boxes = [p.bbox() for p in gates.each()]
-    assert len(boxes) == 4
-    assert {b.height() for b in boxes} == {units(kit.sense_amp["transfer_width"] / 2)}
+    assert len(boxes) == 2
+    assert {b.height() for b in boxes} == {units(kit.sense_amp["transfer_width"])}
     assert {b.width() for b in boxes} == {units(kit.sense_amp["transfer_length"])}
 
 
-def test_transfer_tracks_are_matched(kit):
-    d = transfer_pair.part(kit).drawing
-    diffusion = region(d.layout, d.cell, kit, "diffusion")
-    tracks = region(d.layout, d.cell, kit, kit.horizontal_metal, deep=False).merged()
-    # the bottom channel lies below the devices, its tracks in the module's order from the bottom up
-    below = sorted((p.bbox() for p in tracks.each() if p.bbox().top < diffusion.bbox().bottom),
-                   key=lambda box: box.bottom)
-    assert len(below) == len(transfer_pair.ORDER)
-    spans = {net: (box.left, box.right) for net, box in zip(transfer_pair.ORDER, below)}
-    signals = {spans[net] for net in ("BLL", "LEFT", "RIGHT", "BLR")}
-    assert len(signals) == 1
-    (left, right), = signals
-    # the supply track joins the taps at both ends, outside the devices
-    assert spans["VSS"][0] <= left and spans["VSS"][1] >= right
-
-
-def test_latch_is_mirror_symmetric(kit):
-    d = latch_pair.part(kit).drawing
-    layout, cell = d.layout, d.cell
-    shapes = (region(layout, cell, kit, "diffusion") + region(layout, cell, kit, "poly")).merged()
-    frame = boundary(layout, cell, kit)
-    mirrored = shapes.transformed(db.Trans(db.Trans.M90, frame.left + frame.right, 0))
-    assert not shapes.is_empty()
-    assert (shapes ^ mirrored).is_empty()
+def test_latch_nodes_line_up_with_the_transfer_pair(kit):
+    assert latch_pair.geometry(kit)["node_x"] == pytest.approx(transfer_pair.node_x(kit))
 
 
 # sense amplifier
+
+def core_window(kit) -> db.Box:
+    """The core around the latch nodes, inside the lines that carry the transfer gate and PRE_B."""
+    d, c = sense_amp.core(kit)
+    half = c.spines["line"] - 0.3
+    return db.Box(-units(half), units(c.body.y0), units(half), units(c.body.y1))
+
+
+def test_core_is_mirror_symmetric_about_its_axis(kit):
+    d, c = sense_amp.core(kit)
+    roles = WIRING + (kit.vertical_metal, kit.cuts()[0][0])
+    difference = mirror_difference(d.layout, d.cell, kit, roles, core_window(kit), c.crossing)
+    assert difference.is_empty(), difference.bbox()
+
+
+def test_a_mirror_break_is_found(kit):
+    d, c = sense_amp.core(kit)
+    d.rect(kit.wiring["local_metal"], sense_amp.Rect(0.2, 3.0, 0.4, 3.2))
+    assert not mirror_difference(d.layout, d.cell, kit, WIRING, core_window(kit)).is_empty()
+
 
 def test_amplifier_labels_every_port(kit, amplifier):
     d, _ = amplifier
     names = Counter(t.string for t in texts(d.layout, d.cell, None))
     assert set(sense_amp.PORTS) <= set(names)
-    assert all(names[port] == 1 for port in sense_amp.PORTS), names
+    single = set(sense_amp.PORTS) - set(sense_amp.JOINED) - {"VSS"}
+    assert all(names[port] == 1 for port in single), names
+    assert all(names[port] >= 2 for port in ("EQ", "WE")), names
 
 
-def test_bitline_terminals_continue_the_storage_cell_bitline(kit, amplifier):
-    d, _ = amplifier
-    layout, cell = d.layout, d.cell
-    metal = kit.wiring["bitline_metal"]
-    edge = boundary(layout, cell, kit)
-    bitline = next(rect for _, name, rect in storage_cell.draw(kit).pins if name == "BL")
-    shift = sense_amp.BITLINE_ROW * storage_cell.geometry(kit)["top"]
-    low, high = units(shift + bitline.y0), units(shift + bitline.y1)
-    pins = region(layout, cell, kit, f"{metal}_pin", deep=False)
-    drawn = region(layout, cell, kit, metal)
-    labels = {t.string: t for t in texts(layout, cell, kit.layer(f"{metal}_label"))}
-    for name, side in (("BLL", "left"), ("BLR", "right")):
-        text = labels[name]
-        assert on(drawn, text), name
-        box = next(p.bbox() for p in pins.each() if on(db.Region(p), text))
-        assert (box.bottom, box.top) == (low, high), name
-        assert (box.left == edge.left) if side == "left" else (box.right == edge.right), name
-        assert (db.Region(box) - drawn).is_empty(), name
-
-
-def test_amplifier_height_is_whole_storage_cell_pitches(kit, amplifier):
+def test_amplifier_is_whole_pair_heights(kit, amplifier):
     d, _ = amplifier
     edge = boundary(d.layout, d.cell, kit)
     pitch = units(storage_cell.geometry(kit)["top"])
-    assert edge.bottom == 0
-    assert edge.height() % pitch == 0 and edge.height() > 0
+    assert (edge.left, edge.bottom) == (0, 0)
+    assert edge.height() == sense_amp.slots(kit) * pitch
 
 
-def test_primitives_are_placed_not_flattened(kit, amplifier):
+@pytest.mark.parametrize("slot", [0, 3])
+def test_slot_bitlines_are_on_their_row_tracks(kit, slot):
+    d = sense_amp.draw(kit, slot=slot)
+    metal = kit.horizontal_metal
+    lines = {(kind, row): y for kind, row, y in sense_amp.track_lines(kit)}
+    labels = {t.string: t.trans.disp.y for t in texts(d.layout, d.cell, kit.layer(f"{metal}_label"))}
+    assert labels["BLL"] == units(lines[("LEFT", slot)])
+    assert labels["BLR"] == units(lines[("RIGHT", slot)])
+    others = [row for row in range(sense_amp.slots(kit)) if row != slot]
+    assert all(labels[f"BLL_{row}"] == units(lines[("LEFT", row)]) for row in others)
+    assert all(labels[f"BLR_{row}"] == units(lines[("RIGHT", row)]) for row in others)
+
+
+@pytest.mark.parametrize("slot", [-1, 99])
+def test_slot_outside_the_strip_is_refused(kit, slot):
+    with pytest.raises(kits.KitError, match="outside the strip"):
+        sense_amp.draw(kit, slot=slot)
+
+
+def test_tracks_alternate_shield_and_bitlines(kit):
+    lines = sense_amp.track_lines(kit)
+    k = sense_amp.slots(kit)
+    assert len(lines) == 3 * k + 1
+    assert [kind for kind, _, _ in lines[:4]] == ["SHIELD", "LEFT", "RIGHT", "SHIELD"]
+    assert lines[-1][0] == "SHIELD"
+
+
+def test_edges_run_layers_onto_the_edge_or_keep_half_their_spacing(kit, amplifier):
     d, _ = amplifier
     layout, cell = d.layout, d.cell
-    children = Counter(layout.cell(i.cell_index).name for i in cell.each_inst())
+    edge = boundary(layout, cell, kit)
+    spacing = {"diffusion": "diffusion_space", "tap": "diffusion_space", "poly": "poly_space",
+               kit.wiring["local_metal"]: "local_space", kit.vertical_metal: f"{kit.vertical_metal}_space",
+               kit.horizontal_metal: f"{kit.horizontal_metal}_space", "p_implant": "implant_space"}
+    for role, rule in spacing.items():
+        shapes = region(layout, cell, kit, role).merged()
+        half = units(kit.rule(rule) / 2)
+        band = db.Region(edge) - db.Region(edge.enlarged(-half, -half))
+        for polygon in (shapes & band).each():
+            box = polygon.bbox()
+            touches = box.left == edge.left or box.right == edge.right or box.bottom == edge.bottom \
+                or box.top == edge.top
+            assert touches, (role, box)
+
+
+def test_diffusion_keeps_clear_of_a_thick_oxide_neighbour(kit, amplifier):
+    if not kit.thick_capacitor:
+        pytest.skip("only the thick-oxide storage pair runs its marker onto its edges")
+    d, _ = amplifier
+    edge = boundary(d.layout, d.cell, kit)
+    diffusion = region(d.layout, d.cell, kit, "diffusion") + region(d.layout, d.cell, kit, "tap")
+    clear = units(kit.rule("thick_oxide_diffusion_enclosure"))
+    assert diffusion.bbox().left >= edge.left + clear
+    assert diffusion.bbox().right <= edge.right - clear
+
+
+def test_primitives_are_placed_not_flattened(kit):
+    d, _ = sense_amp.core(kit)
+    children = Counter(d.layout.cell(i.cell_index).name for i in d.cell.each_inst())
     assert children[latch_pair.NAME] == 1 and children[transfer_pair.NAME] == 1
-    for role in ("diffusion", "poly"):
-        assert region(layout, cell, kit, role, deep=False).is_empty(), role
 
 
 def test_amplifier_passes_the_guard_ring_check(kit, amplifier):

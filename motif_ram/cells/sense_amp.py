@@ -35,6 +35,8 @@ class Core:
     spines: dict = field(default_factory=dict)
     bottom: float = 0.0
     body: Rect | None = None
+    # the band of the latch's cross-coupling, where one node's wire runs over the other's
+    crossing: tuple[float, float] = (0.0, 0.0)
     below: dict = field(default_factory=dict)
     side: dict = field(default_factory=dict)
     above: dict = field(default_factory=dict)
@@ -250,6 +252,7 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
         d.rect("poly", Rect(side * x2 - length_p / 2, y2 + y_low, side * x2 + length_p / 2, y3))
     s.local_v(-x1, y2 + y_low, y3 + size, mirror=True)
     c.rows["pmos"] = rows
+    c.crossing = (y2 + y_low - up_h / 2, y2 + y_high + up_h / 2)
 
     # place: precharge of the tail, upright on the axis over the PMOS row; its gate is the PRE_B bar
     terminal = terminal_lengths(kit, pmos)[0]
@@ -382,7 +385,8 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     # PRE_B from the other one down to the bar's contact
     gate_y = y1 + tp["gate_y"]
     x_gate_bar = transfer_pair_gate_x(kit)
-    s.local_h(-x_gate_bar, -x_line, gate_y)
+    # the bar runs out to the line on both sides, so that it stays symmetric
+    s.local_h(-x_gate_bar, -x_line, gate_y, mirror=True)
     s.via(-x_line, gate_y)
     s.metal_v(-x_line, gate_y, y_in)
     s.via(x_line, y_bar)
@@ -587,6 +591,7 @@ def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name
 
     # add the strip tracks: shields, and the slot's bitlines reached from the spines
     (cut_role, _), = kit.wiring["route_stack"]
+    pad_half = rule(f"{cut_role}_size") / 2 + rule(f"{cut_role}_enclosure_above")
     lines = track_lines(kit)
     line_width = rule(f"{horizontal}_width")
     taps = []    # (line index, x) of each cut onto a track
@@ -598,8 +603,7 @@ def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name
         y_line = lines[index][2]
         low, high = y_core + c.spines["bitline_span"][0], y_core + c.spines["bitline_span"][1]
         s.metal_v(x, min(low, y_line), max(high, y_line))
-        route_via(d, x, y_line)
-        taps.append((index, x))
+        taps.append((index, x, route_via(d, x, y_line)))
 
     # risers from the storage pairs' bitlines at the edges that face an array
     bitline = [rect for role, port, rect in storage_cell.draw(kit).pins if port == "BL"][0]
@@ -613,6 +617,7 @@ def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name
             y_line = lines[index][2]
             y0, y1 = row * pair["top"] + bitline.y0, row * pair["top"] + bitline.y1
             pad = route_via(d, x, y_line)
+            taps.append((index, x, pad))
             edge = 0.0 if side < 0 else width
             d.rect(metal, Rect(min(edge, x), y0, max(edge, x), y1))
             low, high = min(y0, y_line), max(y1, y_line)
@@ -622,8 +627,6 @@ def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name
                 grow = snap_up(short / 2, grid)
                 low, high = low - grow, high + grow
             d.rect(metal, Rect(x - riser_half, low, x + riser_half, high))
-            del pad
-            taps.append((index, x))
 
     # ground lines through the core from ring to ring, with every shield tied to them
     for side in (-1, 1):
@@ -633,26 +636,38 @@ def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name
             s.via(x, y)
         for index, (kind, row, y_line) in enumerate(lines):
             if kind == "SHIELD":
-                route_via(d, x, y_line)
-                taps.append((index, x))
+                # the edge shields' cuts move inwards, so that their pads keep half a spacing from the edge
+                edge = index in (0, len(lines) - 1)
+                margin = max(rule(f"{horizontal}_space") / 2 + pad_half,
+                             rule(f"{metal}_space") / 2 + rule(f"{cut_role}_size") / 2
+                             + rule(f"{cut_role}_enclosure_below"))
+                y_cut = min(max(y_line, margin), height - margin) if edge else y_line
+                taps.append((index, x, route_via(d, x, snap_up(y_cut, grid), vertical_below=not edge)))
 
     # the tracks, each stepped aside where a neighbour's cut pad needs the room
-    (cut, _), = kit.wiring["route_stack"]
-    pad_half = rule(f"{cut}_size") / 2 + rule(f"{cut}_enclosure_above")
-    pad_long = rule(f"{cut}_size") / 2 + rule(f"{cut}_enclosure_above_end")
+    pad_long = rule(f"{cut_role}_size") / 2 + rule(f"{cut_role}_enclosure_above_end")
     space = rule(f"{horizontal}_space")
-    step = track_step(kit)
     for index, (kind, row, y_line) in enumerate(lines):
-        moves = sorted((x - pad_long - space, x + pad_long + space, step if index > other else -step)
-                       for other, x in taps if abs(other - index) == 1 and step > 0)
+        moves = []
+        for other, x, pad in taps:
+            if other == index - 1:
+                shift = pad.y1 + space - (y_line - line_width / 2)
+            elif other == index + 1:
+                shift = -(y_line + line_width / 2 - (pad.y0 - space))
+            else:
+                continue
+            if abs(shift) > EPSILON and (shift > 0) == (other < index):
+                shift = snap_up(abs(shift), grid) * (1 if shift > 0 else -1)
+                moves.append((x - pad_long - space, x + pad_long + space, shift))
         for x0, x1, shift in track_pieces(moves, width):
             d.rect(horizontal, Rect(x0, y_line + shift - line_width / 2, x1, y_line + shift + line_width / 2))
         for x0, x1, shift in moves:
-            # a block over each step, so that the line keeps its width across it
-            for x in (x0, x1):
-                if 0.0 < x < width:
-                    d.rect(horizontal, Rect(x - line_width / 2, y_line - line_width / 2 + min(0.0, shift),
-                                            x + line_width / 2, y_line + line_width / 2 + max(0.0, shift)))
+            # a block beside each step, outside the stepped part, so that the line keeps its width
+            low, high = y_line - line_width / 2 + min(0.0, shift), y_line + line_width / 2 + max(0.0, shift)
+            if x0 > 0.0:
+                d.rect(horizontal, Rect(max(0.0, x0 - line_width), low, x0, high))
+            if x1 < width:
+                d.rect(horizontal, Rect(x1, low, min(width, x1 + line_width), high))
         if kind != "SHIELD":
             pin(d, horizontal, track_name(kind, row, slot),
                 Rect(0.0, y_line - line_width / 2, width, y_line + line_width / 2))
