@@ -79,9 +79,12 @@ storage-cap: gds
 	signoff extract signoff/ram_$(KIT).toml storage_cell --out $(BUILD)/storage_cap/log --to $(BUILD)/storage_cap/net -j 1
 	$(PYTHON) benches/storage_cap.py --kit $(KIT) --netlist $(BUILD)/storage_cap/net/storage_cell.spice --work $(BUILD)/storage_cap/sim
 
-# guard ring around the built sense amplifier
+# guard ring around the built sense amplifier, and around each amplifier of the sense strip
 check-structure:
 	$(PYTHON) -m motif_ram.structure --kit $(KIT) --gds $(BUILD)/gds/sense_amp.gds --amplifiers 1
+	slots=$$($(PYTHON) -c 'import sys; from motif_ram import kits; from motif_ram.cells import sense_amp; \
+	  print(sense_amp.slots(kits.load(sys.argv[1])))' $(KIT)) && \
+	  $(PYTHON) -m motif_ram.structure --kit $(KIT) --gds $(BUILD)/gds/sense_strip.gds --amplifiers $$slots
 
 # capacitance per um of a bitline track in the sense strip, and the largest amplifier the bitline budget allows
 strip-track: spice

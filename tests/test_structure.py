@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from motif_ram import kits
-from motif_ram.structure import check, main, ring_width
+from motif_ram.structure import check, is_amplifier, main, ring_width
 
 # inside of the toy ring, in um
 INSIDE = (-1.0, -1.0, 2.0, 2.5)
@@ -256,6 +256,57 @@ def test_renamed_amplifier_fails_the_count(kit, tmp_path):
     place(layout, top, layout.cell("sense_amp"), 0, 0)
     place(layout, top, copy, 10, 0)
     only(check(kit, write(layout, tmp_path), 2), "found 1 sense_amp, expected 2")
+
+
+# strips of amplifiers
+
+def strip(kit, tmp_path, missing=None):
+    """Amplifier cells sense_amp_slot0 to 2 side by side, 10 um apart; missing leaves one ring out."""
+    layout = new_layout()
+    top = layout.create_cell("sense_strip")
+    for slot in range(3):
+        cell = amplifier(layout, kit, name=f"sense_amp_slot{slot}", with_ring=slot != missing)
+        place(layout, top, cell, 10 * slot, 0)
+    return write(layout, tmp_path)
+
+
+def test_strip_of_amplifiers_is_counted(kit, tmp_path, capsys):
+    path = strip(kit, tmp_path)
+    assert check(kit, path, 3) == []
+    assert main(["--kit", kit.name, "--gds", str(path), "--amplifiers", "3"]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "sense_amp_slot0 at (0, 0): closed guard ring", "sense_amp_slot1 at (10, 0): closed guard ring",
+        "sense_amp_slot2 at (20, 0): closed guard ring", "structure: 3 sense_amp, each in a closed guard ring"]
+
+
+def test_strip_with_one_ring_missing_fails(kit, tmp_path):
+    assert check(kit, strip(kit, tmp_path, missing=1), 3) == ["sense_amp_slot1 at (10, 0): no closed guard ring"]
+
+
+@pytest.mark.parametrize("count", [2, 4])
+def test_strip_with_a_wrong_count_fails(kit, tmp_path, count):
+    only(check(kit, strip(kit, tmp_path), count), f"found 3 sense_amp, expected {count}")
+
+
+def test_amplifier_and_strip_cells_count_together(kit, tmp_path):
+    layout = new_layout()
+    top = layout.create_cell("column")
+    place(layout, top, amplifier(layout, kit), 0, 0)
+    place(layout, top, amplifier(layout, kit, name="sense_amp_slot7"), 10, 0)
+    path = write(layout, tmp_path)
+    assert check(kit, path, 2) == []
+    only(check(kit, path, 1), "found 2 sense_amp, expected 1")
+
+
+@pytest.mark.parametrize("name", ["sense_amp", "sense_amp_slot0", "sense_amp_slot13"])
+def test_amplifier_names(name):
+    assert is_amplifier(name)
+
+
+@pytest.mark.parametrize("name", ["sense_amp_slot", "sense_amp_slot01", "sense_amp_slotA", "sense_amp_slot1_ring",
+                                  "sense_amp_core", "sense_amp_ring", "sense_amp$1", "my_sense_amp", ""])
+def test_other_names_are_no_amplifiers(name):
+    assert not is_amplifier(name)
 
 
 # inputs

@@ -273,7 +273,9 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     x_bitline = tp["outer"] - rule("diffusion_contact_enclosure_end") - size / 2
     precharge = rows[0].gate_rects("PRE_B")[0]
     x_outer_vdd = rows[0].terminal_x("VDD")[0]
-    x_line = snap(max(x_bitline + via_pad + metal_space,
+    (route_cut, _), = kit.wiring["route_stack"]
+    route_pad = max(2 * s.metal_half, rule(f"{route_cut}_size") + 2 * rule(f"{route_cut}_enclosure_below"))
+    x_line = snap(max(x_bitline + (max(via_pad, route_pad) + via_pad) / 2 + metal_space,
                       -x_outer_vdd + lh + ls + up_w / 2,
                       tp["outer"] + rule("diffusion_space") / 2))
     c.spines["bitline"] = x_bitline
@@ -407,6 +409,7 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     s.local_h(x_eq, x_bitline, y_mid, mirror=True)
     s.via(x_bitline, y_mid, mirror=True)
     s.via(x_bitline, y1 - tp["width"] / 2, mirror=True)
+    c.spines["cuts"] = (y1 - tp["width"] / 2, y_mid)
     c.top = y_eq + up_h / 2
 
     # bitline spines over the whole height, from which the strip tracks are reached
@@ -567,7 +570,7 @@ def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name
 
     # ring, with its implant run onto the cell's edges so that neighbours' implants merge
     inner = Rect(e["ring_x"] + ring, e["ring_y"] + ring, width - e["ring_x"] - ring, height - e["ring_y"] - ring)
-    d.place(guard_ring.draw(kit, inner, name=f"{name}_ring"), 0.0, 0.0)
+    d.place(guard_ring.draw(kit, inner, name=f"{NAME}_ring"), 0.0, 0.0)
     enclosure = rule("implant_enclosure")
     for rect in (Rect(0.0, 0.0, width, inner.y0 + enclosure), Rect(0.0, inner.y1 - enclosure, width, height),
                  Rect(0.0, 0.0, inner.x0 + enclosure, height), Rect(inner.x1 - enclosure, 0.0, width, height)):
@@ -604,6 +607,16 @@ def draw(kit: Kit, slot: int = 0, risers: tuple[bool, bool] = (True, True), name
         low, high = y_core + c.spines["bitline_span"][0], y_core + c.spines["bitline_span"][1]
         s.metal_v(x, min(low, y_line), max(high, y_line))
         taps.append((index, x, route_via(d, x, y_line)))
+        # a cut pad of the spine's own that comes closer than a spacing is joined to the tap's
+        (cut, _, _), = kit.cuts()
+        spine_half = rule(f"{cut}_size") / 2 + rule(f"{cut}_enclosure_above_end")
+        tap_half = rule(f"{cut_role}_size") / 2 + rule(f"{cut_role}_enclosure_below_end")
+        for y_cut in c.spines["cuts"]:
+            y_cut += y_core
+            gap = abs(y_cut - y_line) - spine_half - tap_half
+            if 0.0 < gap < rule(f"{metal}_space") - EPSILON:
+                d.rect(metal, Rect(x - via_upper_width(kit) / 2, min(y_cut, y_line), x + via_upper_width(kit) / 2,
+                                   max(y_cut, y_line)))
 
     # risers from the storage pairs' bitlines at the edges that face an array
     bitline = [rect for role, port, rect in storage_cell.draw(kit).pins if port == "BL"][0]

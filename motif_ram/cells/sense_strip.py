@@ -45,12 +45,12 @@ def ports(kit: Kit, name: str) -> list[str]:
 
 # placing cells that share subcells
 
-def place_shared(d: Drawing, child: Drawing, x: float, y: float, mirror_y: bool = False) -> db.DTrans:
+def place_shared(d: Drawing, child: Drawing, x: float, y: float) -> db.DTrans:
     """Place child in d, taking each subcell that d already holds by name instead of a renamed copy.
     Drawing.place copies the whole tree, which would give amplifiers of different slots their own
     copies of the core; a subcell of the same name must be the same cell, which we check."""
     index = copy_cell(d.layout, child.layout, child.cell)
-    trans = db.DTrans(0, mirror_y, x, y)
+    trans = db.DTrans(x, y)
     d.cell.insert(db.DCellInstArray(index, trans))
     return trans
 
