@@ -64,7 +64,7 @@ def pair(kit: kits.Kit, length: float) -> dict[str, float]:
 def array_wire(kit: kits.Kit, length: float) -> float:
     """The kit table's array wire in fF, scaled with the pair's width from the table's length to length."""
     table = pair(kit, kit.storage_cell["capacitor_length"])["width"]
-    return kit.column["bitline_wire_capacitance"] * pair(kit, length)["width"] / table
+    return kit.column["array_wire_capacitance"] * pair(kit, length)["width"] / table
 
 
 # schematic column at each length
@@ -180,7 +180,7 @@ def budget(kit_name: str, netlists: Path, work: Path, areas=AREAS, target: float
         raise BenchError(f"target ratio {target:g} lies above the specification's {limit:g}")
     extra = sum(strip_track.wiring(kit, strip, terminal).values())
     height = pair(kit, kit.storage_cell["capacitor_length"])["height"]
-    figures = [("strip_ff_per_um", strip), ("terminal_ff_per_um", terminal), ("riser_and_terminal_ff", extra),
+    figures = [("strip_ff_per_um", strip), ("terminal_ff_per_um", terminal), ("riser_and_spine_ff", extra),
                ("pair_height_um", height), ("limit", limit), ("target", target)]
 
     # sampled lengths

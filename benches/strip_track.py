@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import re
 import sys
 import tomllib
@@ -12,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from motif_ram import kits, simulation  # noqa: E402
-from motif_ram.cells import storage_cell  # noqa: E402
+from motif_ram.cells import sense_amp, storage_cell  # noqa: E402
 from motif_ram.draw import Drawing, Rect, pin  # noqa: E402
 from motif_ram.simulation import BenchError, capacitance, print_figures, small_signal, subcircuit  # noqa: E402
 
@@ -31,9 +32,6 @@ ARRANGEMENTS = {
 MEASURED = {"shielded": ("T",), "strip": ("L", "R"), "terminal": ("T",)}
 PARTS = ("plane", "shield", "neighbour", "substrate")
 
-# pair heights of one amplifier, and the area the plan expected
-AMPLIFIER_ROWS = {"sky130": 8, "sg13g2": 6}
-PLAN_AREA = {"sky130": 85.0, "sg13g2": 160.0}
 # bitline precharge level and stored 1 of the read bench at each corner, in V
 # (design note Column, section Results)
 LEVELS = {
@@ -41,6 +39,8 @@ LEVELS = {
     "sg13g2": {"tt": (0.636, 0.606), "ss_cold": (0.542, 0.500), "ff_hot": (0.724, 0.700)},
 }
 CONTROLS = ("PRE", "EQ", "SENSE_SMALL", "SENSE_LARGE", "WE", "DIN", "VR")
+# the amplifier's outputs to data_io, each left on a node of its own
+OUTPUTS = ("RESET", "SET")
 WORD_LINE = re.compile(r"(WLL|WLR)\[\d+\]|DWL|DWR", re.IGNORECASE)
 NUMBER = re.compile(r"^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnumk]?)F?$", re.IGNORECASE)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -284,17 +284,19 @@ def column_deck(kit: kits.Kit, corner: dict, column: str, level: float, stored_o
     deck.add(f"Vplate plate 0 {supplies[kit.storage_cell['plate_supply']]:g}")
     for name in CONTROLS:
         deck.add(f"V{name.lower()} {name.lower()} 0 0")
+    # DIN_B at VDD, where data_io holds it with DIN at 0
+    deck.add(f"Vdin_b din_b 0 {supplies['vdd']:g}")
     deck.add(f"Vlevel level 0 {level:g}")
     nodes = {"VDD": "vdd", "VSS": "0", "VWLL": "vwll", "PLATE": "plate", "BLR": "level",
-             **{name: name.lower() for name in CONTROLS}}
+             "DIN_B": "din_b", **{name: name.lower() for name in CONTROLS}}
 
     # whole left bitline, and the amplifier's terminal alone
     deck.add(f"Vcolumn_bitline column_bitline 0 DC {level:g} AC 1")
     deck.add(instance_line(column, "column", "column", {**nodes, "BLL": "column_bitline", "DOUT": "column_dout"}))
     deck.report("column_ff", capacitance("vcolumn_bitline"), small_signal())
     deck.add(f"Vamplifier_bitline amplifier_bitline 0 DC {level:g} AC 1")
-    deck.add(instance_line(column, "sense_amp", "amplifier",
-                           {**nodes, "BLL": "amplifier_bitline", "DOUT": "amplifier_dout"}))
+    outputs = {name: f"amplifier_{name.lower()}" for name in OUTPUTS}
+    deck.add(instance_line(column, "sense_amp", "amplifier", {**nodes, "BLL": "amplifier_bitline", **outputs}))
     deck.report("amplifier_ff", capacitance("vamplifier_bitline"), small_signal())
 
     # storage node, pass devices off
@@ -332,8 +334,9 @@ def column_figures(kit: kits.Kit, column_path: Path, work: Path) -> dict[str, di
 
 # budget
 def wiring(kit: kits.Kit, strip: float, terminal: float) -> dict[str, float]:
-    """Riser and amplifier terminal in fF, each one cut between the bitline metal and the strip metal
-    with its two pads counted as wire, from the per-um figures of the strip track and the terminal wire."""
+    """Riser and spine of one bitline in fF, each one cut between the bitline metal and the strip metal
+    with its two pads counted as wire, and on the bitline metal a jog of h/2 for the riser and the
+    amplifier's height k h for the spine, from the per-um figures of the strip track and the terminal wire."""
     height = storage_cell.geometry(kit)["top"]
     cut = kit.wiring["route_stack"][0][0]
     size = kit.rule(f"{cut}_size")
@@ -341,7 +344,7 @@ def wiring(kit: kits.Kit, strip: float, terminal: float) -> dict[str, float]:
     above = size + 2 * kit.rule(f"{cut}_enclosure_above_end")
     pads = below * terminal + above * strip
     return {"riser_ff": pads + height / 2 * terminal,
-            "terminal_ff": pads + AMPLIFIER_ROWS[kit.name] * height * terminal}
+            "spine_ff": pads + sense_amp.slots(kit) * height * terminal}
 
 
 def largest_area(limit: float, storage: float, fixed: float, strip: float, height: float) -> float:
@@ -355,33 +358,46 @@ def ratio(storage: float, fixed: float, strip: float, height: float, area: float
     return (fixed + area / height * strip) / storage
 
 
-def budget(kit_name: str, netlists: Path, column: Path, work: Path) -> list[tuple[str, float]]:
+def amplifier_area(kit: kits.Kit) -> float:
+    """Area of the amplifier as drawn, in um2."""
+    return sense_amp.draw(kit).area_um2()
+
+
+def budget(kit_name: str, netlists: Path, column: Path, work: Path,
+           area: float | None = None) -> list[tuple[str, float]]:
+    """The budget of one bitline at each corner, with an amplifier of area um2, by default the one drawn."""
     kit = kits.load(kit_name)
     height = storage_cell.geometry(kit)["top"]
+    if area is None:
+        area = amplifier_area(kit)
+    if not (math.isfinite(area) and area > 0):
+        raise BenchError(f"amplifier area {area:g} um2 is not positive")
     tracks = track_figures(netlists)
     figures = []
     for arrangement, values in tracks.items():
         figures += [(f"{arrangement}_{part}_ff_per_um", values[part]) for part in (*PARTS, "total") if part in values]
     strip, terminal = tracks["strip"]["total"], tracks["terminal"]["total"]
     limit = ratio_limit(kit)
-    wire = kit.column["bitline_wire_capacitance"]
+    # Take the array's share alone, because the table's bitline_wire_capacitance already holds the strip
+    # run, the spine and the riser that we add here.
+    wire = kit.column["array_wire_capacitance"]
     extra = wiring(kit, strip, terminal)
-    figures += [("array_wire_ff", wire), *extra.items()]
+    run = area / height * strip
+    figures += [("array_wire_ff", wire), *extra.items(), ("amplifier_area_um2", area), ("strip_run_ff", run),
+                ("bitline_wire_ff", wire + run + sum(extra.values()))]
 
-    areas = {}
+    areas, ratios = {}, {}
     for corner, values in column_figures(kit, column, work).items():
         fixed = values["cells_ff"] + values["amplifier_ff"] + wire + sum(extra.values())
         areas[corner] = largest_area(limit, values["storage_ff"], fixed, strip, height)
+        ratios[corner] = ratio(values["storage_ff"], fixed, strip, height, area)
         figures += [(f"{corner}_{name}", value) for name, value in values.items()]
         figures += [(f"{corner}_schematic_ratio", (values["cells_ff"] + values["amplifier_ff"] + wire)
                      / values["storage_ff"]),
                     (f"{corner}_fixed_ff", fixed), (f"{corner}_limit_ff", limit * values["storage_ff"]),
                     (f"{corner}_strip_ff", limit * values["storage_ff"] - fixed),
-                    (f"{corner}_largest_area_um2", areas[corner]),
-                    (f"{corner}_ratio_at_{PLAN_AREA[kit.name]:g}_um2",
-                     ratio(values["storage_ff"], fixed, strip, height, PLAN_AREA[kit.name]))]
-    worst = least(areas)
-    figures.append(("largest_area_um2", areas[worst]))
+                    (f"{corner}_largest_area_um2", areas[corner]), (f"{corner}_ratio", ratios[corner])]
+    figures += [("largest_area_um2", areas[least(areas)]), ("worst_ratio", ratios[greatest(ratios)])]
     return figures
 
 
@@ -396,10 +412,11 @@ def main(argv=None) -> int:
     measure.add_argument("--netlists", required=True, type=Path, help="folder of the extracted test cells")
     measure.add_argument("--column", required=True, type=Path, help="schematic netlist of the column")
     measure.add_argument("--work", required=True, type=Path)
+    measure.add_argument("--area", type=float, help="amplifier area in um2 (default the one drawn)")
     args = parser.parse_args(argv)
     if args.command == "cells":
         return print_figures("strip_track", lambda: write_cells(args.kit, args.out))
-    return print_figures("strip_track", lambda: budget(args.kit, args.netlists, args.column, args.work))
+    return print_figures("strip_track", lambda: budget(args.kit, args.netlists, args.column, args.work, args.area))
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -14,10 +15,11 @@ STRIP_CASES = Path(__file__).resolve().parent / "cases" / "strip_track"
 # lengths
 def test_length_is_passed_in_and_the_table_stays():
     kit = kits.load("sky130")
-    longer = capacitor_budget.at_length(kit, 1.5)
-    assert longer.storage_cell["capacitor_length"] == 1.5
-    assert kit.storage_cell["capacitor_length"] == 1.0
-    assert kits.load("sky130").storage_cell["capacitor_length"] == 1.0
+    table = kit.storage_cell["capacitor_length"]
+    longer = capacitor_budget.at_length(kit, table + 0.5)
+    assert longer.storage_cell["capacitor_length"] == table + 0.5
+    assert kit.storage_cell["capacitor_length"] == table
+    assert kits.load("sky130").storage_cell["capacitor_length"] == table
 
 
 @pytest.mark.parametrize("length", ["1.5", True, math.nan, math.inf, 0.0, -1.0, 1.0025, None])
@@ -35,10 +37,27 @@ def test_pair_widens_by_both_capacitors():
     assert math.isclose(longer["area"], 4.88 * 1.02)
 
 
-def test_array_wire_scales_with_the_pair():
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_array_wire_scales_with_the_pair_from_the_tables_length(kit_name):
+    kit = kits.load(kit_name)
+    table = kit.storage_cell["capacitor_length"]
+    wire = kit.column["array_wire_capacitance"]
+    width = capacitor_budget.pair(kit, table)["width"]
+    assert math.isclose(capacitor_budget.array_wire(kit, table), wire)
+    # both capacitors of the pair grow by 0.5 um
+    assert math.isclose(capacitor_budget.array_wire(kit, table + 0.5), wire * (width + 1.0) / width)
+    assert math.isclose(capacitor_budget.array_wire(kit, table - 0.5), wire * (width - 1.0) / width)
+
+
+def test_array_wire_leaves_out_the_strip_spine_and_riser():
     kit = kits.load("sky130")
-    assert math.isclose(capacitor_budget.array_wire(kit, 1.0), 26.9)
-    assert math.isclose(capacitor_budget.array_wire(kit, 1.5), 26.9 * 4.88 / 3.88)
+    table = kit.storage_cell["capacitor_length"]
+    whole = dataclasses.replace(kit, column={**kit.column, "bitline_wire_capacitance": 1000.0})
+    assert capacitor_budget.array_wire(whole, table) == capacitor_budget.array_wire(kit, table)
+    half = kit.column["array_wire_capacitance"] / 2
+    halved = dataclasses.replace(kit, column={**kit.column, "array_wire_capacitance": half})
+    assert math.isclose(capacitor_budget.array_wire(halved, table + 0.5),
+                        capacitor_budget.array_wire(kit, table + 0.5) / 2)
 
 
 @pytest.mark.parametrize("length, rounded", [(1.245, 1.25), (1.25, 1.25), (1.37, 1.4), (1.0 + 0.25 * 0.999999999, 1.25),
@@ -166,8 +185,13 @@ def test_budget_picks_the_shortest_length_for_each_area(monkeypatch, tmp_path):
         return max(capacitor_budget.ratios(values, capacitor_budget.array_wire(kit, length), extra, strip, 1.02,
                                            area).values())
 
+    table = kit.storage_cell["capacitor_length"]
+    width = capacitor_budget.pair(kit, table)["width"]
     for area in (80.0, 120.0):
         shortest = figures[f"area_{area:g}_shortest_um"]
+        length = figures[f"area_{area:g}_length_um"]
+        assert math.isclose(figures[f"area_{area:g}_array_wire_ff"],
+                            kit.column["array_wire_capacitance"] * (width + 2 * (length - table)) / width)
         assert worst(shortest, area) <= 14.5 < worst(round(shortest - 0.005, 3), area)
         assert figures[f"area_{area:g}_length_um"] == capacitor_budget.round_up(shortest)
         assert math.isclose(figures[f"area_{area:g}_ss_cold_ratio"],

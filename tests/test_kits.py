@@ -67,6 +67,7 @@ def test_unknown_kit_is_refused_with_the_known_ones():
     ("missing_sense_size", "sense_amp.latch_width"),
     ("negative_sense_size", "transfer_width"),
     ("missing_sense_delay", "column.sense_delay_ss"),
+    ("missing_array_wire", "column.array_wire_capacitance"),
 ])
 def test_bad_table_is_refused_with_the_key_named(tmp_path, case, named):
     table = edited_table(CASES / f"{case}.toml", tmp_path / "kit.toml")

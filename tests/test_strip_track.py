@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import shutil
 from pathlib import Path
@@ -5,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from benches import strip_track
-from motif_ram import kits
+from benches import capacitor_budget, strip_track
+from motif_ram import kits, simulation
 from motif_ram.cells import storage_cell
 from motif_ram.simulation import BenchError
 
@@ -177,13 +178,89 @@ def test_largest_area_fails_without_storage_or_strip():
         strip_track.largest_area(15, 4.5, 52.0, 0.0, 1.02)
 
 
-def test_riser_and_terminal_from_the_rules():
+def test_riser_and_spine_from_the_rules():
     kit = kits.load("sky130")
     extra = strip_track.wiring(kit, strip=0.25, terminal=0.3)
     # via1 0.15 um with 0.085 um end enclosures, a pad of 0.32 um on each metal
     pads = 0.32 * 0.3 + 0.32 * 0.25
+    assert set(extra) == {"riser_ff", "spine_ff"}
     assert math.isclose(extra["riser_ff"], pads + 0.51 * 0.3)
-    assert math.isclose(extra["terminal_ff"], pads + 8 * 1.02 * 0.3)
+    assert math.isclose(extra["spine_ff"], pads + 14 * 1.02 * 0.3)
+
+
+def test_spine_runs_the_amplifiers_height_on_both_kits():
+    for kit_name, slots in (("sky130", 14), ("sg13g2", 10)):
+        kit = kits.load(kit_name)
+        extra = strip_track.wiring(kit, strip=0.25, terminal=0.3)
+        height = storage_cell.geometry(kit)["top"]
+        assert math.isclose(extra["spine_ff"] - extra["riser_ff"], (slots - 0.5) * height * 0.3)
+
+
+# budget at the drawn area, with the column's figures given
+def fixed_part(kit, cells, amplifier):
+    extra = sum(strip_track.wiring(kit, 0.26, 0.30).values())
+    return cells + amplifier + kit.column["array_wire_capacitance"] + extra
+
+
+def column(kit):
+    """A column whose ratio without the strip is 10 at tt whatever the table's array wire, and whose
+    ss_cold has more on the bitline and 1 % less Cs."""
+    storage = fixed_part(kit, 21.7, 1.5) / 10
+    return {"tt": {"cells_ff": 21.7, "amplifier_ff": 1.5, "storage_ff": storage, "storage_zero_ff": storage + 0.15,
+                   "storage_one_ff": storage - 0.15},
+            "ss_cold": {"cells_ff": 23.7, "amplifier_ff": 1.6, "storage_ff": 0.99 * storage,
+                        "storage_zero_ff": storage + 0.15, "storage_one_ff": storage - 0.15}}
+
+
+FIGURES = column(kits.load("sky130"))
+
+
+def fake_budget(monkeypatch, tmp_path, figures, area=None, drawn=136.52):
+    monkeypatch.setattr(strip_track, "column_figures", lambda kit, column, work: figures)
+    monkeypatch.setattr(strip_track, "amplifier_area", lambda kit: drawn)
+    return dict(strip_track.budget("sky130", CASES, tmp_path / "column.spice", tmp_path, area))
+
+
+def expected_ratio(values, area):
+    fixed = fixed_part(kits.load("sky130"), values["cells_ff"], values["amplifier_ff"])
+    return (fixed + area / 1.02 * 0.26) / values["storage_ff"]
+
+
+@pytest.mark.parametrize("figures", [FIGURES, dict(reversed(FIGURES.items()))])
+def test_budget_takes_the_drawn_area_and_the_worst_corner_in_either_order(monkeypatch, tmp_path, figures):
+    found = fake_budget(monkeypatch, tmp_path, figures)
+    assert found["amplifier_area_um2"] == 136.52
+    assert math.isclose(found["strip_run_ff"], 136.52 / 1.02 * 0.26)
+    for corner, values in FIGURES.items():
+        assert math.isclose(found[f"{corner}_ratio"], expected_ratio(values, 136.52))
+    assert found["worst_ratio"] == found["ss_cold_ratio"] > found["tt_ratio"]
+    assert found["largest_area_um2"] == found["ss_cold_largest_area_um2"] < found["tt_largest_area_um2"]
+
+
+def test_budget_takes_the_array_wire_alone(monkeypatch, tmp_path):
+    kit = kits.load("sky130")
+    whole = dataclasses.replace(kit, column={**kit.column, "bitline_wire_capacitance": 1000.0})
+    monkeypatch.setattr(strip_track.kits, "load", lambda name: whole)
+    found = fake_budget(monkeypatch, tmp_path, FIGURES)
+    extra = sum(strip_track.wiring(kit, 0.26, 0.30).values())
+    assert found["array_wire_ff"] == kit.column["array_wire_capacitance"]
+    assert math.isclose(found["bitline_wire_ff"], kit.column["array_wire_capacitance"] + 136.52 / 1.02 * 0.26 + extra)
+    assert math.isclose(found["tt_ratio"], expected_ratio(FIGURES["tt"], 136.52))
+
+
+def test_budget_just_past_the_largest_area(monkeypatch, tmp_path):
+    largest = fake_budget(monkeypatch, tmp_path, FIGURES)["largest_area_um2"]
+    assert math.isclose(fake_budget(monkeypatch, tmp_path, FIGURES, largest)["worst_ratio"], 15)
+    assert fake_budget(monkeypatch, tmp_path, FIGURES, largest + 0.1)["worst_ratio"] > 15
+    assert fake_budget(monkeypatch, tmp_path, FIGURES, largest - 0.1)["worst_ratio"] < 15
+
+
+@pytest.mark.parametrize("area", [0.0, -136.52, math.nan, math.inf])
+def test_budget_fails_on_a_garbled_area(monkeypatch, tmp_path, area):
+    with pytest.raises(BenchError, match="area"):
+        fake_budget(monkeypatch, tmp_path, FIGURES, area)
+    with pytest.raises(BenchError, match="area"):
+        fake_budget(monkeypatch, tmp_path, FIGURES, drawn=area)
 
 
 def test_unknown_corner_has_no_level():
@@ -226,3 +303,40 @@ def test_open_cell_needs_its_storage_node():
     assert strip_track.open_cell(COLUMN).splitlines()[0] == ".subckt storage_cell_open BL WL0 WL1 PLATE VSS SN1"
     with pytest.raises(BenchError, match="SN1"):
         strip_track.open_cell(COLUMN.replace("SN1", "SNX"))
+
+
+# decks of the column and the amplifier alone
+def sources(text: str) -> set[str]:
+    """Nodes held by a voltage source to ground."""
+    return {line.split()[1].lower() for line in text.splitlines() if line[:1].upper() == "V" and line.split()[2] == "0"}
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_decks_hold_every_input_and_leave_the_outputs_apart(tmp_path, kit_name):
+    kit = kits.load(kit_name)
+    column = capacitor_budget.schematic_netlist(kit, "column", tmp_path).read_text()
+    corner = strip_track.corners(kit)[0]
+    text = strip_track.column_deck(kit, corner, column, 0.6, 0.6).text()
+    held = sources(text) | {"0"}
+    for label, cell in (("Xamplifier", "sense_amp"), ("Xcolumn", "column")):
+        line = next(line for line in text.splitlines() if line.startswith(f"{label} "))
+        cell_ports, _ = simulation.subcircuit(column, cell)
+        nodes = dict(zip((port.upper() for port in cell_ports), line.split()[1:-1]))
+        outputs = {nodes.pop(name) for name in strip_track.OUTPUTS if name in nodes}
+        nodes.pop("DOUT", None)
+        assert set(nodes.values()) <= held, (cell, set(nodes.values()) - held)
+        # each output on a node of its own, which nothing else touches
+        assert all(text.count(f" {node}") == 1 for node in outputs)
+    amplifier = next(line for line in text.splitlines() if line.startswith("Xamplifier "))
+    cell_ports, _ = simulation.subcircuit(column, "sense_amp")
+    bound = dict(zip((port.upper() for port in cell_ports), amplifier.split()[1:-1]))
+    assert f"Vdin_b {bound['DIN_B']} 0 {corner['vdd']:g}" in text
+    assert bound["RESET"] != bound["SET"]
+
+
+def test_amplifier_deck_fails_on_a_port_it_does_not_know(tmp_path):
+    kit = kits.load("sky130")
+    column = capacitor_budget.schematic_netlist(kit, "column", tmp_path).read_text()
+    column = column.replace(".subckt sense_amp BLL BLR", ".subckt sense_amp BLL BLR SPARE", 1)
+    with pytest.raises(BenchError, match="sense_amp port SPARE has no node"):
+        strip_track.column_deck(kit, strip_track.corners(kit)[0], column, 0.6, 0.6)

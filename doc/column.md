@@ -258,7 +258,7 @@ C0 is the small-signal capacitance of one latch node with the nodes at VDD, the 
 
 ## Bitline budget
 
-The sense amplifiers of k neighbouring slices stand side by side in a sense strip between the left and the right array, each amplifier k pair heights tall. The bitlines of all k slices cross the strip on the strip metal (met2 on SKY130, Metal3 on SG13G2), above the amplifiers' own wiring on the local metal and the bitline metal. Each pair height h (1.02 um on SKY130, 1.53 um on SG13G2) holds three lines at a pitch of h/3, a grounded shield and the left and right bitline of its row's slice. Both bitlines of a slice run the whole strip, which is A / h wide for an amplifier of area A whatever k is. Everything on a bitline has to stay within 15 times the storage capacitance Cs (the specification's bitline_ratio row), and the strip run gets what the column leaves.
+The sense amplifiers of k neighbouring slices stand side by side in a sense strip between the left and the right array, each amplifier k pair heights tall, with k = 14 on SKY130 and 10 on SG13G2. The bitlines of all k slices cross the strip on the strip metal (met2 on SKY130, Metal3 on SG13G2), above the amplifiers' own wiring on the local metal and the bitline metal. Each pair height h (1.02 um on SKY130, 1.53 um on SG13G2) holds three lines at a pitch of h/3, a grounded shield and the left and right bitline of its row's slice. Both bitlines of a slice run the whole strip, one of them continuing past its amplifier as a stub, so each carries a strip run of A / h for an amplifier of area A whatever k is. Everything on a bitline has to stay within 15 times the storage capacitance Cs (the specification's bitline_ratio row).
 
 ### Strip track
 
@@ -270,7 +270,7 @@ benches/strip_track.py draws lines at the metal's minimum width over a grounded 
 | strip | shield, left bitline, right bitline, shield | strip metal, h/3 | bitline metal | the strip as built, for the left bitline and its coupling to the right |
 | terminal | shield, wire, shield | bitline metal, minimum width and space | local metal | the worst case for a wire on the bitline metal at the strip's edge and in the amplifier |
 
-The figures come from `make strip-track KIT=sky130` and `make strip-track KIT=sg13g2` (Magic 8.3.629 through signoff), run on 2026-12-21 on the working tree on top of commit 325b2fe, like every figure of this section.
+The figures of this section, other than those quoted from other sections, come from runs on 2026-12-21 on the working tree on top of commit 7bd84a7. The strip track and the budget at the drawn area come from `make strip-track KIT=sky130 BUILD=build/budget/sky130` and the same for sg13g2 (Magic 8.3.629 through signoff).
 
 | fF per um | SKY130 | SG13G2 |
 | --- | --- | --- |
@@ -288,7 +288,9 @@ No track keeps any capacitance to the substrate under the plane. The two arrange
 
 ### Budget
 
-The cells and the amplifier's device terminals come from a small-signal analysis of the schematic column at each corner of the specification, with the method and code of the hand check of the bitline ratio (tests/test_column_checks.py, reused in benches/strip_track.py). The left bitline sits at the read bench's precharged level with the word lines on VWLL and the transfer gates off. The amplifier alone gives its terminal, and the column less the amplifier gives the cells. Cs is the storage node's capacitance averaged over 0, the precharged level and the stored 1, with the levels of the Results tables. The array wire is the kit table's bitline_wire_capacitance, an estimate until the column is extracted. A riser is one cut from the bitline metal to the strip metal, with its two pads counted as wire of their length (0.32 um on SKY130, 0.29 um on SG13G2), and a jog of h/2 on the bitline metal. The amplifier's terminal is the same cut with a wire of k h on the bitline metal, with k = 8 on SKY130 and 6 on SG13G2. Wires on the bitline metal take the terminal wire's figure and pads on the strip metal the strip's. The strip run is what remains up to 15 Cs, and the largest area is h times that run over the strip's figure.
+The cells and the amplifier's device terminals come from a small-signal analysis of the schematic column at each corner of the specification, with the method and code of the hand check of the bitline ratio (tests/test_column_checks.py, reused in benches/strip_track.py). The left bitline sits at the read bench's precharged level with the word lines on VWLL and the transfer gates off. The amplifier alone gives the terminals of its transfer and equalize devices, with DIN_B held at VDD as data_io holds it, and the column less the amplifier gives the cells. Cs is the storage node's capacitance averaged over 0, the precharged level and the stored 1, with the levels of the Results tables. The array wire is the kit table's bitline_wire_capacitance, an estimate until the column is extracted.
+
+Inside the amplifier each bitline reaches its track through a spine on the bitline metal. We count the spine as k h long, the amplifier's height, where the drawn spines run 12.6 to 12.9 um on SKY130 and 13.5 to 13.7 um on SG13G2, so the spine row is slightly on the safe side. The riser at the strip's edge is a jog of h/2 on the bitline metal. Spine and riser each end in one cut to the strip metal, whose two pads count as wire of their length (0.32 um on SKY130, 0.29 um on SG13G2). Wires on the bitline metal take the terminal wire's figure and pads on the strip metal the strip's. The amplifier's area A is the drawn cell's, 9.56 by 14.28 um on SKY130 and 10.05 by 15.30 um on SG13G2, as `python3 -m motif_ram.build` prints it.
 
 SKY130, in fF:
 
@@ -297,29 +299,58 @@ SKY130, in fF:
 | 64 cells and the dummy pair | 21.71 | 23.73 | 19.45 |
 | amplifier's device terminals | 1.49 | 1.63 | 1.33 |
 | array wire | 26.9 | 26.9 | 26.9 |
+| strip run, A / h with A = 136.52 um2 | 34.89 | 34.89 | 34.89 |
+| spine | 3.95 | 3.95 | 3.95 |
 | riser | 0.30 | 0.30 | 0.30 |
-| amplifier's terminal | 2.33 | 2.33 | 2.33 |
-| sum without the strip | 52.73 | 54.89 | 50.32 |
+| sum | 89.24 | 91.41 | 86.83 |
 | 15 Cs (Cs = 4.455, 4.467, 4.430 fF) | 66.83 | 67.01 | 66.45 |
-| strip run | 14.10 | 12.11 | 16.12 |
-| largest amplifier area | 55.2 um2 | 47.4 um2 | 63.1 um2 |
-| ratio with an 85 um2 amplifier | 16.71 | 17.15 | 16.26 |
+| ratio | 20.03 | 20.46 | 19.60 |
 
 SG13G2, in fF:
 
 | part | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| 64 cells and the dummy pair | 47.04 | 48.36 | 45.76 |
+| 64 cells and the dummy pair | 47.04 | 48.37 | 45.76 |
 | amplifier's device terminals | 1.72 | 1.78 | 1.67 |
 | array wire | 44.1 | 44.1 | 44.1 |
+| strip run, A / h with A = 153.77 um2 | 31.90 | 31.90 | 31.90 |
+| spine | 7.67 | 7.67 | 7.67 |
 | riser | 0.60 | 0.60 | 0.60 |
-| amplifier's terminal | 4.70 | 4.70 | 4.70 |
-| sum without the strip | 98.15 | 99.54 | 96.83 |
-| 15 Cs (Cs = 9.002, 8.806, 9.231 fF) | 135.0 | 132.1 | 138.5 |
-| strip run | 36.87 | 32.55 | 41.64 |
-| largest amplifier area | 177.7 um2 | 156.9 um2 | 200.7 um2 |
-| ratio with a 160 um2 amplifier | 14.59 | 15.07 | 14.09 |
+| sum | 133.03 | 134.42 | 131.71 |
+| 15 Cs (Cs = 9.002, 8.806, 9.231 fF) | 135.03 | 132.09 | 138.47 |
+| ratio | 14.78 | 15.26 | 14.27 |
 
-ss_cold is the worst corner on both kits. The amplifier may take at most 47.4 um2 on SKY130 and 156.9 um2 on SG13G2. The plan's 85 um2 on SKY130 rested on 0.2 fF/um and gives a ratio of 17.15 with the measured track. On SG13G2 a 160 um2 amplifier gives 15.07 at ss_cold, over the limit, where the plan expected about 13.8. The amplifiers as built are 556.7 and 730.0 um2 (design note Sense amplifier, section Area), 11.7 and 4.7 times these budgets.
+ss_cold is the worst corner on both kits. On SKY130 the budget cannot be met with the 1.0 um capacitor. The amplifier as drawn gives a ratio of 20.46, and the largest amplifier that would keep 15 is 41.0 um2, under a third of the drawn one. The output latch and the data inverter have already left the strip for data_io, so the remaining choice is a larger storage capacitance (section Capacitor length). SG13G2 misses the specification's 15 by a little at ss_cold, and the largest amplifier that would keep it there is 142.5 um2. The spine's safe side is worth 0.8 fF on SG13G2, which brings the ratio down by 0.09 and does not close the gap.
 
-Without the strip, this calculation gives ratios of 11.24 and 10.32 at tt, against the hand values of 11.24 and 10.31 in the section Hand checks, which took the bitline level from the bench's own ratio probe. At ss_cold it gives 11.70 and 10.70, where the bench gives 11.34 and 10.57. The budget is therefore about 3 % and 1 % on the safe side. With the bench's ratio in place of the cells, the amplifier's devices and the array wire, the largest areas would be 53.7 and 162.4 um2.
+Without the strip, the spine and the riser, this calculation gives 11.24 and 10.32 at tt, against 11.24 and 10.31 in the section Hand checks. At ss_cold it gives 11.70 and 10.70, where the bench gives 11.34 and 10.57, so the budget is about 3 % and 1 % on the safe side.
+
+### Capacitor length
+
+benches/capacitor_budget.py reruns the budget with the storage capacitor's length passed to the schematics, leaving the kit table as it is. It simulates the column at lengths from 1.0 to 3.0 um in steps of 0.25 um, interpolates on the kit's grid, confirms by simulation the shortest length on the grid that keeps every corner at or under 14.5, and rounds it up to 0.05 um. The 0.5 under the specification's 15 leaves room for the extraction. A longer capacitor widens the pair along the bitline, so the array wire grows with the pair's width. The pair's height, and with it the strip run, stays. The runs were `python3 benches/capacitor_budget.py budget --kit sky130 --netlists build/budget/sky130/strip_track/net --work build/budget/capacitor_sky130 --areas 136.52` and the same for sg13g2 with `--areas 153.765`.
+
+| figure | SKY130 | SG13G2 |
+| --- | --- | --- |
+| capacitor length in the kit table | 1.0 um | 1.8 um |
+| shortest length at or under 14.5, on the grid | 1.625 um | 1.955 um |
+| rounded up | 1.65 um | 2.0 um |
+| Cs at tt, ss_cold, ff_hot | 7.00, 6.99, 7.00 fF | 9.82, 9.60, 10.08 fF |
+| array wire | 35.9 fF | 46.6 fF |
+| ratio at tt, ss_cold, ff_hot | 14.03, 14.36, 13.69 | 13.80, 14.27, 13.32 |
+| pair width and area | 5.18 um, 5.28 um2 | 7.40 um, 11.32 um2 |
+| pair area at the table's length | 3.96 um2 | 10.71 um2 |
+| the specification's stretch cell_area | at most 4.0 um2 | at most 2.4 um2 |
+
+On SKY130 the longer capacitor costs a pair a third larger, which misses the stretch cell_area row that the 1.0 um pair meets, and an array a third longer along the bitline. On SG13G2 the pair misses that row already at 1.8 um, and 2.0 um adds another 6 %. The column's benches have not been rerun at either length.
+
+### With the lengths now in the kit tables
+
+The kit tables now hold the rounded-up lengths, 1.65 um on SKY130 and 2.0 um on SG13G2. Both benches take the array's share of the bitline metal from the tables' array_wire_capacitance and scale it with the pair's width from the table's own length. The tables' bitline_wire_capacitance, which the column's benches add to each bitline, is that share plus the strip run, the spine and the riser. We netlisted the column from the tables with `python3 xschem/netlist.py sky130 xschem/cells/column.sch build/wire/sky130/spice/column.spice` and reran the budget at the drawn areas with `python3 benches/strip_track.py budget --kit sky130 --netlists build/budget/sky130/strip_track/net --column build/wire/sky130/spice/column.spice --work build/wire/sky130/strip_track/sim`, and the same for sg13g2, on 2026-12-21 on the working tree on top of commit 7bd84a7. Every corner keeps the specification's 15. The bench's own sum of the four wire parts is 75.05 fF on SKY130 and 86.78 fF on SG13G2, which the tables round to one decimal. The column's benches have still not been rerun.
+
+| kit | figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| SKY130 | Cs | 7.004 fF | 6.993 fF | 7.001 fF |
+| SKY130 | sum | 98.24 fF | 100.41 fF | 95.84 fF |
+| SKY130 | ratio | 14.03 | 14.36 | 13.69 |
+| SG13G2 | Cs | 9.819 fF | 9.598 fF | 10.078 fF |
+| SG13G2 | sum | 135.53 fF | 136.92 fF | 134.21 fF |
+| SG13G2 | ratio | 13.80 | 14.27 | 13.32 |
