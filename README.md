@@ -15,13 +15,15 @@ Layouts are drawn with klayout.db from one table per kit (motif_ram/kits/), whic
 | latch_pair, transfer_pair | DRC, LVS and extraction pass | DRC, LVS and extraction pass |
 | guard_ring | DRC and extraction pass; LVS refused by the sign-off, which needs a device (pending as a tool row) | the same |
 | sense_amp | DRC, LVS and extraction pass; the guard-ring check passes | DRC, LVS and extraction pass; the guard-ring check passes |
+| sense_strip, sense_strip_stacked, sense_column_piece | DRC, LVS and extraction pass; the guard-ring check counts the strip's amplifiers | the same |
+| data_io | schematic only | schematic only |
 | column | schematic only; access time, bitline ratio, sense margin and retention met on the schematic | the same |
 
-The three tiles place storage_cell instances in each way the array may abut the pair (by translation, mirrored in y and mirrored in x), so that the sign-off covers every junction. The planted fault cell_spacing is caught by DRC on both kits.
+The three storage tiles place storage_cell instances in each way the array may abut the pair (by translation, mirrored in y and mirrored in x), so that the sign-off covers every junction. The planted fault cell_spacing is caught by DRC on both kits.
 
-The sense amplifier is drawn from three primitives, latch_pair, transfer_pair and guard_ring, and placed transistors joined by a channel router (motif_ram/route.py). `make check-structure KIT=...` runs the project's guard-ring check on it, and the planted fault no_guard_ring is caught by that check. `make sense-amp-caps` compares its latch-node and bitline-terminal capacitance with the schematic's, and `make sense-amp-extracted` reruns the column's read and margin benches at tt with the extracted amplifier. Its layout and figures are in the design note Sense amplifier.
+The sense amplifier is a compact core, mirror-symmetric about a vertical axis and drawn by explicit geometry from the primitives latch_pair and transfer_pair, under the shielded bitline tracks of a sense strip and inside a guard_ring. It is k storage pair heights tall (14 on SKY130, 10 on SG13G2), carries the tracks of all k slices of its strip and taps those of its own slot. The strip cells place it side by side, stacked, and between storage pairs. `make check-structure KIT=...` runs the project's guard-ring check on sense_amp and sense_strip, and the planted fault no_guard_ring is caught by that check. `make sense-amp-caps` measures its latch nodes and couplings at three corners against the plan's targets, and `make sense-amp-extracted` reruns the column's read and margin benches with the extracted amplifier at the same corners. Its layout and figures are in the design note Sense amplifier. The column's output latch and data inverter form the cell data_io, outside the strip.
 
-The column exists at schematic level (xschem/cells), with its read, margin and retention benches (xschem/tb) run by signoff on the schematic at every corner. Its design, cycle, sizes and results are in the design note Column. Everything else in the plan is open and listed in signoff/pending. The storage cell's design and figures are in the design note Storage cell.
+The column exists at schematic level (xschem/cells), with its read, margin and retention benches (xschem/tb) run by signoff on the schematic at every corner. Its bitline in the benches includes the run over the sense strip, and the storage capacitor is long enough for that run (design note Column, section Bitline budget). Its design, cycle, sizes and results are in the design note Column. Everything else in the plan is open and listed in signoff/pending. The storage cell's design and figures are in the design note Storage cell.
 
 ## Set-up
 

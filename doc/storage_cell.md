@@ -37,23 +37,25 @@ The storage-node texts sit on the diffusion drawing layer on both kits. On SKY13
 | figure | SKY130 | SG13G2 |
 | --- | --- | --- |
 | pass device W / L | 0.42 / 0.15 um | 0.8 / 0.13 um |
-| capacitor | nfet_01v8, 0.42 / 1.0 um, plate on VDD | sg13_hv_nmos, 0.8 / 1.8 um, plate on VPP |
-| pair pitch | 3.88 x 1.02 um | 7.0 x 1.53 um |
-| area (bounding box, signoff figure) | 3.958 um2 (stretch 4.0, met) | 10.71 um2 (stretch 2.4, missed) |
-| storage node capacitance at 0 V / half / stored 1 | 5.01 / 4.51 / 2.91 fF | 9.06 / 8.67 / 8.36 fF |
+| capacitor | nfet_01v8, 0.42 / 1.65 um, plate on VDD | sg13_hv_nmos, 0.8 / 2.0 um, plate on VPP |
+| pair pitch | 5.18 x 1.02 um | 7.4 x 1.53 um |
+| area (bounding box, signoff figure) | 5.284 um2 (stretch 4.0, missed) | 11.32 um2 (stretch 2.4, missed) |
+| storage node capacitance at 0 V / half / stored 1 | 7.74 / 7.01 / 4.57 fF | 9.91 / 9.49 / 9.15 fF |
 | stored 1 used for the sweep | 1.1 V | 0.7 V |
-| plate-to-node part at 0 V, and its hand value Cox W L | 3.43 fF, 3.50 fF | 6.14 fF, 6.70 fF |
+| plate-to-node part at 0 V, and its hand value Cox W L | 5.57 fF, 5.77 fF | 6.79 fF, 7.44 fF |
 | leakage into a stored 0 at ff_hot (BL at the stored 1) | 5.9 pA | 17.5 pA |
 | leakage out of a stored 1 at ff_hot (BL at 0 V) | 9.6 pA | 18.7 pA |
 | gate current of the capacitor at ff_hot | 0 (model) | 0 (model) |
-| time for 150 mV of droop at ff_hot, stored 0 / stored 1 | 127 / 60 us | 80 / 69 us |
-| the same with the word line at 0 V in place of VWLL | | 1.5 / 1.4 us |
+| time for 150 mV of droop at ff_hot, stored 0 / stored 1 | 197 / 94 us | 88 / 76 us |
+| the same with the word line at 0 V in place of VWLL | | 1.6 / 1.5 us |
 
-The figures come from `make storage-cap KIT=sky130` and `make storage-cap KIT=sg13g2`, run on 2026-12-20 at the commit that brought this version of the note, with the SG13G2 strip at 0.8 um. The SKY130 figures repeat those of the run before, because its sizes did not change. The target extracts the cell with `signoff extract` and runs benches/storage_cap.py at tt for capacitance and at the specification's ff_hot corner for leakage, with the word line on VWLL and the plate on the kit's plate supply. The node capacitance includes the channel's depletion charge and the junctions, which is why it lies above the plate part. On SKY130 it falls steeply above 0.9 V, where the capacitor leaves inversion, so the stored 1 should stay near 0.9 V there. The SG13G2 capacitor stays inverted over the whole swing (0.92 of its 0 V value at 0.7 V), because VPP lies far above the stored 1. The hold test (tests/test_storage_hold.py) requires 10 us for 150 mV on both kits, and its hand check holds the plate part within 25 % of Cox W L. That part comes out at 0.98 of Cox W L on SKY130 and 0.92 on SG13G2.
+The figures come from `make storage-cap KIT=sky130` and `make storage-cap KIT=sg13g2`, and the pitch from `python3 -m motif_ram.build --kit sky130` and the same for sg13g2, all run on 2026-12-21 on the working tree on top of commit 94eeec3, which brought the present capacitor lengths. The target extracts the cell with `signoff extract` and runs benches/storage_cap.py at tt for capacitance and at the specification's ff_hot corner for leakage, with the word line on VWLL and the plate on the kit's plate supply. The node capacitance includes the channel's depletion charge and the junctions, which is why it lies above the plate part. On SKY130 it falls steeply above 0.9 V, where the capacitor leaves inversion, so the stored 1 should stay near 0.9 V there. The SG13G2 capacitor stays inverted over the whole swing (0.92 of its 0 V value at 0.7 V), because VPP lies far above the stored 1. The hold test (tests/test_storage_hold.py) requires 10 us for 150 mV on both kits, and its hand check holds the plate part within 25 % of Cox W L. That part comes out at 0.97 of Cox W L on SKY130 and 0.91 on SG13G2.
 
-The SG13G2 strip was widened to 0.8 um for the column (design note Column). The 64-cell bitline needs more storage capacitance than the narrow strip gave, and we chose a wider strip over a longer capacitor. A longer capacitor lengthens the pair and with it the bitline, while a wider strip widens the pitch across the bitlines, which keeps each bitline farther from its shields. With the 0.3 um strip the 1.8 um capacitor gave about the node capacitance of the thin capacitor it replaced (3.1 fF at the half level against 2.8 fF), the pair measured 7.11 x 1.08 um (7.679 um2), and a stored 0 and a stored 1 held 68 and 59 us at ff_hot. The 0.8 um strip gives 2.8 times that capacitance at the half level. Widening costs no binding row, because the pair already missed its stretch area. The pair is 3.5 times the thin pair's 3.08 um2. Of its 7.0 um, the thick-oxide spacing takes 0.68 um a side between pass gate and plate, and the tap with its clearances 1.00 um (0.43 um of pSD clearance to the thick plate gate, a 0.30 um tap set by its contact and enclosure, and 0.27 um of ThickGateOx enclosure). The tap is 0.11 um shorter than on the narrow strip, where Activ's minimum area set its length.
+The capacitor used to be 1.0 um long on SKY130 and 1.8 um on SG13G2. It is longer now because each bitline also runs over the sense strip, with the amplifier's spine and riser, and everything on it has to stay within the specification's bitline_ratio row (design note Column, section Bitline budget). The lengths are the shortest that keep that row with room left for the extraction. They cost pair area and, with it, array length along the bitline. The SKY130 pair grows by a third from 3.958 um2 and now misses the specification's stretch cell_area row, which the 1.0 um pair met. The SG13G2 pair, which missed that row already, grows by 6 % from 10.71 um2.
 
-The row with the word line at 0 V shows why VWLL sits at -0.2 V on SG13G2. The pass device's subthreshold current at ff_hot would empty the cell in about 1.4 us.
+The SG13G2 strip was widened to 0.8 um for the column (design note Column), before the bitline's run over the sense strip was counted. The 64-cell bitline needed more storage capacitance than the narrow strip gave, and we chose a wider strip over a longer capacitor. A longer capacitor lengthens the pair and with it the bitline, while a wider strip widens the pitch across the bitlines, which keeps each bitline farther from its shields. With the 0.3 um strip the 1.8 um capacitor gave about the node capacitance of the thin capacitor it replaced (3.1 fF at the half level against 2.8 fF), the pair measured 7.11 x 1.08 um (7.679 um2), and a stored 0 and a stored 1 held 68 and 59 us at ff_hot. At the same length the 0.8 um strip gave 2.8 times that capacitance at the half level. Widening cost no binding row, because the pair already missed its stretch area. With the 2.0 um capacitor the pair is 3.7 times the thin pair's 3.08 um2. Of its 7.4 um, the thick-oxide spacing takes 0.68 um a side between pass gate and plate, and the tap with its clearances 1.00 um (0.43 um of pSD clearance to the thick plate gate, a 0.30 um tap set by its contact and enclosure, and 0.27 um of ThickGateOx enclosure). The tap is 0.11 um shorter than on the narrow strip, where Activ's minimum area set its length.
+
+The row with the word line at 0 V shows why VWLL sits at -0.2 V on SG13G2. The pass device's subthreshold current at ff_hot would empty the cell in about 1.5 us.
 
 ## Plate tunnelling on SG13G2
 
@@ -73,4 +75,4 @@ A lower plate buys retention only by giving up the stored 1. At the 0.78 V that 
 
 ## Extraction caveat
 
-Magic extracts the one-terminal capacitor with more storage-node junction than is drawn. On SKY130 it gives the capacitor's diffusion twice (ad = 0.0567, as = 0.1134 um2). On SG13G2 it writes as = 0 on the capacitor's shared terminal, and the device's model wrapper (sg13_hv_nmos as well as sg13_lv_nmos) then replaces as and ad by its default junction, 0.272 um2 each at the 0.8 um width. The extra junction adds to every simulation of the extracted cell about 0.1 to 0.2 fF and a little leakage on SKY130, and about 0.3 fF on SG13G2. We took the SG13G2 figure on 2026-12-20 by running benches/storage_cap.py again on the extracted netlist with the capacitor's as and ps set just above 0, which the wrapper takes as given. The node capacitance fell by 0.30 fF at 0 V and 0.27 fF at the half level, and the leakage at ff_hot did not change. signoff found nothing failing under the two rows that listed this as a fault of the tool, so the rows were removed from signoff/pending, and the caveat stays here.
+Magic extracts the one-terminal capacitor with more storage-node junction than is drawn. On SKY130 it gives the capacitor's diffusion twice (ad = 0.0567, as = 0.1134 um2). On SG13G2 it writes as = 0 on the capacitor's shared terminal, and the device's model wrapper (sg13_hv_nmos as well as sg13_lv_nmos) then replaces as and ad by its default junction, 0.272 um2 each at the 0.8 um width. The extra junction adds to every simulation of the extracted cell about 0.1 to 0.2 fF and a little leakage on SKY130, and about 0.3 fF on SG13G2. We took the SG13G2 figure on 2026-12-20, with the 1.8 um capacitor, by running benches/storage_cap.py again on the extracted netlist with the capacitor's as and ps set just above 0, which the wrapper takes as given. The node capacitance fell by 0.30 fF at 0 V and 0.27 fF at the half level, and the leakage at ff_hot did not change. signoff found nothing failing under the two rows that listed this as a fault of the tool, so the rows were removed from signoff/pending, and the caveat stays here.
