@@ -261,13 +261,15 @@ the kits' simulated thresholds.
      - The SG13G2 capacitor is the thick-oxide sg13_hv_nmos with its plate
        on VPP. The kit table names the oxide and the plate supply, and the
        loader refuses a thin device where the table asks for thick oxide.
-       The pair grew from 3.08 to 7.68 um2, and to 10.71 um2 when the strip
-       was widened to 0.8 um for the column.
+       The pair grew from 3.08 to 7.68 um2, to 10.71 um2 when the strip was
+       widened to 0.8 um for the column, and to 11.32 um2 when the capacitor
+       was lengthened to 2.0 um for the bitline over the sense strip.
      - hold test of the storage cell at ff_hot on both kits, and later the
        retention bench
-     - fixed. The hold test gives 80 us for a stored 0 and 69 us for a
-       stored 1 at ff_hot with the 0.8 um strip. The model of sg13_hv_nmos
-       carries no gate current, which we have not compared with foundry data
+     - fixed. The hold test gives 88 us for a stored 0 and 76 us for a
+       stored 1 at ff_hot with the 0.8 um strip and the 2.0 um capacitor
+       (design note Storage cell). The model of sg13_hv_nmos carries no gate
+       current, which we have not compared with foundry data
    * - P1
      - medium
      - The stand-in timing charged about 6.7 s for every SKY130 ngspice
@@ -391,7 +393,11 @@ margin sample in one transient. No requirement was eased in this round.
        the capacitance of its devices.
      - sense-amplifier capacitance bench, and the margin row on the extracted
        column
-     - in progress, step 3a (sense amplifier in a sense strip)
+     - partly, step 3a. The compact core carries 1.53 times its devices'
+       capacitance on SKY130 and 1.66 on SG13G2 at every corner, short of
+       1.4, and the test stands in signoff/pending as a miss. The margin row
+       with the extracted amplifier is 70.4 mV and 59.9 mV (design note
+       Sense amplifier, section Targets)
    * - M2
      - high
      - TAIL couples 0.31 fF into one latch node and 0.61 fF into the other.
@@ -405,7 +411,9 @@ margin sample in one transient. No requirement was eased in this round.
        most 3 mV.
      - capacitance bench, and the margin bench without mismatch at every
        corner
-     - in progress, step 3a (sense amplifier in a sense strip)
+     - fixed in the layout, step 3a. The summed coupling is +0.011 fF on
+       SKY130 and -0.0004 fF on SG13G2, the systematic offset 1.8 to 2.5 mV
+       at every corner (design note Sense amplifier, section Targets)
    * - M3
      - high
      - The amplifier fails DRC against a storage pair and against a second
@@ -418,7 +426,8 @@ margin sample in one transient. No requirement was eased in this round.
        from the left and right edges. Tiles of the amplifier with storage
        pairs and with a second amplifier are signed off as cells.
      - DRC of the tiles on both kits
-     - in progress, step 3a (sense amplifier in a sense strip)
+     - fixed, step 3a. sense_strip, sense_strip_stacked and
+       sense_column_piece pass DRC and LVS on both kits
    * - M4
      - high
      - The amplifier is 23 storage pair heights tall on SKY130 and 17 on
@@ -429,7 +438,9 @@ margin sample in one transient. No requirement was eased in this round.
        tall, with the bitline tracks of all k slices over them and a slot
        parameter. The slices stack at the pair height.
      - the macro's layout, with the word lines' continuity checked by LVS
-     - in progress, step 3a (sense amplifier in a sense strip)
+     - partly, step 3a. The amplifier is 14 pair heights on SKY130 and 10 on
+       SG13G2, in a strip of as many amplifiers. Word-line continuity by LVS
+       comes with the macro in step 7
    * - M5
      - high
      - The small tail fires 3 to 6 ns after the word line, early in the
@@ -474,7 +485,10 @@ margin sample in one transient. No requirement was eased in this round.
        are the choices.
      - the bitline budget in the design note Column, and the bitline_ratio
        row on the extracted column
-     - in progress, step 3a (sense amplifier in a sense strip)
+     - fixed in the plan's way, step 3a. The strip track measures 0.261 and
+       0.318 fF/um. The budget needs a 1.65 um capacitor on SKY130 and 2.0 um
+       on SG13G2 (design note Column, section Bitline budget). The row on
+       the extracted column comes in step 4
    * - E2
      - high
      - A neighbour in the same strip that reads a 0 dips its bitline by about
@@ -508,7 +522,8 @@ margin sample in one transient. No requirement was eased in this round.
      - The tolerance is 0.025 fF on the sum over all nets that switch during
        the decision.
      - capacitance bench
-     - in progress, step 3a (sense amplifier in a sense strip)
+     - covered, step 3a. The after-sign-off coupling test holds the sum
+       within 0.025 fF, and it passes on both kits
    * - K1
      - high
      - When a measure finds nothing, the vector keeps its earlier value and

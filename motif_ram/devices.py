@@ -192,32 +192,29 @@ def mirrored(half: list, center) -> list:
     return half + [center] + [mirror_item(item) for item in half[::-1]]
 
 
-def local_via(d: Drawing, x: float, y: float, vertical: bool = True, below_vertical: bool = True) -> Rect:
-    """Cut from the local metal to the bitline metal with both pads; returns the upper pad,
-    long along y when vertical. Both pads land on wires that have their own area, so neither
-    is grown to the minimum area."""
-    (cut_role, below, above), = d.kit.cuts()
+def cut_with_pads(d: Drawing, cut_role: str, below: str, above: str, x: float, y: float,
+                  below_vertical: bool, above_vertical: bool) -> Rect:
+    """One cut with a pad on each side, long along y where vertical; returns the upper pad. Both
+    pads land on wires that have their own area, so neither is grown to the minimum area."""
     rule = d.kit.rule
     size = rule(f"{cut_role}_size")
     cut = d.rect(cut_role, centered(x, y, size, size))
     pad(d, below, cut, rule(f"{cut_role}_enclosure_below"), rule(f"{cut_role}_enclosure_below_end"),
         0.0, rule(f"{below}_width"), below_vertical)
     return pad(d, above, cut, rule(f"{cut_role}_enclosure_above"), rule(f"{cut_role}_enclosure_above_end"),
-               0.0, rule(f"{above}_width"), vertical)
+               0.0, rule(f"{above}_width"), above_vertical)
+
+
+def local_via(d: Drawing, x: float, y: float, vertical: bool = True, below_vertical: bool = True) -> Rect:
+    """Cut from the local metal to the bitline metal; returns the upper pad."""
+    (cut_role, below, above), = d.kit.cuts()
+    return cut_with_pads(d, cut_role, below, above, x, y, below_vertical, vertical)
 
 
 def route_via(d: Drawing, x: float, y: float, vertical_below: bool = True) -> Rect:
-    """Cut from the bitline metal to the strip metal; returns the upper pad. Both pads sit on
-    wires, a spine below and a track above, so neither is grown to the minimum area."""
-    kit, rule = d.kit, d.kit.rule
-    (cut_role, above), = kit.wiring["route_stack"]
-    below = kit.vertical_metal
-    size = rule(f"{cut_role}_size")
-    cut = d.rect(cut_role, centered(x, y, size, size))
-    pad(d, below, cut, rule(f"{cut_role}_enclosure_below"), rule(f"{cut_role}_enclosure_below_end"),
-        0.0, rule(f"{below}_width"), vertical_below)
-    return pad(d, above, cut, rule(f"{cut_role}_enclosure_above"), rule(f"{cut_role}_enclosure_above_end"),
-               0.0, rule(f"{above}_width"), False)
+    """Cut from the bitline metal to the strip metal; returns the upper pad, long along the track."""
+    (cut_role, above), = d.kit.wiring["route_stack"]
+    return cut_with_pads(d, cut_role, d.kit.vertical_metal, above, x, y, vertical_below, False)
 
 
 def via_pad_width(kit: Kit) -> float:

@@ -279,9 +279,11 @@ def test_signal(kit_name, tmp_path):
     deck = new_deck("latch node and storage capacitance", kit, corner, corner["temp"], tmp_path / "signal",
                     {"sense_amp_open.spice": opened, "storage_cell_open.spice": open_cell(kit_name)})
     # precharge released, tails off, transfer gate on VR, bitlines at V1
+    # DIN_B at VDD as data_io holds it with DIN at 0; the buffers' outputs each on a node of their own
     nodes = {"BLL": "bitline", "BLR": "bitline", "PRE": "0", "EQ": "0", "SENSE_SMALL": "0", "SENSE_LARGE": "0",
-             "WE": "0", "DIN": "0", "VR": "reference", "VDD": "vdd", "VSS": "0", "DOUT": "dout",
-             "LATCH_LEFT": "latch_left", "LATCH_RIGHT": "latch_right", "TAIL": "tail"}
+             "WE": "0", "DIN": "0", "DIN_B": "vdd", "VR": "reference", "VDD": "vdd", "VSS": "0",
+             "RESET": "reset", "SET": "set", "LATCH_LEFT": "latch_left", "LATCH_RIGHT": "latch_right",
+             "TAIL": "tail"}
     deck.add(instance_line(opened, OPEN_SENSE, nodes))
     deck.add(f"Vbitline bitline 0 {precharged:g}")
     deck.add(f"Vreference reference 0 {kit.column['reference_voltage']:g}")
@@ -446,19 +448,22 @@ def test_check_point_fails_on_another_corner(deck, log, message):
 
 
 @pytest.mark.parametrize("deck, message", [
-    (".param bitline_wire = 26.9f\n", None),
-    (".param bitline_wire = 13.45f\n", "kit table now gives 26.9 fF"),
-    (".param bitline_wire = 53.8f\n", "kit table now gives 26.9 fF"),
-    (".param bitline_wire = {wire}f\n", "no number"),
+    (".param bitline_wire = {table:g}f\n", None),
+    (".param bitline_wire = {half:g}f\n", "kit table now gives {table:g} fF"),
+    (".param bitline_wire = {double:g}f\n", "kit table now gives {table:g} fF"),
+    (".param bitline_wire = {{wire}}f\n", "no number"),
     (".param latch_only = 0\n", "0 times"),
-    (".param bitline_wire = 26.9f\n.param bitline_wire = 26.9f\n", "2 times"),
+    (".param bitline_wire = {table:g}f\n.param bitline_wire = {table:g}f\n", "2 times"),
 ])
 def test_bench_wire(deck, message):
     kit = kits.load("sky130")
+    table = kit.column["bitline_wire_capacitance"]
+    values = {"table": table, "half": table / 2, "double": table * 2}
+    deck = deck.format(**values)
     if message is None:
-        assert bench_wire(deck, kit, "read tt") == 26.9
+        assert bench_wire(deck, kit, "read tt") == table
     else:
-        with pytest.raises(pytest.fail.Exception, match=message):
+        with pytest.raises(pytest.fail.Exception, match=re.escape(message.format(**values))):
             bench_wire(deck, kit, "read tt")
 
 

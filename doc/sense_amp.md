@@ -76,7 +76,53 @@ The controls end inside the amplifier. Carrying them to the strip's edge, and th
 
 `make sense-amp-caps KIT=...` extracts the amplifier with signoff and measures both latch nodes by an AC source at 1 MHz in the state of the transfer, as extracted and with the wiring capacitors removed (devices alone), at tt, ss_cold and ff_hot. The couplings come from the extracted netlist's capacitors. `make sense-amp-extracted KIT=...` reruns the column's read bench and its margin bench without mismatch at the three corners with the extracted amplifier in place of its schematic. tests/test_sense_amp_targets.py holds each target after the sign-off.
 
-FIGURES
+The figures below come from `make sense-amp-extracted KIT=sky130` and the same for sg13g2 (which runs `make sense-amp-caps` first), run on 2026-12-21 on the working tree on top of commit 94eeec3, with the storage capacitors of the kit tables (1.65 um on SKY130, 2.0 um on SG13G2) and the bitline wire that includes the run over the strip.
+
+| target, at tt / ss_cold / ff_hot | SKY130 | SG13G2 | plan |
+| --- | --- | --- | --- |
+| LATCH_LEFT, extracted against devices alone | 9.13 / 5.97, 9.28 / 6.12, 9.01 / 5.85 fF | 9.54 / 5.73, 9.59 / 5.78, 9.51 / 5.70 fF | |
+| ratio, worse node | 1.53, 1.52, 1.54 | 1.66, 1.66, 1.67 | at most 1.4, missed |
+| the two latch nodes apart | 0.70, 0.34, 0.35 % | 0.35, 0.35, 0.32 % | within 2 % |
+| summed coupling of TAIL, SENSE_SMALL, SENSE_LARGE, PRE_B, EQ and WE, left less right | +0.011 fF | -0.0004 fF | within 0.025 fF |
+| systematic offset, margin bench without mismatch | 2.5, 2.1, 2.5 mV | 1.8, 1.8, 1.8 mV | at most 3 mV |
+| area of one amplifier | 136.52 um2 | 153.77 um2 | within the budget, 154.1 and 160 um2 |
+
+The couplings come from the wiring alone and so are the same at every corner. Per net, into the left and the right node, in fF:
+
+| net | SKY130 | SG13G2 |
+| --- | --- | --- |
+| TAIL | 0.140 / 0.151 | 0.113 / 0.130 |
+| SENSE_LARGE | 0.014 / 0.015 | 0.025 / 0.027 |
+| PRE_B | 0.041 / 0.035 | 0.026 / 0.024 |
+| EQ | 0.018 / 0 | 0.017 / 0.002 |
+| WE | 0.013 / 0.013 | 0.010 / 0.010 |
+| SENSE_SMALL | 0 / 0 | 0 / 0 |
+
+The latch nodes carry half again their devices' capacitance on SKY130 and two thirds on SG13G2, against 2.4 to 2.5 times in the first layout. Of the wiring on LATCH_LEFT at tt (3.16 fF on SKY130, 3.80 fF on SG13G2), about a third is to ground and a sixth to VDD, then the other latch node (0.42 and 0.61 fF) and the bitline (0.38 and 0.52 fF). The node's column through the three rows, its line to the buffer and its run under the latch row to the write path make up most of it. Reaching 1.4 would take the write path onto the node's own diffusion and the buffer next to the PMOS row, which we have not drawn. The coupling from EQ reaches the left node only, from the transfer-gate driver's input, and stays within the target. The bitline terminal carries 7.6 fF on SKY130 and 9.3 fF on SG13G2, most of it the spine that runs the amplifier's height to the equalize at the top, and the budget counts it (design note Column, section Bitline budget).
+
+With the extracted amplifier in the column schematic, a margin run without mismatch gives:
+
+| figure, at tt / ss_cold / ff_hot | SKY130 schematic | SKY130 extracted | SG13G2 schematic | SG13G2 extracted |
+| --- | --- | --- | --- | --- |
+| signal of a 0 | 152.7, 157.6, 151.1 mV | 132.7, 140.8, 126.0 mV | 252.3, 151.2, 292.9 mV | 186.1, 141.9, 251.4 mV |
+| signal of a 1 | 150.2, 161.2, 130.2 mV | 96.3, 106.0, 78.5 mV | 169.0, 102.9, 229.2 mV | 84.4, 52.9, 106.1 mV |
+| margin | 150.3, 157.4, 130.4 mV | 98.9, 108.1, 81.1 mV | 168.8, 102.7, 229.4 mV | 86.2, 54.7, 107.9 mV |
+| dummy level after equalize | 377, 327, 418 mV | 369, 318, 409 mV | 332, 288, 371 mV | 323, 278, 363 mV |
+
+The extracted amplifier still reads a 1 with about half the signal of the schematic, while a 0 keeps most of its signal. The small tail fires at the fixed sense delay, early in the transfer, where the heavier latch nodes and the bitline terminal slow the dummy's share more than the cell's. Moving sense enable to the signal's peak is the issue Read timing at the signal's peak, and a margin sample in one transient.
+
+The specification's margin row over 40 samples at tt, mean less three sigma, with the extracted amplifier in place of its schematic: we ran `signoff sim signoff/ram_KIT.toml margin --schematic --corner tt --samples 40` and then `benches/extracted_sense_amp.py --points` on the 40 runs in five groups, on 2026-12-21 on the same tree.
+
+| margin over 40 samples at tt | SKY130 schematic | SKY130 extracted | SG13G2 schematic | SG13G2 extracted |
+| --- | --- | --- | --- | --- |
+| mean | 141.9 mV | 98.9 mV | 169.5 mV | 85.6 mV |
+| sigma | 6.4 mV | 9.5 mV | 15.4 mV | 8.6 mV |
+| mean less 3 sigma | 122.7 mV | 70.4 mV | 123.2 mV | 59.9 mV |
+| smallest sample | 129.3 mV | 78.0 mV | 126.0 mV | 64.2 mV |
+| offset, mean and sigma | -0.1 and 9.4 mV | 2.7 and 10.1 mV | 1.3 and 9.2 mV | 1.6 and 8.4 mV |
+
+The schematic columns equal the figures that signoff prints for the row (122.74 and 123.19 mV). The first layout held the row by 1.6 and 4.7 mV. The compact core holds it by 50 and 40 mV, and its mean offset over the samples is within 3 mV, which is the systematic offset found without mismatch.
+
 
 ## The first layout
 
