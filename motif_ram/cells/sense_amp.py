@@ -8,10 +8,10 @@ from functools import partial
 import klayout.db as db
 
 from ..devices import EPSILON, Gate, Terminal, draw_column, draw_row, gate_contact, gate_contact_offset, local_via, \
-    mirror_item, n_implant, route_via, row_length, tap_column, terminal_lengths, upright_height, upright_width, \
+    mirror_item, n_implant, route_via, row_length, terminal_lengths, upright_height, upright_width, \
     via_pad_half, via_pad_width
 from .. import devices
-from ..draw import Drawing, Rect, centered, contact, contact_array, local_pad, pin, snap_up
+from ..draw import Drawing, Rect, centered, contact, contact_array, pin, snap_up
 from ..kits import Kit, KitError
 from . import guard_ring, latch_pair, storage_cell, transfer_pair
 
@@ -31,9 +31,7 @@ def slots(kit: Kit) -> int:
 class Core:
     """Where the core's parts landed, in the core's own coordinates (axis at x = 0)."""
     top: float = 0.0
-    half_width: float = 0.0
     spines: dict = field(default_factory=dict)
-    bottom: float = 0.0
     body: Rect | None = None
     # the band of the latch's cross-coupling, where one node's wire runs over the other's
     crossing: tuple[float, float] = (0.0, 0.0)
@@ -42,7 +40,6 @@ class Core:
     above: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
     nwell: Rect | None = None
-    rows: dict = field(default_factory=dict)
 
 
 class Sheet:
@@ -103,7 +100,6 @@ def pmos_items(kit: Kit) -> list:
     """The left node's PMOS from the outside in: precharge, then latch, ending at the split VDD terminal
     beside the axis. The node terminal is stretched so that its contact lands on the latch node."""
     size = kit.sense_amp
-    rule = kit.rule
     items = [Terminal("VDD"), Gate("PRE_B", size["precharge_length"], size["precharge_width"]),
              Terminal("LATCH_LEFT"), Gate("LATCH_RIGHT", size["latch_pmos_length"], size["latch_pmos_width"]),
              Terminal("VDD")]
@@ -119,13 +115,6 @@ def latch_gate_x(kit: Kit) -> float:
     """Distance of the latch devices' gate centres from the axis."""
     lengths = terminal_lengths(kit, latch_pair.geometry(kit)["items"])
     return lengths[2] / 2 + kit.sense_amp["latch_length"] / 2
-
-
-def inverter_items(kit: Kit, output: str, gate: str, source: str, polarity: str) -> list:
-    """One inverter half, output on the left."""
-    size = kit.sense_amp
-    width = size["logic_pmos_width"] if polarity == "p" else size["logic_nmos_width"]
-    return [Terminal(output), Gate(gate, size["logic_length"], width), Terminal(source)]
 
 
 def poly_contact_at(d: Drawing, x: float, y: float) -> Rect:
@@ -251,7 +240,6 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
         # latch gates run up from the latch pair
         d.rect("poly", Rect(side * x2 - length_p / 2, y2 + y_low, side * x2 + length_p / 2, y3))
     s.local_v(-x1, y2 + y_low, y3 + size, mirror=True)
-    c.rows["pmos"] = rows
     c.crossing = (y2 + y_low - up_h / 2, y2 + y_high + up_h / 2)
 
     # place: precharge of the tail, upright on the axis over the PMOS row; its gate is the PRE_B bar
@@ -300,10 +288,8 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
         d.rect(role, tap_rect)
     if kit.wiring["n_device_implant"]:
         d.rect(kit.wiring["n_device_implant"], tap_rect.grown(rule("implant_enclosure")))
-    cuts = contact_array(d, tap_rect, rule("diffusion_contact_enclosure"))
-    vdd = d.rect(local, Rect(tap_rect.x0, tap_rect.y0, tap_rect.x1, tap_rect.y1))
-    del cuts
-    c.pins.append((local, "VDD", vdd))
+    contact_array(d, tap_rect, rule("diffusion_contact_enclosure"))
+    c.pins.append((local, "VDD", d.rect(local, tap_rect)))
     y_vdd = tap_rect.center[1]
     s.local_v(0.0, ptail.terminals[1][1], y_vdd)
     s.local_v(x_outer_vdd, y3 + width_pre / 2, y_vdd, mirror=True)
@@ -324,50 +310,49 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
     y4 = snap(y_tap + tap_height + tap_clear)
     y_in = snap(y4 + width_pl + off_p(width_pl))
     y5 = snap(max(y_in + off_n(width_nl), y4 + width_pl + rule("nwell_enclosure") + rule("nwell_to_n_diffusion")))
-    nwell = Rect(x_pmos - rule("nwell_enclosure"), y3 - rule("nwell_enclosure"), -x_pmos + rule("nwell_enclosure"),
-                 y4 + width_pl + rule("nwell_enclosure"))
     columns = (("RESET", "LATCH_LEFT", -x1 - step_in, "VDD", "VSS", True),
                ("TRANSFER_GATE", "EQ", -x_line - to_output, "VR", "VSS", False))
     extents, upper_n, outer_grounds = [], [], []
+    # the right half's inverters carry the mirror nets, and the outer right one is the PRE inverter
+    right_nets = {"RESET": "SET", "LATCH_LEFT": "LATCH_RIGHT", "TRANSFER_GATE": "PRE_B", "EQ": "PRE", "VR": "VDD"}
+    half_pad = half_pad_of(kit)
     for output, gate_net, x_gate, source_p, source_n, buffer in columns:
         for side in (-1, 1):
-            names = {"RESET": "SET", "LATCH_LEFT": "LATCH_RIGHT", "TRANSFER_GATE": "PRE_B", "EQ": "PRE", "VR": "VDD"}
-            out = output if side < 0 else names[output]
-            gate_name = gate_net if side < 0 else names[gate_net]
-            src_p = source_p if side < 0 else names.get(source_p, source_p)
-            # output outwards for the buffers, inwards for the outer pair
+            out, gate_name, src_p = output, gate_net, source_p
+            if side > 0:
+                out, gate_name = right_nets[output], right_nets[gate_net]
+                src_p = right_nets.get(source_p, source_p)
             x = side * -x_gate if side > 0 else x_gate
-            x = -x_gate if side > 0 else x_gate
-            outward = buffer
+            # output outwards for the buffers, inwards for the outer pair
             p_items = [Terminal(out), Gate(gate_name, size_logic, width_pl), Terminal(src_p)]
             n_items = [Terminal(out), Gate(gate_name, size_logic, width_nl), Terminal(source_n)]
-            if (side < 0) != outward:
+            if (side < 0) != buffer:
                 p_items, n_items = p_items[::-1], n_items[::-1]
-            length_row = row_length(kit, p_items)
-            x0 = x - length_row / 2
+            x0 = x - row_length(kit, p_items) / 2
             p_row = draw_row(d, p_items, x0, y4)
             n_row = draw_row(d, n_items, x0, y5)
             upper_n.append(n_row.diffusion)
             extents.append(p_row.diffusion)
+
+            # shared gate, its input contact stepped towards the source
             d.rect("poly", Rect(x - size_logic / 2, y4 + width_pl, x + size_logic / 2, y5))
             x_output = p_row.terminal_x(out)[0]
-            x_input = x + (step_in if (x_output < x) else -step_in)
-            d.rect("poly", Rect(min(x, x_input), y_in - half_pad_of(kit), max(x, x_input), y_in + half_pad_of(kit)))
+            x_input = x + (step_in if x_output < x else -step_in)
+            d.rect("poly", Rect(min(x, x_input), y_in - half_pad, max(x, x_input), y_in + half_pad))
             pad = poly_contact_at(d, x_input, y_in)
-            s.local_v(x_output, y4 + width_pl / 2, y5 + width_nl / 2)
-            # sources: PMOS down to the well tap, NMOS up to the ring on the bitline metal
-            x_source = [x for x in p_row.terminal_x(src_p)][0]
+            output_line = s.local_v(x_output, y4 + width_pl / 2, y5 + width_nl / 2)
+
+            # sources: PMOS down to the well tap, NMOS to the ring above or to the ground line
             if src_p == "VDD":
-                s.local_v(x_source, y_vdd, y4 + width_pl / 2)
+                s.local_v(p_row.terminal_x(src_p)[0], y_vdd, y4 + width_pl / 2)
             else:
                 c.pins.append((local, src_p, p_row.pads[[t.net for t, _, _ in p_row.terminals].index(src_p)]))
+            ground = (n_row.terminal_x(source_n)[0], y5 + width_nl / 2)
+            (above["metal"] if buffer else outer_grounds).append(ground)
+
             if buffer:
-                above["metal"].append((n_row.terminal_x(source_n)[0], y5 + width_nl / 2))
-            else:
-                outer_grounds.append((n_row.terminal_x(source_n)[0], y5 + width_nl / 2))
-            if buffer:
-                c.pins.append((local, out, s.local_v(x_output, y4 + width_pl / 2, y5 + width_nl / 2)))
                 # latch node line from the PMOS row to the buffer's input
+                c.pins.append((local, out, output_line))
                 x_node = side * x1
                 s.via(x_node, y3 + width_p / 2)
                 s.via(x_node, y_in)
@@ -375,6 +360,7 @@ def core(kit: Kit) -> tuple[Drawing, Core]:
             else:
                 c.pins.append((local, gate_name, pad))
                 s.via(x_output, y_in)
+
     # well and implant over every PMOS
     x_low = min(e.x0 for e in extents + [p_region, tap_rect])
     x_high = max(e.x1 for e in extents + [p_region, tap_rect])

@@ -44,10 +44,9 @@ def geometry(kit: Kit) -> dict:
     outer = inner + length
     tap = rule("contact_size") + 2 * rule("tap_contact_enclosure_end")
     tap_x = snap_up(outer + rule("tap_to_diffusion") + tap / 2, grid)
-    size = rule("contact_size")
     width = kit.sense_amp["transfer_width"]
     gate_y = -width - gate_contact_offset(kit, width=width)
-    return {"items": parts, "inner": inner, "outer": outer, "width": kit.sense_amp["transfer_width"],
+    return {"items": parts, "inner": inner, "outer": outer, "width": width,
             "tap": tap, "tap_x": tap_x, "gate_y": gate_y, "bar_pitch": metal_pitch(kit)}
 
 
