@@ -229,15 +229,6 @@ def substrate_tap(drawing: Drawing, rect: Rect, implant_rect: Rect | None = None
 
 # wires and pins
 
-def wire(drawing: Drawing, role: str, points: list[tuple[float, float]], width: float) -> None:
-    """A Manhattan path of the given width."""
-    half = width / 2
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x0 != x1 and y0 != y1:
-            raise ValueError("wire segments must be horizontal or vertical")
-        drawing.rect(role, Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
-
-
 def pin(drawing: Drawing, metal: str, name: str, rect: Rect) -> None:
     """Port label on metal: the pin shape where the kit has one, and the text."""
     drawing.pins.append((metal, name, rect))

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from motif_ram import kits
-from motif_ram.draw import Drawing, Rect, contact_array, contact_count, pin, substrate_tap, via_stack, wire
+from motif_ram.draw import Drawing, Rect, contact_array, contact_count, pin, substrate_tap, via_stack
 
 
 def region(drawing, role):
@@ -95,12 +95,10 @@ def test_via_stack_reaches_the_bitline_metal(kit):
     assert top.width >= kit.rule(f"{kit.wiring['bitline_metal']}_width") - 1e-9
 
 
-def test_tap_pin_and_wire(kit):
+
+def test_tap_and_pin(kit):
     d = Drawing(kit, "parts")
     pad = substrate_tap(d, Rect(0, 0, 1.0, 0.5))
     pin(d, "local", "VSS", pad)
-    wire(d, "local", [(0, 1), (2, 1), (2, 3)], 0.2)
     texts = [s.text.string for s in d.cell.shapes(d.layer_index("local_label")).each() if s.is_text()]
     assert texts == ["VSS"]
-    with pytest.raises(ValueError):
-        wire(d, "local", [(0, 0), (1, 1)], 0.2)
