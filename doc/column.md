@@ -1,6 +1,6 @@
 # Column
 
-A column slice holds one charge-transfer sense amplifier, sense_amp, between two open bitlines, BLL and BLR. Each bitline carries 32 storage_cell pairs (64 cells) and one more pair whose first cell is the dummy cell and whose second cell is held off on VWLL. The amplifier follows the reference paper (A One Transistor RAM for MPC Projects, Section 3): a charge-transfer device with its gate near VR sits between each bitline and a small latch node, so that the charge a stored 0 takes from its bitline is paid by the latch node and not by the large bitline. The column exists at schematic level (xschem/cells/column.sch and sense_amp.sch, kit-neutral, sizes from the kit tables). The layout follows in steps 3 and 4 of the order of work.
+A column slice holds one charge-transfer sense amplifier, sense_amp, between two open bitlines, BLL and BLR. Each bitline carries 32 storage_cell pairs (64 cells) and one more pair whose first cell is the dummy cell and whose second cell is held off on VWLL. The amplifier follows the reference paper (A One Transistor RAM for MPC Projects, Section 3): a charge-transfer device with its gate near VR sits between each bitline and a small latch node, so that the charge a stored 0 takes from its bitline is paid by the latch node and not by the large bitline. The column exists at schematic level (xschem/cells/column.sch, sense_amp.sch and data_io.sch, kit-neutral, sizes from the kit tables). The sense amplifier is also drawn (design note Sense amplifier), and the rest of the column's layout follows in steps 3 and 4 of the order of work.
 
 A read of a cell on the left side raises the right dummy word line, and the other way round. Data on the left side is stored true and on the right side inverted, so DOUT and DIN always carry the true data and the latch nodes need no side select.
 
@@ -25,6 +25,8 @@ The supplies come first in the port list. ngspice mistakes a late port named lik
 
 ## Sense amplifier
 
+The column places sense_amp and beside it data_io (xschem/cells/data_io.sch), which holds the output latch and the data inverter outside the sense strip. The circuit is the one sense_amp used to hold alone. The rows marked data_io below are in that cell, and all others are in sense_amp.
+
 | device | connection | role |
 | --- | --- | --- |
 | transfer_left, transfer_right | latch node to bitline, gate on TRANSFER_GATE | charge transfer |
@@ -35,12 +37,14 @@ The supplies come first in the port list. ngspice mistakes a late port named lik
 | precharge_left, precharge_right, precharge_tail | PMOS from VDD, gates on PRE through an inverter | precharge |
 | small_tail, large_tail | tail node to VSS | sense enable, small first |
 | equalize | BLL to BLR, gate on EQ | equalize and dummy write |
-| write_enable and write_data, each side | series NMOS from a latch node, gates on WE and on DIN or its inverse | write |
-| reset and set buffers, two NOR gates, output inverter | latch nodes to DOUT | output latch |
+| write_enable and write_data, each side | series NMOS from a latch node, gates on WE and on DIN or DIN_B | write |
+| data inverter (data_io) | DIN to DIN_B | inverse write data |
+| reset and set buffers | LATCH_LEFT to RESET, LATCH_RIGHT to SET | buffers of the latch nodes |
+| two NOR gates and the output inverter (data_io) | RESET and SET to DOUT | output latch |
 
 A stored 0 on the left pulls BLL down when its word line rises. transfer_left conducts until BLL is back near VR - VT, and takes that charge from LATCH_LEFT. The dummy on the right holds about half the precharge level, so it takes about half as much from LATCH_RIGHT. The small tail then lets the latch pull the lower node down slowly, the large tail finishes it, and the low node pulls its bitline to 0 through the transfer device, which restores the 0. A stored 1 takes no charge, so the right node falls and the left bitline stays at VR - VT, which restores the 1. A write pulls one latch node down through its write stack while WE is high, before the tails fire, and the latch and the bitlines follow as in a restore.
 
-The latch nodes drive two equal inverters, which set or reset a latch of two NOR gates that drives DOUT. We first connected the latch nodes to the inputs of a NAND latch directly. The state of that latch then changed the load on the latch nodes. A sweep of the input of one SKY130 mismatch sample showed the decision flip back and forth between -40 and -10 mV, following the state the output latch had taken at the operating point, and two bisections of that sample gave -31.5 and -15.6 mV. With the buffers the decision is monotonic in the input and the output latch keeps DOUT through precharge and idle, which also makes DOUT move on every read whose data differs from the last.
+The latch nodes drive two equal inverters, whose outputs RESET and SET reset or set the latch of two NOR gates in data_io, and the output inverter drives DOUT from that latch. We first connected the latch nodes to the inputs of a NAND latch directly. The state of that latch then changed the load on the latch nodes. A sweep of the input of one SKY130 mismatch sample showed the decision flip back and forth between -40 and -10 mV, following the state the output latch had taken at the operating point, and two bisections of that sample gave -31.5 and -15.6 mV. With the buffers the decision is monotonic in the input and the output latch keeps DOUT through precharge and idle, which also makes DOUT move on every read whose data differs from the last.
 
 ## Cycle
 
@@ -70,7 +74,7 @@ With the transfer gates off while EQ is high, both bitlines start every precharg
 
 ## Bitline wire capacitance
 
-The schematic has no wires, so each bench adds the metal of one bitline from BLL and from BLR to ground. The bitline crosses 33 pairs placed by translation, 128.0 um of met1 on SKY130 and 231.0 um of Metal2 on SG13G2, between two grounded shields of the same metal at minimum width, each centred on a long edge of the pair and shared with the next column.
+The schematic has no wires, so each bench adds the metal of one bitline from BLL and from BLR to ground, the kit table's bitline_wire_capacitance (section Sizing). That is the array's share, which this section works out, plus the run over the sense strip, the spine and the riser (section Bitline budget). In the array the bitline crosses 33 pairs placed by translation, 170.9 um of met1 on SKY130 and 244.2 um of Metal2 on SG13G2, between two grounded shields of the same metal at minimum width, each centred on a long edge of the pair and shared with the next column.
 
 Magic takes the coupling between facing edges of one metal as k L / (s + d), with k and d from the kit's sidewall rule (SKY130 met1: k = 44 aF/um, d = 0.25 um; SG13G2 Metal2: k = 40.981 aF/um, d = -0.033 um). A shield also takes over most of the bitline's fringe to the substrate. What is left of one edge's fringe is (2/π) atan(0.02 a s) of it, where a is the metal's area capacitance in aF/um² and s the gap. The rest of the bitline's wire capacitance within the pair (to the plate, the word lines and the storage nodes) comes from the extracted pair.
 
@@ -83,17 +87,17 @@ Magic takes the coupling between facing edges of one metal as k L / (s + d), wit
 | fringe and area to the substrate, shielded | 14.4 aF/um | 12.6 aF/um |
 | plate, word lines and storage nodes, from the extracted pair | 29.4 aF/um | 23.8 aF/um |
 | total | 210.6 aF/um | 190.8 aF/um |
-| one bitline of 33 pairs (kit table, bitline_wire_capacitance) | 26.9 fF | 44.1 fF |
+| the array's share, one bitline of 33 pairs (kit table, array_wire_capacitance) | 35.9 fF | 46.6 fF |
 
-On SKY130 a Magic 8.3.629 extraction of 33 abutted pairs with the two shields drawn gave 26.87 fF, and a 40 um test line matched the coupling formula within 0.1 %. On SG13G2 the same check of the 0.3 um strip matched within 1.2 %. Those extractions were made on 2026-12-20 with the kits' magicrc in a scratch folder, from test structures that are not part of the project. The SG13G2 figure above is for the 0.8 um strip, computed with the same formula from the built pair; its in-pair part comes from `make storage-cap KIT=sg13g2`.
+The figures per um were taken on the pairs with the 1.0 um capacitor on SKY130 and the 1.8 um capacitor on SG13G2. On SKY130 a Magic 8.3.629 extraction of 33 of those pairs, abutted with the two shields drawn, gave 26.87 fF, and a 40 um test line matched the coupling formula within 0.1 %. On SG13G2 the same check of the 0.3 um strip matched within 1.2 %. Those extractions were made on 2026-12-20 with the kits' magicrc in a scratch folder, from test structures that are not part of the project. The SG13G2 figures are for the 0.8 um strip, computed with the same formula from the built pair, and the in-pair part comes from `make storage-cap KIT=sg13g2`. The kit tables' array share is the figure of those shorter pairs scaled with the pair's width (section Capacitor length). On SKY130 it follows the extraction, so it lies 0.1 fF under the total per um times the bitline's length. The longer pairs have not been extracted.
 
 ## Sizing
 
-We sized the column from its schematic on both kits with the read and margin benches and probes of the same decks. The levers are the storage capacitance Cs, the latch-node capacitance C0 and VR. The sizes live in the kit tables ([sense_amp] and [column]).
+We sized the column from its schematic on both kits with the read and margin benches and probes of the same decks. The levers are the storage capacitance Cs, the latch-node capacitance C0 and VR. The sizes live in the kit tables ([storage_cell], [sense_amp] and [column]).
 
 | device or setting | SKY130 | SG13G2 |
 | --- | --- | --- |
-| storage strip, pass device and capacitor | 0.42 / 0.15 and 0.42 / 1.0 um | 0.8 / 0.13 and 0.8 / 1.8 um (thick oxide) |
+| storage strip, pass device and capacitor | 0.42 / 0.15 and 0.42 / 1.65 um | 0.8 / 0.13 and 0.8 / 2.0 um (thick oxide) |
 | transfer devices | 1.0 / 0.3 um | 1.0 / 0.3 um |
 | latch NMOS pair and its dummies | 1.4 / 0.4 um | 1.0 / 0.3 um |
 | latch PMOS pair | 0.42 / 0.3 um | 0.3 / 0.3 um |
@@ -101,11 +105,11 @@ We sized the column from its schematic on both kits with the read and margin ben
 | small and large tail | 0.42 / 0.5 and 2.0 / 0.15 um | 0.3 / 0.5 and 2.0 / 0.13 um |
 | equalize | 1.0 / 0.15 um | 1.0 / 0.13 um |
 | write devices | 0.6 / 0.15 um | 0.6 / 0.13 um |
-| logic NMOS and PMOS, output inverter | 0.42 and 0.84 / 0.15, 0.84 and 1.68 / 0.15 um | 0.3 and 0.6 / 0.13, 0.6 and 1.2 / 0.13 um |
+| logic NMOS and PMOS, output inverter (sense_amp and data_io) | 0.42 and 0.84 / 0.15, 0.84 and 1.68 / 0.15 um | 0.3 and 0.6 / 0.13, 0.6 and 1.2 / 0.13 um |
 | VR | 1.4 V | 1.0 V |
 | sense delay at tt, ss, ff | 4, 6, 3 ns | 4, 6, 3 ns |
-| required signal (retention bench) | 41 mV | 51 mV |
-| bitline wire | 26.9 fF | 44.1 fF |
+| required signal (retention bench) | 40 mV | 67 mV |
+| bitline wire added by the benches (bitline_wire_capacitance) | 75.0 fF | 86.8 fF |
 
 ### Signal
 
@@ -117,15 +121,15 @@ The charge that a stored 0 takes from its bitline is about V1 Cs, where V1 is th
 | 2.0 / 0.5 um | 1.0, 0.84 um | 59.8 mV |
 | 1.4 / 0.4 um | 0.6, 0.6 um | 74.0 mV |
 
-The larger pair halved the offsets but took the signals from about 115 to about 80 mV. We kept 1.4 / 0.4 um with the smaller precharge and write devices on SKY130. On SG13G2 the first choice, 1.0 / 0.3 um, already gave 77.7 mV over 40 samples with VR at 1.1 V, and 91.6 mV with the final VR of 1.0 V. A larger PMOS pair (0.84 um on SKY130) left the offsets of the same samples unchanged, so the NMOS pair sets the offset.
+The larger pair halved the offsets but took the signals from about 115 to about 80 mV. We kept 1.4 / 0.4 um with the smaller precharge and write devices on SKY130. On SG13G2 the first choice, 1.0 / 0.3 um, already gave 77.7 mV over 40 samples with VR at 1.1 V, and 91.6 mV with the final VR of 1.0 V. A larger PMOS pair (0.84 um on SKY130) left the offsets of the same samples unchanged, so the NMOS pair sets the offset. These figures were taken with the 1.0 um (SKY130) and 1.8 um (SG13G2) capacitors and the array wire alone, and have not been rerun.
 
 ### Storage capacitance on SG13G2
 
-With the 0.3 um strip of the first storage cell, SG13G2 had 3.1 fF of storage node against 71 fF of shielded bitline metal, a ratio of about 23 before any junction, and the latch signal at tt was 41 mV for a 0 and 26 mV for a 1. A longer capacitor lengthens the bitline by twice as much as it gains. A wider strip adds capacitance without lengthening the bitline and widens the pitch, which moves the bitline away from its shields. We widened the strip to 0.8 um (pair 7.0 x 1.53 um), which gives 8.7 fF at the half level and 44.1 fF of wire. The pair misses the stretch area row either way.
+With the 0.3 um strip of the first storage cell, SG13G2 had 3.1 fF of storage node against 71 fF of shielded bitline metal, a ratio of about 23 before any junction, and the latch signal at tt was 41 mV for a 0 and 26 mV for a 1. A longer capacitor lengthens the bitline by twice as much as it gains. A wider strip adds capacitance without lengthening the bitline and widens the pitch, which moves the bitline away from its shields. We widened the strip to 0.8 um, which with the 1.8 um capacitor of that time gave a pair of 7.0 x 1.53 um, 8.7 fF at the half level and 44.1 fF of array wire. The pair misses the stretch area row either way. The capacitor has since grown to 2.0 um for the bitline's run over the sense strip (section Bitline budget).
 
 ### VR and the stored 1
 
-A stored 1 is written from the bitline at VR - VT through a pass device whose gate is only at VDD, and the word line's falling edge takes a little more off it. A 1 stored below the bitline's precharge level pulls the bitline down like a weak 0, which shrinks the signal of a 1. On SKY130 the pass device has headroom to spare, and the stored 1 lands within 2 mV of the precharge level at every corner (results below). On SG13G2 the pass device's gate at 1.2 V limits the 1. With VR at VDD the bitline precharged to 0.81 V while the 1 sat at 0.72 V, and a 1 read with 26 mV (with the 0.3 um strip). A lower VR lowers the precharge level and with it the signal of a 0, so we chose VR on SG13G2 by the worst of the eight signals of the read bench (a 0 and a 1, fresh and after idle, at three corners), with `signoff sim signoff/ram_sg13g2.toml read --schematic` on 2026-12-20, on commit 53dfab5 with the kit table's wire at 44.1 fF and VR edited:
+A stored 1 is written from the bitline at VR - VT through a pass device whose gate is only at VDD, and the word line's falling edge takes a little more off it. A 1 stored below the bitline's precharge level pulls the bitline down like a weak 0, which shrinks the signal of a 1. On SKY130 the pass device has headroom to spare, and the stored 1 lands 23 to 28 mV above the precharge level at every corner (section Results). On SG13G2 the pass device's gate at 1.2 V limits the 1. With VR at VDD the bitline precharged to 0.81 V while the 1 sat at 0.72 V, and a 1 read with 26 mV (with the 0.3 um strip). A lower VR lowers the precharge level and with it the signal of a 0, so we chose VR on SG13G2 by the worst of the eight signals of the read bench (a 0 and a 1, fresh and after idle, at three corners), with `signoff sim signoff/ram_sg13g2.toml read --schematic` on 2026-12-20, on commit 53dfab5 with the kit table's wire at 44.1 fF and VR edited:
 
 | VR on SG13G2 | worst signal | where |
 | --- | --- | --- |
@@ -133,9 +137,9 @@ A stored 1 is written from the bitline at VR - VT through a pass device whose ga
 | 1.0 V | 87 mV | ff_hot, first 1 after idle |
 | 0.9 V | 75 mV | ff_hot, first 1 after idle |
 
-VR is 1.0 V on SG13G2, where the 1 still sits 24 to 42 mV below the precharge level, and 1.4 V on SKY130.
+These figures were taken with the 1.8 um capacitor and the array wire alone, and have not been rerun. VR is 1.0 V on SG13G2, where the 1 still sits 9 to 31 mV below the precharge level, and 1.4 V on SKY130.
 
-On SKY130 the capacitor leaves inversion above about VDD minus its threshold, near 0.9 to 1.1 V (design note Storage cell). With VR at 1.4 V the stored 1 is 0.60 to 0.73 V over the corners, so the capacitor keeps its inversion charge. We did not simulate VR at VDD on SKY130; the plan's lumped probe found that it takes the 1 out of inversion at ff_hot. On SG13G2 the plate on VPP keeps the capacitor inverted over the whole swing.
+On SKY130 the capacitor leaves inversion above about VDD minus its threshold, near 0.9 to 1.1 V (design note Storage cell). With VR at 1.4 V the stored 1 is 0.60 to 0.72 V over the corners, so the capacitor keeps its inversion charge. We did not simulate VR at VDD on SKY130; the plan's lumped probe found that it takes the 1 out of inversion at ff_hot. On SG13G2 the plate on VPP keeps the capacitor inverted over the whole swing.
 
 ### Transfer window and PRE width
 
@@ -152,24 +156,24 @@ During precharge the transfer devices charge the bitlines from the half level to
 | 200 ns | 13 / 6 mV | | | |
 | 2 us | 1.3 / 0.1 mV | | | |
 
-A long PRE is the hazard that the plan found: after 2 us of precharge a read still resolves, but with nothing left to resolve against the offset. The weakest read of every width is the first 1 after idle at ff_hot on SKY130, which falls to 49 mV at 10 ns, about the 20 mV plus three sigma of offset (29 mV) that a read needs. The cycle therefore allows PRE up to 8 ns. Every width down to 4 ns, the shortest we probed, gives more signal at every corner of both kits, and below that the latch nodes and the bitlines have less and less time to precharge, so the cycle's minimum is 5 ns. The read bench takes the first read after each idle at one of the two bounds (the 0 at 5 ns, the 1 at 8 ns), at every corner.
+These figures were taken with the 1.0 um (SKY130) and 1.8 um (SG13G2) capacitors and the array wire alone, and have not been rerun. A long PRE is the hazard that the plan found: after 2 us of precharge a read still resolves, but with nothing left to resolve against the offset. The weakest read of every width is the first 1 after idle at ff_hot on SKY130, which falls to 49 mV at 10 ns, about the 20 mV plus three sigma of offset (29 mV) that a read needs. The cycle therefore allows PRE up to 8 ns. Every width down to 4 ns, the shortest we probed, gives more signal at every corner of both kits, and below that the latch nodes and the bitlines have less and less time to precharge, so the cycle's minimum is 5 ns. The read bench takes the first read after each idle at one of the two bounds (the 0 at 5 ns, the 1 at 8 ns), at every corner.
 
-The read bench also runs two reads with both tails held off and prints the signal 1 to 12 ns after the word line (window_zero_mv and window_one_mv). Each is followed by a write, because a read with no sense leaves the bitlines, and so the dummy, at the precharge level. Signal of a 0 / a 1, in mV, after the word line crosses half its swing:
+The read bench also runs two reads with both tails held off and prints the signal 1 to 12 ns after the word line (window_zero_mv and window_one_mv). Each is followed by a write, because a read with no sense leaves the bitlines, and so the dummy, at the precharge level. Signal of a 0 / a 1, in mV, after the word line crosses half its swing, from the sign-off of section Results:
 
 | kit | corner | 2 ns | 4 ns | 6 ns | 8 ns | 12 ns |
 | --- | --- | --- | --- | --- | --- | --- |
-| SKY130 | tt | 72 / 42 | 107 / 72 | 126 / 92 | 137 / 104 | 153 / 124 |
-| SKY130 | ss_cold | 60 / 35 | 92 / 64 | 107 / 83 | 119 / 98 | 129 / 116 |
-| SKY130 | ff_hot | 75 / 43 | 111 / 75 | 131 / 95 | 152 / 111 | 212 / 134 |
-| SG13G2 | tt | 89 / 58 | 190 / 99 | 326 / 156 | 365 / 224 | 417 / 353 |
-| SG13G2 | ss_cold | 76 / 37 | 112 / 70 | 142 / 91 | 179 / 106 | 267 / 136 |
-| SG13G2 | ff_hot | 125 / 67 | 285 / 161 | 364 / 256 | 416 / 307 | 511 / 367 |
+| SKY130 | tt | 95 / 60 | 148 / 99 | 223 / 128 | 366 / 155 | 764 / 250 |
+| SKY130 | ss_cold | 81 / 49 | 121 / 89 | 142 / 111 | 148 / 127 | 162 / 144 |
+| SKY130 | ff_hot | 104 / 63 | 234 / 110 | 476 / 201 | 599 / 329 | 765 / 690 |
+| SG13G2 | tt | 89 / 56 | 252 / 147 | 390 / 249 | 432 / 343 | 510 / 386 |
+| SG13G2 | ss_cold | 66 / 35 | 109 / 67 | 152 / 97 | 198 / 130 | 305 / 216 |
+| SG13G2 | ff_hot | 163 / 87 | 345 / 254 | 434 / 331 | 492 / 390 | 583 / 491 |
 
-The signal is still growing when the small tail fires (4, 6 and 3 ns after the word line), because the transfer devices leave the precharge in weak inversion and pass the charge of a 0 slowly. At tt neither kit reaches the hand value V1 Cs / (2 C0) within 12 ns (230 mV on SKY130 and 388 mV on SG13G2, see Hand checks). Sensing later would buy signal at the cost of access time, which has room to 15 ns. We kept the early sense delays, because the margin row holds with 52 and 71 mV to spare and the replica will set the real sense time.
+The signal is still growing when the small tail fires (4, 6 and 3 ns after the word line), because the transfer devices leave the precharge in weak inversion and pass the charge of a 0 slowly. At tt the 0 passes the hand value V1 Cs / (2 C0) of section Hand checks 7 to 8 ns after the word line on SKY130 and 6 to 7 ns after it on SG13G2, and the 1 stays under it through 12 ns on both kits. Past that point the 0 goes on rising on SKY130 to twice the hand value, which the transfer alone does not explain, and we have not looked into it yet. Sensing later would buy signal at the cost of access time, which has room to 15 ns. We kept the early sense delays, because the margin row holds with 103 mV to spare on both kits and the replica will set the real sense time.
 
 ### Dummy level
 
-The dummy takes the level of the shorted bitlines when its word line falls during EQ, less the coupling of its own word line's falling edge. The margin bench prints the level after the priming write's equalize: 342 mV on SKY130 (sigma 5.4 mV over 40 samples) against a precharge level of 669 mV, whose half is 335 mV, and 308 mV on SG13G2 (sigma 2.1 mV) against 636 mV. The read bench prints it after each read (results below). It is 19 to 25 mV higher after a read of 0 than after a read of 1 on both kits. We have not yet separated the causes; the level trim will centre it.
+The dummy takes the level of the shorted bitlines when its word line falls during EQ, less the coupling of its own word line's falling edge. The margin bench prints the level after the priming write's equalize (dummy_mv in the margin tables of section Results). It lies 58 mV above half the read bench's precharge level at tt on SKY130, and 23 mV above it on SG13G2. The read bench prints it after each read, and there it is 15 to 21 mV higher after a read of 0 than after a read of 1 on both kits. We have not yet separated the causes, and the level trim will centre it.
 
 ## Benches
 
@@ -183,78 +187,78 @@ Access time runs from the word line at half its swing to DOUT at half of VDD, fo
 
 The bitline ratio comes from two charge-sharing probes onto the floating left bitline with VR at 0, so that the transfer devices are off. One probe shares a 0 and the other a 1, each from the bitline's precharge level, with VR taken to 0 as PRE falls. The word line's coupling onto the bitline is the same in both and drops out of the difference: with the bitline moving by d0 and d1 and the cells at c0 and c1 against bitline levels b0 and b1, the share is (d1 - d0) / ((c1 - b1) - (c0 - b0)), and the ratio is (1 - share) / share.
 
-The margin bench runs one transient per sample with the priming write, a read of 0 and a read of 1, and then searches the latch offset in nine latch-only steps of 2.5 ns in the same ngspice start, with the sample's mismatch. Each step sets the latch nodes by .ic around the common level that the reads had at sense enable, with VR at 0 and PRE low, fires the tails and bisects on the input between -100 and +100 mV (0.4 mV resolution, against an offset sigma of 9.7 mV on both kits). The margin is the worse of the 0's signal less the offset and the 1's signal plus the offset. The plan asks for the offset search inside the one transient. We run it as short transients after alterparam and reset, because a control script cannot feed a decision back into a running transient. The CPU cost is in the note Simulation budget.
+The margin bench runs one transient per sample with the priming write, a read of 0 and a read of 1, and then searches the latch offset in nine latch-only steps of 2.5 ns in the same ngspice start, with the sample's mismatch. Each step sets the latch nodes by .ic around the common level that the reads had at sense enable, with VR at 0 and PRE low, fires the tails and bisects on the input between -100 and +100 mV (0.4 mV resolution, against an offset sigma of about 9 mV on both kits). The margin is the worse of the 0's signal less the offset and the 1's signal plus the offset. The plan asks for the offset search inside the one transient. We run it as short transients after alterparam and reset, because a control script cannot feed a decision back into a running transient. The CPU cost is in the note Simulation budget.
 
-The retention bench holds the latch with the write devices and both tails on for 10 us, which keeps one bitline at VR - VT and the other at 0 with every word line on VWLL. For the 0 the left bitline is high, which charges the 0, and the right bitline is low, which drains the dummy. For the 1 it is the other way round. The post script benches/retention.py takes the difference between cell and dummy at the start and end of the hold and the read's signal after it, and extrapolates linearly to the time at which the difference has shrunk so far that the read's signal, taken as proportional to it, falls to the required signal. The required signal is 20 mV plus three sigma of the margin row's figure (kit tables, required_signal: 41 mV on SKY130 and 51 mV on SG13G2, from the 40-sample margin runs below), as the plan's timing section defines it, without the half level-trim step until the trim exists.
+The retention bench holds the latch with the write devices and both tails on for 10 us, which keeps one bitline at VR - VT and the other at 0 with every word line on VWLL. For the 0 the left bitline is high, which charges the 0, and the right bitline is low, which drains the dummy. For the 1 it is the other way round. The post script benches/retention.py takes the difference between cell and dummy at the start and end of the hold and the read's signal after it, and extrapolates linearly to the time at which the difference has shrunk so far that the read's signal, taken as proportional to it, falls to the required signal. The required signal is 20 mV plus three sigma of the margin row's figure, as the plan's timing section defines it, without the half level-trim step until the trim exists. The kit tables' required_signal (section Sizing) comes from the 40-sample margin runs of section Results, whose three sigma are 19.2 mV on SKY130 and 46.2 mV on SG13G2, which makes it 40 and 67 mV. The retention figures of section Results were taken again with these values (below).
 
 ## Results
 
-The figures come from `signoff run signoff/ram_sky130.toml` and `signoff run signoff/ram_sg13g2.toml`, started on 2026-12-20 at commit 84a6527, on the schematic, and the tables were printed from those runs by `python3 benches/column_report.py build/signoff/ram_<kit>`. Access time is the worst of the four reads at each corner, read energy the worse of the read of 0 and of 1 (the stretch row, which both kits miss), and retention the post script's figure at 85 C with the process and supply of each corner.
+The figures come from the `make test` run on 2026-12-21 on the working tree on top of commit 947a12c, whose sign-off steps were `signoff run signoff/ram_sky130.toml` and `signoff run signoff/ram_sg13g2.toml`, on the schematic, and the tables were printed from those runs by `python3 benches/column_report.py build/signoff/ram_<kit>`. Access time is the worst of the four reads at each corner, read energy the worse of the read of 0 and of 1 (the stretch row, which both kits miss), and retention the post script's figure at 85 C with the process and supply of each corner. The retention column comes from a later run of the retention bench alone with the required signals of 40 and 67 mV, `signoff sim signoff/ram_<kit>.toml retention --schematic` on 2026-12-21 on the working tree on top of commit 2aa62d0, because the sign-off above still used 41 and 51 mV.
 
 ### SKY130
 
 | corner | access time, worst | bitline ratio | read energy, worst | signal of a 0 / a 1 | first 0 / 1 after idle | dummy after a read of 0 / 1 | precharged bitline | stored 1 | retention at 85 C (0 / 1) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 4.61 ns | 10.97 | 185 fJ | 106 / 98 mV | 114 / 66 mV | 304 / 281 mV | 669 mV | 668 mV | 250 / 492 us |
-| ss_cold | 6.93 ns | 11.34 | 149 fJ | 107 / 111 mV | 113 / 79 mV | 259 / 240 mV | 600 mV | 601 mV | 588 / 731 us |
-| ff_hot | 3.48 ns | 10.53 | 247 fJ | 99 / 82 mV | 103 / 56 mV | 333 / 307 mV | 729 mV | 731 mV | 74 / 157 us |
+| tt | 4.64 ns | 13.74 | 235 fJ | 153 / 150 mV | 152 / 94 mV | 313 / 295 mV | 639 mV | 663 mV | 630 / 979 us |
+| ss_cold | 7.04 ns | 13.97 | 190 fJ | 158 / 161 mV | 142 / 108 mV | 272 / 256 mV | 573 mV | 597 mV | 1271 / 1376 us |
+| ff_hot | 3.47 ns | 13.42 | 328 fJ | 151 / 130 mV | 166 / 81 mV | 343 / 323 mV | 695 mV | 723 mV | 169 / 329 us |
 
 | margin run at tt, 40 samples | mean | sigma |
 | --- | --- | --- |
-| margin_mv | 92.8 | 6.8 |
-| offset_mv | 0.1 | 9.7 |
-| signal_zero_mv | 106.1 | 4.7 |
-| signal_one_mv | 97.1 | 2.7 |
-| dummy_mv | 341.5 | 5.4 |
-| margin, mean less 3 sigma (the row's figure) | 72.3 | |
+| margin_mv | 141.9 | 6.4 |
+| offset_mv | -0.1 | 9.4 |
+| signal_zero_mv | 153.1 | 7.2 |
+| signal_one_mv | 149.0 | 3.1 |
+| dummy_mv | 377.2 | 4.2 |
+| margin, mean less 3 sigma (the row's figure) | 122.7 | |
 
 ### SG13G2
 
 | corner | access time, worst | bitline ratio | read energy, worst | signal of a 0 / a 1 | first 0 / 1 after idle | dummy after a read of 0 / 1 | precharged bitline | stored 1 | retention at 85 C (0 / 1) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 4.54 ns | 10.19 | 136 fJ | 157 / 122 mV | 249 / 92 mV | 261 / 241 mV | 636 mV | 606 mV | 281 / 861 us |
-| ss_cold | 6.97 ns | 10.57 | 105 fJ | 130 / 97 mV | 153 / 90 mV | 208 / 188 mV | 542 mV | 500 mV | 4858 / 11160 us |
-| ff_hot | 3.45 ns | 9.79 | 178 fJ | 227 / 139 mV | 276 / 87 mV | 317 / 291 mV | 724 mV | 700 mV | 57 / 115 us |
+| tt | 4.52 ns | 13.63 | 169 fJ | 250 / 169 mV | 340 / 93 mV | 264 / 247 mV | 619 mV | 602 mV | 357 / 997 us |
+| ss_cold | 6.87 ns | 14.08 | 127 fJ | 151 / 103 mV | 155 / 84 mV | 211 / 196 mV | 528 mV | 497 mV | 4888 / 7433 us |
+| ff_hot | 3.43 ns | 13.15 | 224 fJ | 296 / 229 mV | 335 / 113 mV | 319 / 300 mV | 703 mV | 694 mV | 67 / 132 us |
 
 | margin run at tt, 40 samples | mean | sigma |
 | --- | --- | --- |
-| margin_mv | 122.4 | 10.3 |
-| offset_mv | 1.8 | 9.7 |
-| signal_zero_mv | 158.5 | 7.0 |
-| signal_one_mv | 121.1 | 3.9 |
-| dummy_mv | 308.4 | 2.1 |
-| margin, mean less 3 sigma (the row's figure) | 91.6 | |
+| margin_mv | 169.5 | 15.4 |
+| offset_mv | 1.3 | 9.2 |
+| signal_zero_mv | 251.1 | 16.6 |
+| signal_one_mv | 168.3 | 9.6 |
+| dummy_mv | 332.7 | 2.2 |
+| margin, mean less 3 sigma (the row's figure) | 123.2 | |
 
 | row | SKY130 | SG13G2 | limit |
 | --- | --- | --- | --- |
-| sense_margin/schematic (mean less 3 sigma, 40 samples at tt) | 72.3 mV | 91.6 mV | at least 20 mV |
-| access_time/schematic, worst corner | 6.93 ns (ss_cold) | 6.97 ns (ss_cold) | at most 15 ns |
-| bitline_ratio/schematic, worst corner | 11.34 (ss_cold) | 10.57 (ss_cold) | at most 15 |
-| retention/schematic, worst corner | 73.5 us (ff_hot, a 0) | 57.3 us (ff_hot, a 0) | at least 10 us |
-| read_energy/schematic (stretch), worst corner | 247 fJ (ff_hot) | 178 fJ (ff_hot) | at most 100 and 50 fJ, missed |
+| sense_margin/schematic (mean less 3 sigma, 40 samples at tt) | 122.7 mV | 123.2 mV | at least 20 mV |
+| access_time/schematic, worst corner | 7.04 ns (ss_cold) | 6.87 ns (ss_cold) | at most 15 ns |
+| bitline_ratio/schematic, worst corner | 13.97 (ss_cold) | 14.08 (ss_cold) | at most 15 |
+| retention/schematic, worst corner | 169.0 us (ff_hot, a 0) | 66.8 us (ff_hot, a 0) | at least 10 us |
+| read_energy/schematic (stretch), worst corner | 328 fJ (ff_hot) | 224 fJ (ff_hot) | at most 100 and 50 fJ, missed |
 
-The rows themselves stay open in signoff/pending until the extracted column holds them (step 4). The read energy misses its stretch limit on both kits. By hand, a bitline pulled to 0 and charged back to the precharge level from VDD costs C_BL V1 VDD, about 60 fJ on SKY130 (50 fF, 0.67 V, 1.8 V), and each latch node that swings costs about C0 VDD squared, some 20 fJ. We have not broken the simulated figure down further, nor tried to lower it.
+The rows themselves stay open in signoff/pending until the extracted column holds them (step 4). The read energy misses its stretch limit on both kits. By hand, a bitline pulled to 0 and charged back to the precharge level from VDD costs C_BL V1 VDD, about 113 fJ on SKY130 (98 fF, 0.64 V, 1.8 V), and each latch node that swings costs about C0 VDD squared, some 20 fJ. We have not broken the simulated figure down further, nor tried to lower it.
 
 ## Hand checks
 
-tests/test_column_checks.py compares one figure of each kind that signoff does not re-simulate with a second simulation of the schematic cells, after each sign-off run (`python3 -m pytest -m after_signoff`, which `make test` runs after signoff). The figures below are from the runs above.
+tests/test_column_checks.py compares one figure of each kind that signoff does not re-simulate with a second simulation of the schematic cells, after each sign-off run (`python3 -m pytest -m after_signoff`, which `make test` runs after signoff). The figures below come from `python3 -m pytest -q -m after_signoff tests/test_column_checks.py -s`, run on 2026-12-21 at commit 11771a6 on the sign-off runs of section Results and the netlists they checked.
 
 | check | SKY130 | SG13G2 | test's limit |
 | --- | --- | --- | --- |
-| bitline ratio: bench against C_BL / Cs from small-signal capacitances (bitline at the precharge level with the word lines on VWLL and the transfer gates off, plus the wire; storage node averaged over 0, the precharge level and the stored 1) | 10.97 against 11.24 (0.976) | 10.19 against 10.31 (0.988) | within 20 % |
-| signal at sense enable against V1 Cs / (2 C0), a 0 and a 1, at tt | 106 and 98 mV against 230 mV (0.46, 0.43) | 157 and 122 mV against 388 mV (0.40, 0.31) | 0.55 to 1.5, missed |
-| retention droop at ff_hot and 85 C: bench against I / Cs from the leakage of one storage node with its bitline at the held level, a 0 and a 1 | 3.52 against 3.85 mV/us (0.92), -1.38 against -1.38 mV/us (1.00) | 4.88 against 5.27 mV/us (0.93), -2.06 against -2.06 mV/us (1.00) | within a factor 1.5, same sign |
+| bitline ratio: bench against C_BL / Cs from small-signal capacitances (bitline at the precharge level with the word lines on VWLL and the transfer gates off, plus the wire; storage node averaged over 0, the precharge level and the stored 1) | 13.74 against 14.01 (0.980) | 13.63 against 13.80 (0.988) | within 20 % |
+| signal at sense enable against V1 Cs / (2 C0), a 0 and a 1, at tt | 153 and 150 mV against 344 mV (0.44, 0.44) | 250 and 169 mV against 411 mV (0.61, 0.41) | 0.55 to 1.5, missed on SKY130 and by the 1 on SG13G2 |
+| retention droop at ff_hot and 85 C: bench against I / Cs from the leakage of one storage node with its bitline at the held level, a 0 and a 1 | 1.68 against 1.82 mV/us (0.92), -0.86 against -0.87 mV/us (0.99) | 4.10 against 4.34 mV/us (0.94), -1.87 against -1.87 mV/us (1.00) | within a factor 1.5, same sign |
 
-C0 is the small-signal capacitance of one latch node with the nodes at VDD, the tails off and the transfer gate at VR: 6.6 fF on SKY130 and 7.4 fF on SG13G2. The signal check fails on both kits and stands in signoff/pending as a miss. The hand value assumes that the transfer has finished, and at sense enable it has not (section Transfer window and PRE width). We keep the check as written, because it is the comparison the plan asks for, and the transfer window explains the gap.
+C0 is the small-signal capacitance of one latch node with the nodes at VDD, the tails off and the transfer gate at VR: 6.6 fF on SKY130 and 7.4 fF on SG13G2. The signal check fails on SKY130 for both reads and on SG13G2 for the 1, and stands in signoff/pending as a miss of each kit. The hand value assumes that the transfer has finished, and at sense enable it has not (section Transfer window and PRE width). On SG13G2 the stored 1 also sits below the precharged bitline (section VR and the stored 1), which shrinks the signal of a 1 further. We keep the check as written, because it is the comparison the plan asks for, and the transfer window explains the gap.
 
 ## Hazards of the lumped probe
 
 | hazard | answer |
 | --- | --- |
 | a precharge held for microseconds stops the transfer | PRE has a maximum of 8 ns; the bitlines idle shorted with the transfer gates off, and the first read after 10 us of idle is checked at every corner |
-| a stored 1 lies below the bitline level while the dummy sits at half of it | VR below VDD brings the precharge level down to the stored 1 on SKY130 (within 2 mV) and to within 24 to 42 mV of it on SG13G2; with the transfer gates off during EQ the dummy takes about half the precharge level |
-| SG13G2 at ss_cold is the slowest read | it is, at 6.97 ns against SKY130's 6.93 ns, both well inside 15 ns; there its weakest read is the first 1 after idle at the longest PRE (90 mV) |
-| SKY130 with VR at VDD takes a stored 1 out of inversion at ff_hot | VR is 1.4 V and the stored 1 stays at 0.60 to 0.73 V |
+| a stored 1 lies below the bitline level while the dummy sits at half of it | VR below VDD brings the precharge level under the stored 1 on SKY130 and close to it on SG13G2 (section VR and the stored 1). With the transfer gates off during EQ the dummy takes about half the precharge level in the read bench (section Dummy level) |
+| SG13G2 at ss_cold is the slowest read | it is not, because SKY130 at ss_cold is slower, and both are well inside 15 ns (section Results). SG13G2's weakest read at ss_cold is the first 1 after idle at the longest PRE |
+| SKY130 with VR at VDD takes a stored 1 out of inversion at ff_hot | VR is 1.4 V, and the stored 1 stays below the level where the capacitor leaves inversion (section VR and the stored 1) |
 
 ## Bitline budget
 
@@ -288,7 +292,7 @@ No track keeps any capacitance to the substrate under the plane. The two arrange
 
 ### Budget
 
-The cells and the amplifier's device terminals come from a small-signal analysis of the schematic column at each corner of the specification, with the method and code of the hand check of the bitline ratio (tests/test_column_checks.py, reused in benches/strip_track.py). The left bitline sits at the read bench's precharged level with the word lines on VWLL and the transfer gates off. The amplifier alone gives the terminals of its transfer and equalize devices, with DIN_B held at VDD as data_io holds it, and the column less the amplifier gives the cells. Cs is the storage node's capacitance averaged over 0, the precharged level and the stored 1, with the levels of the Results tables. The array wire is the kit table's bitline_wire_capacitance, an estimate until the column is extracted.
+The cells and the amplifier's device terminals come from a small-signal analysis of the schematic column at each corner of the specification, with the method and code of the hand check of the bitline ratio (tests/test_column_checks.py, reused in benches/strip_track.py). The left bitline sits at the read bench's precharged level with the word lines on VWLL and the transfer gates off. The amplifier alone gives the terminals of its transfer and equalize devices, with DIN_B held at VDD as data_io holds it, and the column less the amplifier gives the cells. Cs is the storage node's capacitance averaged over 0, the precharged level and the stored 1, with the levels of the sign-off at commit 84a6527, which the bench holds. The array wire is the kit table's array share, bitline_wire_capacitance at the time of these runs and array_wire_capacitance now, an estimate until the column is extracted.
 
 Inside the amplifier each bitline reaches its track through a spine on the bitline metal. We count the spine as k h long, the amplifier's height, where the drawn spines run 12.6 to 12.9 um on SKY130 and 13.5 to 13.7 um on SG13G2, so the spine row is slightly on the safe side. The riser at the strip's edge is a jog of h/2 on the bitline metal. Spine and riser each end in one cut to the strip metal, whose two pads count as wire of their length (0.32 um on SKY130, 0.29 um on SG13G2). Wires on the bitline metal take the terminal wire's figure and pads on the strip metal the strip's. The amplifier's area A is the drawn cell's, 9.56 by 14.28 um on SKY130 and 10.05 by 15.30 um on SG13G2, as `python3 -m motif_ram.build` prints it.
 
@@ -322,7 +326,7 @@ SG13G2, in fF:
 
 ss_cold is the worst corner on both kits. On SKY130 the budget cannot be met with the 1.0 um capacitor. The amplifier as drawn gives a ratio of 20.46, and the largest amplifier that would keep 15 is 41.0 um2, under a third of the drawn one. The output latch and the data inverter have already left the strip for data_io, so the remaining choice is a larger storage capacitance (section Capacitor length). SG13G2 misses the specification's 15 by a little at ss_cold, and the largest amplifier that would keep it there is 142.5 um2. The spine's safe side is worth 0.8 fF on SG13G2, which brings the ratio down by 0.09 and does not close the gap.
 
-Without the strip, the spine and the riser, this calculation gives 11.24 and 10.32 at tt, against 11.24 and 10.31 in the section Hand checks. At ss_cold it gives 11.70 and 10.70, where the bench gives 11.34 and 10.57, so the budget is about 3 % and 1 % on the safe side.
+Without the strip, the spine and the riser, this calculation gives 11.24 and 10.32 at tt, against 11.24 and 10.31 from the hand check of the sign-off at commit 84a6527. At ss_cold it gives 11.70 and 10.70, where that sign-off's bench gave 11.34 and 10.57, so the budget is about 3 % and 1 % on the safe side.
 
 ### Capacitor length
 
@@ -340,11 +344,11 @@ benches/capacitor_budget.py reruns the budget with the storage capacitor's lengt
 | pair area at the table's length | 3.96 um2 | 10.71 um2 |
 | the specification's stretch cell_area | at most 4.0 um2 | at most 2.4 um2 |
 
-On SKY130 the longer capacitor costs a pair a third larger, which misses the stretch cell_area row that the 1.0 um pair meets, and an array a third longer along the bitline. On SG13G2 the pair misses that row already at 1.8 um, and 2.0 um adds another 6 %. The column's benches have not been rerun at either length.
+On SKY130 the longer capacitor costs a pair a third larger, which misses the stretch cell_area row that the 1.0 um pair meets, and an array a third longer along the bitline. On SG13G2 the pair misses that row already at 1.8 um, and 2.0 um adds another 6 %.
 
 ### With the lengths now in the kit tables
 
-The kit tables now hold the rounded-up lengths, 1.65 um on SKY130 and 2.0 um on SG13G2. Both benches take the array's share of the bitline metal from the tables' array_wire_capacitance and scale it with the pair's width from the table's own length. The tables' bitline_wire_capacitance, which the column's benches add to each bitline, is that share plus the strip run, the spine and the riser. We netlisted the column from the tables with `python3 xschem/netlist.py sky130 xschem/cells/column.sch build/wire/sky130/spice/column.spice` and reran the budget at the drawn areas with `python3 benches/strip_track.py budget --kit sky130 --netlists build/budget/sky130/strip_track/net --column build/wire/sky130/spice/column.spice --work build/wire/sky130/strip_track/sim`, and the same for sg13g2, on 2026-12-21 on the working tree on top of commit 7bd84a7. Every corner keeps the specification's 15. The bench's own sum of the four wire parts is 75.05 fF on SKY130 and 86.78 fF on SG13G2, which the tables round to one decimal. The column's benches have still not been rerun.
+The kit tables now hold the rounded-up lengths, 1.65 um on SKY130 and 2.0 um on SG13G2. Both benches take the array's share of the bitline metal from the tables' array_wire_capacitance and scale it with the pair's width from the table's own length. The tables' bitline_wire_capacitance, which the column's benches add to each bitline, is that share plus the strip run, the spine and the riser. We netlisted the column from the tables with `python3 xschem/netlist.py sky130 xschem/cells/column.sch build/wire/sky130/spice/column.spice` and reran the budget at the drawn areas with `python3 benches/strip_track.py budget --kit sky130 --netlists build/budget/sky130/strip_track/net --column build/wire/sky130/spice/column.spice --work build/wire/sky130/strip_track/sim`, and the same for sg13g2, on 2026-12-21 on the working tree on top of commit 7bd84a7. Every corner keeps the specification's 15. The bench's own sum of the four wire parts is 75.05 fF on SKY130 and 86.78 fF on SG13G2, which the tables round to one decimal. The sign-off of section Results ran the column's benches with these tables, and its bitline ratios lie 1 to 3 % under the ones below.
 
 | kit | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
