@@ -34,10 +34,11 @@ make cells KIT=sky130     # GDS in build/sky130/gds, schematic netlists in build
 make cells KIT=sg13g2
 make test                 # builds both kits, runs pytest, signs off both kits, prints signoff/pending
 make storage-cap KIT=sg13g2   # storage capacitance and node leakage of the extracted cell
+make strip-track KIT=sky130   # capacitance per um of a shielded strip track, and the bitline budget
 signoff sim signoff/ram_sky130.toml read --schematic   # one column bench at every corner, while designing
 ```
 
-`make test` is what CI runs, through `.ci/run`, which installs the Python packages first. After the sign-off it runs the tests marked after_signoff, which compare the sign-off's own column figures with a second simulation.
+`make test` is what CI runs, through `.ci/run`, which installs the Python packages first. After the sign-off it runs the tests marked after_signoff, which compare the sign-off's own column figures with a second simulation and hold the extracted sense amplifier to the plan's layout targets at every corner.
 
 ## Sign-off
 
