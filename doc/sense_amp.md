@@ -98,7 +98,7 @@ The couplings come from the wiring alone and so are the same at every corner. Pe
 | WE | 0.013 / 0.013 | 0.010 / 0.010 |
 | SENSE_SMALL | 0 / 0 | 0 / 0 |
 
-The latch nodes carry half again their devices' capacitance on SKY130 and two thirds on SG13G2, against 2.4 to 2.5 times in the first layout. Of the wiring on LATCH_LEFT at tt (3.16 fF on SKY130, 3.80 fF on SG13G2), about a third is to ground and a sixth to VDD, then the other latch node (0.42 and 0.61 fF) and the bitline (0.38 and 0.52 fF). The node's column through the three rows, its line to the buffer and its run under the latch row to the write path make up most of it. Reaching 1.4 would take the write path onto the node's own diffusion and the buffer next to the PMOS row, which we have not drawn. The coupling from EQ reaches the left node only, from the transfer-gate driver's input, and stays within the target. The bitline terminal carries 7.6 fF on SKY130 and 9.3 fF on SG13G2, most of it the spine that runs the amplifier's height to the equalize at the top, and the budget counts it (design note Column, section Bitline budget).
+The latch nodes carry half again their devices' capacitance on SKY130 and two thirds on SG13G2, against 2.4 to 2.5 times in the first layout. Of the wiring on LATCH_LEFT at tt (3.16 fF on SKY130, 3.80 fF on SG13G2), about a third is to ground and a sixth to VDD, then the other latch node (0.42 and 0.61 fF) and the bitline (0.38 and 0.52 fF). The node's column through the three rows, its line to the buffer and its run under the latch row to the write path make up most of it. Reaching 1.4 would take the write path onto the node's own diffusion and the buffer next to the PMOS row, which we have not drawn. The coupling from EQ reaches the left node only, from the transfer-gate driver's input, and stays within the target. The bitline terminal carries 7.6 fF on SKY130 and 9.3 fF on SG13G2, most of it the spine that runs the amplifier's height to the equalize at the top, and the budget counts it (design note Column, section Bitline budget). BLR carries 0.22 fF less than BLL on SKY130 and 0.99 fF less on SG13G2 (7.39 and 8.29 fF), because the transfer-gate line runs beside the left spine over the core's full height while the PRE_B line beside the right spine starts at the PRE_B bar. Over a whole bitline of about 100 fF that is 0.2 and 1.0 %, inside the plan's 2 % between a slice's two bitlines. Running PRE_B down the full height would match the spines but would put PRE_B beside the right latch node only.
 
 With the extracted amplifier in the column schematic, a margin run without mismatch gives:
 
