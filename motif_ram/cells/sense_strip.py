@@ -72,14 +72,8 @@ def copy_cell(target: db.Layout, source: db.Layout, cell: db.Cell) -> int:
 
 
 def amplifier(kit: Kit, slot: int, risers: tuple[bool, bool], name: str) -> Drawing:
-    """One amplifier whose ring is the same cell in every slot. sense_amp names the ring after the
-    amplifier, so we rename it to share one ring cell; an amplifier drawn without a ring stays as it is,
-    for the guard-ring check to find."""
-    d = sense_amp.draw(kit, slot, risers, name)
-    ring = d.layout.cell(f"{name}_ring")
-    if ring is not None:
-        ring.name = f"{sense_amp.NAME}_ring"
-    return d
+    """One amplifier; its core and ring are cells of fixed names, shared by every slot."""
+    return sense_amp.draw(kit, slot, risers, name)
 
 
 # the tiles
