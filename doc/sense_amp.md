@@ -23,7 +23,7 @@ From the bottom up:
 
 Each latch node lines up on one x from the transfer pair through the latch pair to the PMOS row, so its three drains join on a straight column of the local metal. The write path reaches the node under the latch row, and the node's line on the bitline metal reaches its buffer. The latch is cross-coupled on the local metal: each node rises beside its own device and crosses the axis to the other device's gate, the left node one contact row above the right. That crossing is the one place where the two nodes are not mirror images of each other. tests/test_sense_amp_layout.py holds the core to its mirror image on every layer inside the transfer-gate and PRE_B lines, outside that band.
 
-Wires follow one rule. The local metal runs across, and the bitline metal runs up and down. The tail line runs up the axis from the small tail to the tail precharge. The two bitline spines run the core's height on the bitline metal at the transfer pair's outer terminals, reach the equalize at the top, and tap their slot's tracks. The transfer-gate line and the PRE_B line run at mirror places just outside them. The two ground lines run from ring to ring through the write paths' grounds and carry the ties of every shield. The controls that switch during a read (TAIL, SENSE_SMALL, SENSE_LARGE, PRE_B, EQ, WE) either run on the axis or reach both halves as mirrored pieces.
+Wires follow one rule. The local metal runs across, and the bitline metal runs up and down. The tail line runs up the axis from the small tail to the tail precharge. The two bitline spines run the core's height on the bitline metal at the transfer pair's outer terminals, reach the equalize at the top, and tap their slot's tracks. The transfer-gate line and the PRE_B line run at mirror places just outside them. The two ground lines run from ring to ring through the write paths' grounds and carry the ties of every shield. Of the controls that switch during a read, TAIL, SENSE_SMALL and SENSE_LARGE run on the axis and WE reaches both write paths as mirrored pieces. PRE_B reaches both precharge gates through its bar, which is symmetric, but comes down to it from the PRE inverter on the right. EQ drives the equalize on the axis and the transfer-gate driver on the left. Section Targets gives what each of them couples into the two nodes.
 
 ## Strip
 
