@@ -6,7 +6,7 @@ The column's output latch and its data inverter are not in the amplifier. They f
 
 ## Core
 
-The core is drawn in named steps in motif_ram/cells/sense_amp.py: place the rows, mirror them, wire the latch nodes, run the controls, then add the strip tracks, the ring and the pins. Every row is built from its left half and its mirror image, and every wire of a latch node is drawn together with its mirror image on the other node. The axis devices are symmetric in themselves. latch_pair and transfer_pair are placed on the axis as instances.
+The core is drawn in named steps in motif_ram/cells/sense_amp.py: place the rows, mirror them, wire the latch nodes, run the controls, then add the strip tracks, the ring and the pins. Every row is built from its left half and its mirror image, and every wire of a latch node is drawn together with its mirror image on the other node. The axis devices are symmetric in themselves. latch_pair and transfer_pair are placed on the axis as instances. transfer_pair is a mirror pair, one transfer device on each side of the axis with the large tail between them, their gates 2.56 um apart on SKY130 and 2.72 um on SG13G2. The first layout drew it in common centroid as A B B A, which puts both halves of one device at the outer ends and so gives the two latch nodes wires of different length. A pair that is both common-centroid and mirror-symmetric needs a 2 x 2 cross-quad, whose node and bitline wires cross the axis twice; we chose the mirror pair, and we have not simulated the effect of a process gradient across it.
 
 From the bottom up:
 
