@@ -27,8 +27,8 @@ SWITCHING = ("TAIL", "SENSE_SMALL", "SENSE_LARGE", "PRE_B", "EQ", "WE")
 TRACK = re.compile(r"^BL[LR]_[0-9]+$", re.IGNORECASE)
 # bitline level after precharge, from the read bench (design note Column, section Results)
 PRECHARGED = {
-    "sky130": {"tt": 0.669, "ss_cold": 0.600, "ff_hot": 0.729},
-    "sg13g2": {"tt": 0.636, "ss_cold": 0.542, "ff_hot": 0.724},
+    "sky130": {"tt": 0.639, "ss_cold": 0.573, "ff_hot": 0.695},
+    "sg13g2": {"tt": 0.619, "ss_cold": 0.528, "ff_hot": 0.703},
 }
 # the plan's targets for the extracted amplifier at every corner
 RATIO_LIMIT = 1.4

@@ -35,8 +35,8 @@ PARTS = ("plane", "shield", "neighbour", "substrate")
 # bitline precharge level and stored 1 of the read bench at each corner, in V
 # (design note Column, section Results)
 LEVELS = {
-    "sky130": {"tt": (0.669, 0.668), "ss_cold": (0.600, 0.601), "ff_hot": (0.729, 0.731)},
-    "sg13g2": {"tt": (0.636, 0.606), "ss_cold": (0.542, 0.500), "ff_hot": (0.724, 0.700)},
+    "sky130": {"tt": (0.639, 0.663), "ss_cold": (0.573, 0.597), "ff_hot": (0.695, 0.723)},
+    "sg13g2": {"tt": (0.619, 0.602), "ss_cold": (0.528, 0.497), "ff_hot": (0.703, 0.694)},
 }
 CONTROLS = ("PRE", "EQ", "SENSE_SMALL", "SENSE_LARGE", "WE", "DIN", "VR")
 # the amplifier's outputs to data_io, each left on a node of its own

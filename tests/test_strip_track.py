@@ -264,7 +264,7 @@ def test_budget_fails_on_a_garbled_area(monkeypatch, tmp_path, area):
 
 
 def test_unknown_corner_has_no_level():
-    assert strip_track.corner_levels("sky130", "ss_cold") == (0.600, 0.601)
+    assert strip_track.corner_levels("sky130", "ss_cold") == (0.573, 0.597)
     with pytest.raises(BenchError, match="no bitline level"):
         strip_track.corner_levels("sky130", "fs_hot")
     with pytest.raises(BenchError, match="no bitline level"):

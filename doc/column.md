@@ -348,13 +348,15 @@ On SKY130 the longer capacitor costs a pair a third larger, which misses the str
 
 ### With the lengths now in the kit tables
 
-The kit tables now hold the rounded-up lengths, 1.65 um on SKY130 and 2.0 um on SG13G2. Both benches take the array's share of the bitline metal from the tables' array_wire_capacitance and scale it with the pair's width from the table's own length. The tables' bitline_wire_capacitance, which the column's benches add to each bitline, is that share plus the strip run, the spine and the riser. We netlisted the column from the tables with `python3 xschem/netlist.py sky130 xschem/cells/column.sch build/wire/sky130/spice/column.spice` and reran the budget at the drawn areas with `python3 benches/strip_track.py budget --kit sky130 --netlists build/budget/sky130/strip_track/net --column build/wire/sky130/spice/column.spice --work build/wire/sky130/strip_track/sim`, and the same for sg13g2, on 2026-12-21 on the working tree on top of commit 7bd84a7. Every corner keeps the specification's 15. The bench's own sum of the four wire parts is 75.05 fF on SKY130 and 86.78 fF on SG13G2, which the tables round to one decimal. The sign-off of section Results ran the column's benches with these tables, and its bitline ratios lie 1 to 3 % under the ones below.
+The kit tables now hold the rounded-up lengths, 1.65 um on SKY130 and 2.0 um on SG13G2. Both benches take the array's share of the bitline metal from the tables' array_wire_capacitance and scale it with the pair's width from the table's own length. The tables' bitline_wire_capacitance, which the column's benches add to each bitline, is that share plus the strip run, the spine and the riser. We netlisted the column from the tables with `make spice KIT=sky130` and reran the budget at the drawn areas with `python3 benches/strip_track.py budget --kit sky130 --netlists build/budget/sky130/strip_track/net --column build/sky130/spice/column.spice --work build/lead/budget2_sky130`, and the same for sg13g2, on 2026-12-21 on the working tree on top of commit aa04863, with the bitline levels of section Results. The tables before this one took the levels of the sign-off at commit 84a6527, before the capacitors changed. Every corner keeps the specification's 15. The bench's own sum of the four wire parts is 75.05 fF on SKY130 and 86.78 fF on SG13G2, which the tables round to one decimal. The sign-off of section Results ran the column's benches with these tables, and its bitline ratios lie 1 to 3 % under the ones below.
 
 | kit | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| SKY130 | Cs | 7.004 fF | 6.993 fF | 7.001 fF |
-| SKY130 | sum | 98.24 fF | 100.41 fF | 95.84 fF |
-| SKY130 | ratio | 14.03 | 14.36 | 13.69 |
-| SG13G2 | Cs | 9.819 fF | 9.598 fF | 10.078 fF |
-| SG13G2 | sum | 135.53 fF | 136.92 fF | 134.21 fF |
-| SG13G2 | ratio | 13.80 | 14.27 | 13.32 |
+| SKY130 | Cs | 7.021 fF | 7.015 fF | 7.016 fF |
+| SKY130 | sum | 98.39 fF | 100.57 fF | 95.98 fF |
+| SKY130 | ratio | 14.01 | 14.34 | 13.68 |
+| SG13G2 | Cs | 9.826 fF | 9.604 fF | 10.09 fF |
+| SG13G2 | sum | 135.7 fF | 137.0 fF | 134.4 fF |
+| SG13G2 | ratio | 13.81 | 14.27 | 13.32 |
+
+The largest amplifier that keeps 15 at every corner is then 154.7 um2 on SKY130 and 187.6 um2 on SG13G2, which the kit tables hold as area_budget, capped at the plan's 160 um2 on SG13G2.

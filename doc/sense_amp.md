@@ -76,16 +76,16 @@ The controls end inside the amplifier. Carrying them to the strip's edge, and th
 
 `make sense-amp-caps KIT=...` extracts the amplifier with signoff and measures both latch nodes by an AC source at 1 MHz in the state of the transfer, as extracted and with the wiring capacitors removed (devices alone), at tt, ss_cold and ff_hot. The couplings come from the extracted netlist's capacitors. `make sense-amp-extracted KIT=...` reruns the column's read bench and its margin bench without mismatch at the three corners with the extracted amplifier in place of its schematic. tests/test_sense_amp_targets.py holds each target after the sign-off.
 
-The figures below come from `make sense-amp-extracted KIT=sky130` and the same for sg13g2 (which runs `make sense-amp-caps` first), run on 2026-12-21 on the working tree on top of commit 94eeec3, with the storage capacitors of the kit tables (1.65 um on SKY130, 2.0 um on SG13G2) and the bitline wire that includes the run over the strip.
+The figures below come from runs on 2026-12-21 with the storage capacitors of the kit tables (1.65 um on SKY130, 2.0 um on SG13G2) and the bitline wire that includes the run over the strip. The capacitances and couplings come from `make sense-amp-caps KIT=sky130` and the same for sg13g2 on the working tree on top of commit aa04863, with the bitlines at the precharge levels of design note Column, section Results. The offsets and the column benches come from `make sense-amp-extracted KIT=...` on the working tree on top of commit 94eeec3 (SKY130) and 11771a6 (SG13G2).
 
 | target, at tt / ss_cold / ff_hot | SKY130 | SG13G2 | plan |
 | --- | --- | --- | --- |
-| LATCH_LEFT, extracted against devices alone | 9.13 / 5.97, 9.28 / 6.12, 9.01 / 5.85 fF | 9.54 / 5.73, 9.59 / 5.78, 9.51 / 5.70 fF | |
+| LATCH_LEFT, extracted against devices alone | 9.14 / 5.98, 9.30 / 6.13, 9.02 / 5.86 fF | 9.56 / 5.75, 9.61 / 5.80, 9.52 / 5.71 fF | |
 | ratio, worse node | 1.53, 1.52, 1.54 | 1.66, 1.66, 1.67 | at most 1.4, missed |
-| the two latch nodes apart | 0.70, 0.34, 0.35 % | 0.35, 0.35, 0.32 % | within 2 % |
+| the two latch nodes apart | 0.71, 0.35, 0.35 % | 0.36, 0.36, 0.33 % | within 2 % |
 | summed coupling of TAIL, SENSE_SMALL, SENSE_LARGE, PRE_B, EQ and WE, left less right | +0.011 fF | -0.0004 fF | within 0.025 fF |
 | systematic offset, margin bench without mismatch | 2.5, 2.1, 2.5 mV | 1.8, 1.8, 1.8 mV | at most 3 mV |
-| area of one amplifier | 136.52 um2 | 153.77 um2 | within the budget, 154.1 and 160 um2 |
+| area of one amplifier | 136.52 um2 | 153.77 um2 | within the budget, 154.7 and 160 um2 |
 
 The couplings come from the wiring alone and so are the same at every corner. Per net, into the left and the right node, in fF:
 
@@ -98,7 +98,7 @@ The couplings come from the wiring alone and so are the same at every corner. Pe
 | WE | 0.013 / 0.013 | 0.010 / 0.010 |
 | SENSE_SMALL | 0 / 0 | 0 / 0 |
 
-The latch nodes carry half again their devices' capacitance on SKY130 and two thirds on SG13G2, against 2.4 to 2.5 times in the first layout. Of the wiring on LATCH_LEFT at tt (3.16 fF on SKY130, 3.80 fF on SG13G2), about a third is to ground and a sixth to VDD, then the other latch node (0.42 and 0.61 fF) and the bitline (0.38 and 0.52 fF). The node's column through the three rows, its line to the buffer and its run under the latch row to the write path make up most of it. Reaching 1.4 would take the write path onto the node's own diffusion and the buffer next to the PMOS row, which we have not drawn. The coupling from EQ reaches the left node only, from the transfer-gate driver's input, and stays within the target. The bitline terminal carries 7.6 fF on SKY130 and 9.3 fF on SG13G2, most of it the spine that runs the amplifier's height to the equalize at the top, and the budget counts it (design note Column, section Bitline budget). BLR carries 0.22 fF less than BLL on SKY130 and 0.99 fF less on SG13G2 (7.39 and 8.29 fF), because the transfer-gate line runs beside the left spine over the core's full height while the PRE_B line beside the right spine starts at the PRE_B bar. Over a whole bitline of about 100 fF that is 0.2 and 1.0 %, inside the plan's 2 % between a slice's two bitlines. Running PRE_B down the full height would match the spines but would put PRE_B beside the right latch node only.
+The latch nodes carry half again their devices' capacitance on SKY130 and two thirds on SG13G2, against 2.4 to 2.5 times in the first layout. Of the wiring on LATCH_LEFT at tt (3.16 fF on SKY130, 3.80 fF on SG13G2), about a third is to ground and a sixth to VDD, then the other latch node (0.42 and 0.61 fF) and the bitline (0.38 and 0.52 fF). The node's column through the three rows, its line to the buffer and its run under the latch row to the write path make up most of it. Reaching 1.4 would take the write path onto the node's own diffusion and the buffer next to the PMOS row, which we have not drawn. The coupling from EQ reaches the left node only, from the transfer-gate driver's input, and stays within the target. The bitline terminal carries 7.6 fF on SKY130 and 9.3 fF on SG13G2 at tt, most of it the spine that runs the amplifier's height to the equalize at the top, and the budget counts it (design note Column, section Bitline budget). BLR carries 0.18 fF less than BLL on SKY130 and 0.92 fF less on SG13G2 (7.40 and 8.34 fF), because the transfer-gate line runs beside the left spine over the core's full height while the PRE_B line beside the right spine starts at the PRE_B bar. Over a whole bitline, about 100 fF on SKY130 and 137 fF on SG13G2, that is 0.2 and 0.7 %, inside the plan's 2 % between a slice's two bitlines. Running PRE_B down the full height would match the spines but would put PRE_B beside the right latch node only.
 
 With the extracted amplifier in the column schematic, a margin run without mismatch gives:
 
