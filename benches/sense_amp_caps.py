@@ -12,8 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import strip_track  # noqa: E402
 from motif_ram import kits, simulation  # noqa: E402
-from motif_ram.simulation import BenchError, capacitance, print_figures, small_signal, subcircuit  # noqa: E402
+from motif_ram.simulation import BenchError, capacitance, femtofarads, print_figures, small_signal, subcircuit  # noqa: E402
 
 CELL = "sense_amp"
 OPEN_CELL = "sense_amp_open"
@@ -25,17 +26,10 @@ LATCH = ("LATCH_LEFT", "LATCH_RIGHT")
 SWITCHING = ("TAIL", "SENSE_SMALL", "SENSE_LARGE", "PRE_B", "EQ", "WE")
 # bitline tracks of the other slices of a sense strip, plain wires that we hold at the precharge level
 TRACK = re.compile(r"^BL[LR]_[0-9]+$", re.IGNORECASE)
-# bitline level after precharge, from the read bench (design note Column, section Results)
-PRECHARGED = {
-    "sky130": {"tt": 0.639, "ss_cold": 0.573, "ff_hot": 0.695},
-    "sg13g2": {"tt": 0.619, "ss_cold": 0.528, "ff_hot": 0.703},
-}
 # the plan's targets for the extracted amplifier at every corner
 RATIO_LIMIT = 1.4
 DIFFERENCE_LIMIT_PCT = 2.0
 IMBALANCE_LIMIT_FF = 0.025
-VALUE = re.compile(r"^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnu]?)F?$", re.IGNORECASE)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
 def limits_path(kit_name: str) -> Path:
@@ -66,10 +60,7 @@ def spec_corner(kit_name: str, name: str, path: Path | None = None) -> dict:
 
 def precharged(kit_name: str, corner: str) -> float:
     """Bitline level after precharge at a corner, in V."""
-    try:
-        return PRECHARGED[kit_name][corner]
-    except KeyError:
-        raise BenchError(f"no precharge level for {kit_name} at {corner}") from None
+    return strip_track.corner_levels(kit_name, corner)[0]
 
 
 def tracks(ports: list[str]) -> list[str]:
@@ -99,10 +90,7 @@ def capacitors(text: str) -> list[tuple[str, str, float]]:
         fields = line.split()
         if len(fields) < 4:
             raise BenchError(f"cannot read the capacitor line '{line}'")
-        match = VALUE.match(fields[3])
-        if not match:
-            raise BenchError(f"cannot read the value of '{line}'")
-        found.append((fields[1], fields[2], float(match.group(1)) * SCALE[match.group(2).lower()] * 1e15))
+        found.append((fields[1], fields[2], femtofarads(fields[3])))
     return found
 
 

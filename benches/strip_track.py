@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from motif_ram import kits, simulation  # noqa: E402
 from motif_ram.cells import sense_amp, storage_cell  # noqa: E402
 from motif_ram.draw import Drawing, Rect, pin  # noqa: E402
-from motif_ram.simulation import BenchError, capacitance, print_figures, small_signal, subcircuit  # noqa: E402
+from motif_ram.simulation import BenchError, capacitance, femtofarads, netlist_value, print_figures, small_signal, subcircuit  # noqa: E402
 
 LENGTHS = (20.0, 40.0)
 SHIELD, PLANE = "SHIELD", "PLANE"
@@ -42,8 +42,6 @@ CONTROLS = ("PRE", "EQ", "SENSE_SMALL", "SENSE_LARGE", "WE", "DIN", "VR")
 # the amplifier's outputs to data_io, each left on a node of its own
 OUTPUTS = ("RESET", "SET")
 WORD_LINE = re.compile(r"(WLL|WLR)\[\d+\]|DWL|DWR", re.IGNORECASE)
-NUMBER = re.compile(r"^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnumk]?)F?$", re.IGNORECASE)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 OPEN_CELL = "storage_cell_open"
 
 
@@ -130,13 +128,6 @@ def write_cells(kit_name: str, folder: Path) -> list[tuple[str, float]]:
 
 
 # extracted netlists
-def femtofarads(text: str) -> float:
-    match = NUMBER.match(text)
-    if not match:
-        raise BenchError(f"cannot read the value '{text}'")
-    return float(match.group(1)) * SCALE[match.group(2).lower()] * 1e15
-
-
 def capacitors(text: str, cell: str) -> list[tuple[str, str, float]]:
     """The capacitors of an extracted cell of wires, as (net, net, fF); any other line fails."""
     _, body = subcircuit(text, cell)
@@ -146,9 +137,10 @@ def capacitors(text: str, cell: str) -> list[tuple[str, str, float]]:
         kind = fields[0][0].upper()
         if kind not in "CR" or len(fields) != 4:
             raise BenchError(f"{cell}: cannot read the line '{line}'")
-        value = femtofarads(fields[3])
         if kind == "C":
-            found.append((fields[1], fields[2], value))
+            found.append((fields[1], fields[2], femtofarads(fields[3])))
+        else:
+            netlist_value(fields[3])
     return found
 
 

@@ -37,6 +37,9 @@ ERROR_PATTERNS = (
 )
 FIGURE_LINE = re.compile(r"^\s*figure\b.*$", re.MULTILINE)
 FIGURE = re.compile(r"\s*figure\s+(\w+)\s*=\s*(\S+)\s*")
+# a value in an extracted netlist, with its scale letter
+NETLIST_VALUE = re.compile(r"^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnumk]?)F?$", re.IGNORECASE)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 SOLVER_LINE = re.compile(r"^\s*Using (.*?) as Direct Linear Solver\s*$", re.MULTILINE)
 
 
@@ -124,6 +127,19 @@ def write_spiceinit(kit: Kit, folder: Path) -> Path:
 
 def millivolts(level: float) -> int:
     return int(round(level * 1000))
+
+
+def netlist_value(text: str, scales: str = "fpnumk") -> float:
+    """A resistor's or capacitor's value from a netlist, in ohm or F, with one of the scale letters."""
+    match = NETLIST_VALUE.match(text)
+    if not match or match.group(2).lower() not in scales:
+        raise BenchError(f"cannot read the value '{text}'")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def femtofarads(text: str) -> float:
+    """A capacitor's value from a netlist, in fF; milli and kilo are no capacitor's scale."""
+    return netlist_value(text, "fpnu") * 1e15
 
 
 def capacitance(source: str, frequency: float = FREQUENCY) -> str:

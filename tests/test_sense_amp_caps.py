@@ -166,7 +166,7 @@ def test_spec_corner_fails_on_a_garbled_corner(case, message):
 
 @pytest.mark.parametrize("kit, corner", [("nokit", "tt"), ("sky130", "nocorner")])
 def test_precharged_fails_on_an_unknown_kit_or_corner(kit, corner):
-    with pytest.raises(BenchError, match=f"no precharge level for {kit} at {corner}"):
+    with pytest.raises(BenchError, match=f"{kit}: no bitline level for corner {corner}"):
         sense_amp_caps.precharged(kit, corner)
 
 

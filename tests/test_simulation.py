@@ -254,3 +254,20 @@ def test_subcircuit_fails_on_none_or_two(text, message):
     from motif_ram.simulation import BenchError, subcircuit
     with pytest.raises(BenchError, match=message):
         subcircuit(text, "a")
+
+
+# capacitor values
+@pytest.mark.parametrize("text, value", [("2e-15", 2.0), ("1.5f", 1.5), ("0.3p", 300.0), (".5e-15", 0.5), ("4F", 4.0)])
+def test_femtofarads(text, value):
+    assert simulation.femtofarads(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1e-15x", "-1e-15", "1.5meg", "2m", "."])
+def test_femtofarads_fails_on_garbled(text):
+    with pytest.raises(BenchError, match="cannot read the value"):
+        simulation.femtofarads(text)
+
+
+@pytest.mark.parametrize("text, value", [("1m", 1e-3), ("2k", 2e3), ("1e15", 1e15)])
+def test_netlist_value_reads_a_resistor(text, value):
+    assert simulation.netlist_value(text) == pytest.approx(value)

@@ -136,17 +136,6 @@ def test_non_positive_per_um_fails():
         strip_track.per_um({"plane": 2.0}, {"plane": 1.0})
 
 
-@pytest.mark.parametrize("text, value", [("2e-15", 2.0), ("1.5f", 1.5), ("0.3p", 300.0), (".5e-15", 0.5)])
-def test_femtofarads(text, value):
-    assert math.isclose(strip_track.femtofarads(text), value)
-
-
-@pytest.mark.parametrize("text", ["", "abc", "1e-15x", "-1e-15"])
-def test_femtofarads_fails_on_garbled(text):
-    with pytest.raises(BenchError):
-        strip_track.femtofarads(text)
-
-
 # worst of several
 def test_greatest_and_least_in_both_orders():
     assert strip_track.greatest({"L": 0.27, "R": 0.26}) == "L"
