@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .kits import Kit
+from .kits import Kit, KitError
 
 DBU = 0.001
 
@@ -95,11 +95,7 @@ class Drawing:
 
     def place(self, child: "Drawing", x: float, y: float, mirror_x: bool = False, mirror_y: bool = False) -> db.DTrans:
         """Place child as an instance, mirrored about its own axes and then moved by (x, y)."""
-        index = self.layout.cell_by_name(child.cell.name) if self.layout.has_cell(child.cell.name) else None
-        if index is None:
-            copy = self.layout.create_cell(child.cell.name)
-            copy.copy_tree(child.cell)
-            index = copy.cell_index()
+        index = copy_cell(self.layout, child.layout, child.cell)
         # mirror_x flips x (M90), mirror_y flips y (M0)
         if mirror_x and mirror_y:
             trans = db.DTrans(2, False, x, y)
@@ -109,6 +105,28 @@ class Drawing:
             trans = db.DTrans(0, mirror_y, x, y)
         self.cell.insert(db.DCellInstArray(index, trans))
         return trans
+
+
+def copy_cell(target: db.Layout, source: db.Layout, cell: db.Cell) -> int:
+    """Copy cell and its subcells into target under their own names. A cell that target already holds
+    by name is taken as it is, so that placed cells share their subcells, and must be the same cell."""
+    if target.has_cell(cell.name):
+        index = target.cell_by_name(cell.name)
+        # LayoutDiff counts a layer that only one layout holds as a difference, even an empty one
+        for first, second in ((target, source), (source, target)):
+            for layer in first.layer_indexes():
+                second.layer(first.get_info(layer))
+        if not db.LayoutDiff().compare(target.cell(index), cell, db.LayoutDiff.Silent):
+            raise KitError(f"two different cells are called {cell.name}")
+        return index
+    copy = target.create_cell(cell.name)
+    for layer in source.layer_indexes():
+        copy.shapes(target.layer(source.get_info(layer))).insert(cell.shapes(layer))
+    for instance in cell.each_inst():
+        array = instance.cell_inst.dup()
+        array.cell_index = copy_cell(target, source, instance.cell)
+        copy.insert(array)
+    return copy.cell_index()
 
 
 # contacts and pads

@@ -102,3 +102,45 @@ def test_tap_and_pin(kit):
     pin(d, "local", "VSS", pad)
     texts = [s.text.string for s in d.cell.shapes(d.layer_index("local_label")).each() if s.is_text()]
     assert texts == ["VSS"]
+
+
+# placing cells
+def small_cell(kit, name, width):
+    drawing = Drawing(kit, name)
+    drawing.rect("poly", Rect(0.0, 0.0, width, 0.5))
+    return drawing
+
+
+def holder(kit, name, child):
+    drawing = Drawing(kit, name)
+    drawing.place(child, 0.0, 0.0)
+    return drawing
+
+
+def test_placed_cells_share_their_subcells(kit):
+    leaf = small_cell(kit, "leaf", 1.0)
+    top = Drawing(kit, "top")
+    top.place(holder(kit, "first", leaf), 0.0, 0.0)
+    top.place(holder(kit, "second", leaf), 5.0, 0.0)
+    top.place(holder(kit, "first", leaf), 10.0, 0.0)
+    names = sorted(cell.name for cell in top.layout.each_cell())
+    assert names == ["first", "leaf", "second", "top"]
+    assert top.cell.child_instances() == 3
+
+
+@pytest.mark.parametrize("widths", [(1.0, 2.0), (2.0, 1.0)])
+def test_placing_two_different_cells_of_one_name_fails(kit, widths):
+    top = Drawing(kit, "top")
+    top.place(holder(kit, "first", small_cell(kit, "leaf", widths[0])), 0.0, 0.0)
+    with pytest.raises(kits.KitError, match="two different cells are called leaf"):
+        top.place(holder(kit, "second", small_cell(kit, "leaf", widths[1])), 5.0, 0.0)
+
+
+def test_placing_a_different_cell_under_a_placed_name_fails(kit):
+    one, other = small_cell(kit, "piece", 1.0), small_cell(kit, "piece", 2.0)
+    top = Drawing(kit, "top")
+    top.place(one, 0.0, 0.0)
+    top.place(one, 5.0, 0.0)
+    assert [cell.name for cell in top.layout.each_cell()] == ["top", "piece"]
+    with pytest.raises(kits.KitError, match="two different cells are called piece"):
+        top.place(other, 10.0, 0.0)

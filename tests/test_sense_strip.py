@@ -6,8 +6,6 @@ import pytest
 
 from motif_ram import kits, structure
 from motif_ram.cells import sense_amp, sense_strip, storage_cell
-from motif_ram.draw import Drawing, Rect
-from motif_ram.kits import KitError
 
 ROOT = Path(__file__).resolve().parent.parent
 SHARED_CELLS = ("sense_amp_core", "sense_amp_ring", "latch_pair", "transfer_pair")
@@ -193,18 +191,6 @@ def test_column_piece_netlist(kit):
 
 
 # placing and the configurations
-
-def test_cells_of_one_name_must_be_equal(kit):
-    one, other = Drawing(kit, "piece"), Drawing(kit, "piece")
-    one.rect("poly", Rect(0, 0, 1, 1))
-    other.rect("poly", Rect(0, 0, 1, 2))
-    d = Drawing(kit, "top")
-    sense_strip.place_shared(d, one, 0, 0)
-    sense_strip.place_shared(d, one, 5, 0)
-    assert [cell.name for cell in d.layout.each_cell()] == ["top", "piece"]
-    with pytest.raises(KitError, match="two different cells are called piece"):
-        sense_strip.place_shared(d, other, 10, 0)
-
 
 def test_configuration_lists_the_tiles(kit):
     cells = tomllib.loads((ROOT / "signoff" / f"ram_{kit.name}.toml").read_text())["cell"]

@@ -2,10 +2,8 @@
 
 from __future__ import annotations
 
-import klayout.db as db
-
 from ..draw import Drawing, Rect, pin
-from ..kits import Kit, KitError
+from ..kits import Kit
 from . import sense_amp, storage_cell
 
 NAMES = ("sense_strip", "sense_strip_stacked", "sense_column_piece")
@@ -43,39 +41,6 @@ def ports(kit: Kit, name: str) -> list[str]:
     return [slice_net(port, row) for port in SLICE_PORTS for row in range(rows)] + list(SHARED_PORTS)
 
 
-# placing cells that share subcells
-
-def place_shared(d: Drawing, child: Drawing, x: float, y: float) -> db.DTrans:
-    """Place child in d, taking each subcell that d already holds by name instead of a renamed copy.
-    Drawing.place copies the whole tree, which would give amplifiers of different slots their own
-    copies of the core; a subcell of the same name must be the same cell, which we check."""
-    index = copy_cell(d.layout, child.layout, child.cell)
-    trans = db.DTrans(x, y)
-    d.cell.insert(db.DCellInstArray(index, trans))
-    return trans
-
-
-def copy_cell(target: db.Layout, source: db.Layout, cell: db.Cell) -> int:
-    if target.has_cell(cell.name):
-        index = target.cell_by_name(cell.name)
-        if not db.LayoutDiff().compare(target.cell(index), cell, db.LayoutDiff.Silent):
-            raise KitError(f"two different cells are called {cell.name}")
-        return index
-    copy = target.create_cell(cell.name)
-    for layer in source.layer_indexes():
-        copy.shapes(target.layer(source.get_info(layer))).insert(cell.shapes(layer))
-    for instance in cell.each_inst():
-        array = instance.cell_inst.dup()
-        array.cell_index = copy_cell(target, source, instance.cell)
-        copy.insert(array)
-    return copy.cell_index()
-
-
-def amplifier(kit: Kit, slot: int, risers: tuple[bool, bool], name: str) -> Drawing:
-    """One amplifier; its core and ring are cells of fixed names, shared by every slot."""
-    return sense_amp.draw(kit, slot, risers, name)
-
-
 # the tiles
 
 def strip(kit: Kit) -> Drawing:
@@ -84,8 +49,8 @@ def strip(kit: Kit) -> Drawing:
     d = Drawing(kit, "sense_strip")
     x = 0.0
     for slot in range(k):
-        amp = amplifier(kit, slot, (slot == 0, slot == k - 1), amplifier_name(slot))
-        trans = place_shared(d, amp, x, 0.0)
+        amp = sense_amp.draw(kit, slot, (slot == 0, slot == k - 1), amplifier_name(slot))
+        trans = d.place(amp, x, 0.0)
         for role, port, rect in amp.pins:
             if port in SLICE_PORTS:
                 pin(d, role, slice_net(port, slot), rect.transformed(trans))
@@ -127,7 +92,7 @@ def pair_places(kit: Kit, amplifier_width: float) -> list[tuple[float, bool, str
 def column_piece(kit: Kit) -> Drawing:
     """One amplifier with storage pairs abutted on both sides in its own row. Every slot's bitlines run
     the whole strip width, so the amplifier of slot 0 stands for all slots in bitline length."""
-    amp = amplifier(kit, 0, (True, True), sense_amp.NAME)
+    amp = sense_amp.draw(kit, 0, (True, True), sense_amp.NAME)
     width = amp.cell.dbbox().width()
     pair = storage_cell.draw(kit)
     g = storage_cell.geometry(kit)
@@ -135,7 +100,7 @@ def column_piece(kit: Kit) -> Drawing:
     d = Drawing(kit, "sense_column_piece")
 
     # amplifier, then the pairs, whose plates face it
-    trans = place_shared(d, amp, shift, 0.0)
+    trans = d.place(amp, shift, 0.0)
     for role, port, rect in amp.pins:
         if port in sense_amp.PORTS:
             pin(d, role, port, rect.transformed(trans))
