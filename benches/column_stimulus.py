@@ -37,9 +37,12 @@ class Cycle:
     precharge_width_max: float
     word_line_gap: float
     large_tail_delay: float
+    restore_time: float
     word_line_fall: float
     equalize_start: float
     dummy_fall: float
+    # the kit's, from the table sense_delay
+    sense_delay: float
 
     @property
     def word_line_rise(self) -> float:
@@ -51,7 +54,12 @@ class Cycle:
         return self.word_line_rise + self.word_line_edge / 2
 
 
-def load_cycle(path: Path = CYCLE_FILE) -> Cycle:
+def positive(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and value > 0
+
+
+def load_cycle(kit: str, path: Path = CYCLE_FILE) -> Cycle:
+    """The column cycle with the sense delay of one kit."""
     try:
         table = tomllib.loads(Path(path).read_text())
     except OSError as error:
@@ -63,10 +71,15 @@ def load_cycle(path: Path = CYCLE_FILE) -> Cycle:
     unknown = [name for name in table if name not in names]
     if missing or unknown:
         raise StimulusError(f"cycle file {path}: missing {missing or 'nothing'}, unknown {unknown or 'nothing'}")
-    for name, value in table.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+    delays = table.pop("sense_delay")
+    if not isinstance(delays, dict) or not delays:
+        raise StimulusError(f"cycle file {path}: sense_delay is not a table of one delay per kit")
+    for name, value in {**table, **{f"sense_delay.{key}": value for key, value in delays.items()}}.items():
+        if not positive(value):
             raise StimulusError(f"cycle file {path}: {name} is not a positive number: {value!r}")
-    cycle = Cycle(**{name: float(table[name]) for name in names})
+    if kit not in delays:
+        raise StimulusError(f"cycle file {path}: no sense delay for kit {kit!r}")
+    cycle = Cycle(**{name: float(value) for name, value in table.items()}, sense_delay=float(delays[kit]))
     if not cycle.precharge_width_min <= cycle.precharge_width <= cycle.precharge_width_max:
         raise StimulusError("cycle file: precharge_width lies outside its minimum and maximum")
     order = [cycle.precharge_width_max, cycle.precharge_width_max + cycle.word_line_gap, cycle.word_line_fall,
@@ -74,6 +87,13 @@ def load_cycle(path: Path = CYCLE_FILE) -> Cycle:
              cycle.dummy_fall, cycle.period]
     if any(later <= earlier for earlier, later in zip(order, order[1:])):
         raise StimulusError(f"cycle file: the phase edges are out of order: {order}")
+    # every kit's large tail, after the longest PRE, must leave the restore time before the word line falls
+    latest = cycle.precharge_width_max + cycle.word_line_gap + cycle.word_line_edge / 2
+    for name, delay in delays.items():
+        restored = latest + delay + cycle.large_tail_delay + cycle.edge + cycle.restore_time
+        if restored > cycle.word_line_fall + 1e-9:
+            raise StimulusError(f"cycle file: the sense delay of {delay:g} ns of kit {name} leaves less than the "
+                                f"restore time before the word line falls at {cycle.word_line_fall:g} ns")
     return cycle
 
 
@@ -118,30 +138,26 @@ def hold(side_high, duration, label):
 
 
 class Signal:
-    """A piecewise-linear source built from pulses, with times in ns that may add the corner's sense delay."""
+    """A piecewise-linear source built from pulses, with times in ns."""
 
     def __init__(self, low: str, high: str):
         self.low, self.high = low, high
-        self.pulses: list[tuple[float, float, float, bool]] = []
+        self.pulses: list[tuple[float, float, float]] = []
 
-    def pulse(self, start: float, stop: float, edge: float, sensed: bool = False):
-        self.pulses.append((start, stop, edge, sensed))
+    def pulse(self, start: float, stop: float, edge: float):
+        self.pulses.append((start, stop, edge))
 
-    def points(self, sense_delays: tuple[float, float]) -> list[tuple[str, str]]:
+    def points(self) -> list[tuple[str, str]]:
         self.pulses.sort()
-        # both the shortest and the longest sense delay must keep the points in order
-        for delay in sense_delays:
-            times = [0.0]
-            for start, stop, edge, sensed in self.pulses:
-                shift = delay if sensed else 0.0
-                times += [start + shift, start + shift + edge, stop, stop + edge]
-            if any(later <= earlier for earlier, later in zip(times, times[1:])):
-                raise StimulusError(f"pulses overlap at a sense delay of {delay} ns: {self.pulses}")
+        times = [0.0]
+        for start, stop, edge in self.pulses:
+            times += [start, start + edge, stop, stop + edge]
+        if any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise StimulusError(f"pulses overlap: {self.pulses}")
         found = [("0", self.low)]
-        for start, stop, edge, sensed in self.pulses:
-            rise = f"{{{start:.12g}n + sense_delay}}" if sensed else f"{start:.12g}n"
-            top = f"{{{start + edge:.12g}n + sense_delay}}" if sensed else f"{start + edge:.12g}n"
-            found += [(rise, self.low), (top, self.high), (f"{stop:.12g}n", self.high), (f"{stop + edge:.12g}n", self.low)]
+        for start, stop, edge in self.pulses:
+            found += [(f"{start:.12g}n", self.low), (f"{start + edge:.12g}n", self.high), (f"{stop:.12g}n", self.high),
+                      (f"{stop + edge:.12g}n", self.low)]
         return found
 
 
@@ -169,7 +185,6 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
     # latch-only window, then the sequence
     start = LATCH_WINDOW
     equalize_from = None
-    sensed = []
     labels = set()
     for operation in operations:
         if operation.label:
@@ -233,9 +248,10 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
         if operation.row is not None:
             word[f"WL{side}[{operation.row}]"].pulse(rise, fall, cycle.word_line_edge)
         word[f"DW{other}"].pulse(rise, start + cycle.dummy_fall, cycle.word_line_edge)
+        sense = half + cycle.sense_delay
         if operation.kind != "window":
-            logic["SENSE_SMALL"].pulse(half, fall, cycle.edge, sensed=True)
-            logic["SENSE_LARGE"].pulse(half + cycle.large_tail_delay, fall, cycle.edge, sensed=True)
+            logic["SENSE_SMALL"].pulse(sense, fall, cycle.edge)
+            logic["SENSE_LARGE"].pulse(sense + cycle.large_tail_delay, fall, cycle.edge)
         equalize_from = start + cycle.equalize_start
         if operation.kind == "write":
             if type(operation.data) is not int or operation.data not in (0, 1):
@@ -246,9 +262,10 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
             if level:
                 logic["DIN"].pulse(start + cycle.edge, start + cycle.period - 2 * cycle.edge, cycle.edge)
         if operation.label:
-            sensed.append(operation.label)
-            events += [(f"t_{operation.label}_word", half),
+            events += [(f"t_{operation.label}_word", half), (f"t_{operation.label}_closed", fall + cycle.word_line_edge),
                        (f"t_{operation.label}_equalized", start + cycle.dummy_fall + cycle.word_line_edge)]
+            if operation.kind != "window":
+                events.append((f"t_{operation.label}_sense", sense))
         start += cycle.period
 
     if equalize_from is not None:
@@ -259,19 +276,16 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
     lines.append(f".param t_stop = {start:.12g}n")
     # A control script cannot read a .param, so each event time also comes in as the level of a source of its own.
     lines += [f"v_time_{name[2:]} time_{name[2:]} 0 {{{name}}}" for name, _ in events]
-    lines += [f"v_time_{label}_sense time_{label}_sense 0 {{t_{label}_word + sense_delay}}" for label in sensed]
     lines.append("v_time_period time_period 0 {period}")
     lines.append("v_required_signal required_signal 0 {required_signal}")
-    delays = (min(kit.column[f"sense_delay_{corner}"] for corner in ("tt", "ss", "ff")),
-              max(kit.column[f"sense_delay_{corner}"] for corner in ("tt", "ss", "ff")))
     for name, signal in logic.items():
-        lines.append(card(f"v_{name.lower()}", name, latch_window(name, signal.points(delays))))
+        lines.append(card(f"v_{name.lower()}", name, latch_window(name, signal.points())))
     lines.append(card("v_reference", "VR", reference_points(reference_dips, cycle.edge)))
     for name, signal in word.items():
         node = name
         source = "v_" + name.lower().replace("[", "_").replace("]", "")
         if signal.pulses:
-            lines.append(card(source, node, signal.points(delays)))
+            lines.append(card(source, node, signal.points()))
         else:
             lines.append(f"{source} {node} 0 dc {{vwll}}")
     return "\n".join(lines) + "\n"
@@ -304,20 +318,16 @@ def latch_window(name: str, points: list[tuple[str, str]]) -> list[tuple[str, st
 
 
 def parameters(kit: kits.Kit, cycle: Cycle) -> list[str]:
-    nominal = kit.supplies["vdd"]
     column = kit.column
     plate = "{vdd}" if kit.storage_cell["plate_supply"] == "vdd" else "{vpp}"
     supplies = kit.supplies
-    # A deck learns its corner only through vdd and the corner parameters, and each process corner
-    # of the specification has its own supply, so the sense delay is chosen by the supply.
     return [
         # defaults for a run by hand; the sign-off tool sets the corner's own after these
         f".param vdd = {supplies['vdd']:g} vpp = {supplies['vpp']:g} vwll = {supplies['vwll']:g}",
         ".param latch_only = 0",
         f".param reference_level = {column['reference_voltage']:g}",
         f".param plate_level = {plate}",
-        f".param sense_delay = {{vdd < {0.95 * nominal:.4g} ? {column['sense_delay_ss']:g}n : "
-        f"vdd > {1.05 * nominal:.4g} ? {column['sense_delay_ff']:g}n : {column['sense_delay_tt']:g}n}}",
+        f".param sense_delay = {cycle.sense_delay:g}n",
         f".param period = {cycle.period:g}n",
         f".param bitline_wire = {column['bitline_wire_capacitance']:g}f",
         f".param required_signal = {column['required_signal']:g}m",
@@ -366,7 +376,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--cycle", type=Path, default=CYCLE_FILE)
     args = parser.parse_args(argv)
     try:
-        text = stimulus(kits.load(args.kit), load_cycle(args.cycle), SEQUENCES[args.bench])
+        text = stimulus(kits.load(args.kit), load_cycle(args.kit, args.cycle), SEQUENCES[args.bench])
     except (kits.KitError, StimulusError) as error:
         print(f"column_stimulus.py: {error}", file=sys.stderr)
         return 1

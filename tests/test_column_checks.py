@@ -16,17 +16,21 @@ pytestmark = pytest.mark.after_signoff
 
 ROOT = Path(__file__).resolve().parent.parent
 KITS = ("sky130", "sg13g2")
+CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # how far the bench may sit from the second simulation
 RATIO_TOLERANCE = 0.2
 SIGNAL_BAND = (0.55, 1.5)
 DROOP_FACTOR = 1.5
+# the highest level a read may leave in a cell that held a 0
+RESTORED_ZERO_MV = 50.0
 
 FIGURE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S*)", re.MULTILINE)
 SIMULATION_ERROR = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 RUN_HEADER = re.compile(r"\* run at (\w+), (\S+) V, (\S+) C\b")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 WIRE = re.compile(r"^\.param bitline_wire\s*=\s*(\S+?)f\s*$", re.MULTILINE | re.IGNORECASE)
+SENSE_DELAY = re.compile(r"^\.param sense_delay\s*=\s*(.*?)\s*$", re.MULTILINE | re.IGNORECASE)
 WORD_LINE = re.compile(r"(WLL|WLR)\[\d+\]|DWL|DWR", re.IGNORECASE)
 OPEN_CELL = "storage_cell_open"
 OPEN_SENSE = "sense_amp_open"
@@ -110,6 +114,20 @@ def bench_wire(deck: str, kit: kits.Kit, source: str) -> float:
     return wire
 
 
+def bench_sense_delay(deck: str, source: str) -> float:
+    """The sense delay in ns that the bench's stimulus gives."""
+    values = SENSE_DELAY.findall(deck)
+    if len(values) != 1:
+        pytest.fail(f"{source}: run.sp sets sense_delay {len(values)} times, not once")
+    try:
+        delay = float(values[0].removesuffix("n"))
+    except ValueError:
+        pytest.fail(f"{source}: sense_delay has no number in ns: {values[0]!r}")
+    if not delay > 0:
+        pytest.fail(f"{source}: sense_delay is not positive: {delay:g} ns")
+    return delay
+
+
 # comparisons
 def agrees_within(value: float, reference: float, fraction: float) -> bool:
     return reference > 0 and abs(value / reference - 1) <= fraction
@@ -117,6 +135,14 @@ def agrees_within(value: float, reference: float, fraction: float) -> bool:
 
 def in_band(value: float, reference: float, low: float, high: float) -> bool:
     return reference > 0 and low <= value / reference <= high
+
+
+def all_at_most(values: list[float], limit: float) -> bool:
+    return bool(values) and max(values) <= limit
+
+
+def all_after(values: list[float], time: float) -> bool:
+    return bool(values) and min(values) > time
 
 
 def within_factor(value: float, reference: float, factor: float) -> bool:
@@ -365,6 +391,33 @@ def test_retention_droop(kit_name, tmp_path):
     assert agreed, message
 
 
+# 4. restore of a 0
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_restored_zero(kit_name, corner_name):
+    corner = spec_corner(kit_name, corner_name)
+    values = bench_figures(kit_name, "read", corner_name, corner, corner["temp"],
+                           {"restored_zero_mv": 2})["restored_zero_mv"]
+    message = (f"{kit_name} {corner_name}: a read of 0 leaves {', '.join(f'{value:.1f}' for value in values)} mV "
+               f"in the cell, allowed at most {RESTORED_ZERO_MV:g} mV")
+    print(message)
+    assert all_at_most(values, RESTORED_ZERO_MV), message
+
+
+# 5. output only after sense
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_output_moves_after_sense(kit_name, corner_name):
+    corner = spec_corner(kit_name, corner_name)
+    source = f"{kit_name} read {corner_name}"
+    access = bench_figures(kit_name, "read", corner_name, corner, corner["temp"], {"access_ns": 4})["access_ns"]
+    delay = bench_sense_delay(read_text(spec_folder(kit_name, "read", corner_name) / "run.sp"), source)
+    message = (f"{source}: DOUT crosses half VDD {', '.join(f'{value:.2f}' for value in access)} ns after the "
+               f"word line, the small tail fires at {delay:g} ns")
+    print(message)
+    assert all_after(access, delay), message
+
+
 # the comparisons and readers themselves
 def test_ratio_agreement_edges():
     assert agrees_within(1.199, 1.0, RATIO_TOLERANCE) and agrees_within(0.801, 1.0, RATIO_TOLERANCE)
@@ -383,6 +436,35 @@ def test_signal_band_edges():
     # half the hand value, or the sense swapped
     assert not in_band(50.0, 100.0, low, high)
     assert not in_band(-100.0, 100.0, low, high)
+
+
+def test_restored_zero_limit_edges_in_both_orders():
+    assert all_at_most([50.0, -40.0], RESTORED_ZERO_MV) and all_at_most([-40.0, 50.0], RESTORED_ZERO_MV)
+    assert not all_at_most([50.1, -40.0], RESTORED_ZERO_MV)
+    assert not all_at_most([-40.0, 50.1], RESTORED_ZERO_MV)
+    assert not all_at_most([], RESTORED_ZERO_MV)
+
+
+def test_output_after_sense_edges_in_both_orders():
+    assert all_after([9.01, 10.5], 9.0) and all_after([10.5, 9.01], 9.0)
+    assert not all_after([8.99, 10.5], 9.0)
+    assert not all_after([10.5, 8.99], 9.0)
+    assert not all_after([], 9.0)
+
+
+@pytest.mark.parametrize("deck, message", [
+    (".param sense_delay = 9n\n", None),
+    (".param sense_delay = {vdd < 1.7 ? 6n : 4n}\n", "no number"),
+    (".param sense_delay = 0n\n", "not positive"),
+    (".param vdd = 1.8\n", "0 times"),
+    (".param sense_delay = 9n\n.param sense_delay = 9n\n", "2 times"),
+])
+def test_bench_sense_delay(deck, message):
+    if message is None:
+        assert bench_sense_delay(deck, "read tt") == 9.0
+    else:
+        with pytest.raises(pytest.fail.Exception, match=re.escape(message)):
+            bench_sense_delay(deck, "read tt")
 
 
 def test_droop_factor_edges_in_both_orders():

@@ -20,16 +20,20 @@ SENSE_AMP_DEVICES = ["transfer_left", "transfer_right", "gate_pass", "gate_clear
                      "precharge_right", "precharge_tail", "precharge_inverter_n", "precharge_inverter_p", "small_tail",
                      "large_tail", "equalize", "write_enable_left", "write_data_left", "write_enable_right",
                      "write_data_right", "reset_buffer_n", "reset_buffer_p", "set_buffer_n", "set_buffer_p"]
-DATA_IO_PORTS = ["DIN", "RESET", "SET", "VDD", "VSS", "DIN_B", "DOUT"]
+DATA_IO_PORTS = ["DIN", "RESET", "SET", "SENSE_LARGE", "VDD", "VSS", "DIN_B", "DOUT"]
 # device: drain, gate, source, bulk, role and the kit table's width and length
 DATA_IO_DEVICES = {
     "data_inverter_n": (["DIN_B", "DIN", "VSS", "VSS"], "core_nmos", "logic_nmos_width", "logic_length"),
     "data_inverter_p": (["DIN_B", "DIN", "VDD", "VDD"], "core_pmos", "logic_pmos_width", "logic_length"),
-    "q_n_reset": (["Q", "RESET", "VSS", "VSS"], "core_nmos", "logic_nmos_width", "logic_length"),
+    "q_n_reset": (["Q", "RESET", "RESET_STACK", "VSS"], "core_nmos", "logic_nmos_width", "logic_length"),
+    "q_n_reset_enable": (["RESET_STACK", "SENSE_LARGE", "VSS", "VSS"], "core_nmos", "logic_nmos_width", "logic_length"),
+    "q_p_reset_enable": (["Q_STACK", "SENSE_LARGE", "VDD", "VDD"], "core_pmos", "logic_pmos_width", "logic_length"),
     "q_n_hold": (["Q", "Q_B", "VSS", "VSS"], "core_nmos", "logic_nmos_width", "logic_length"),
     "q_p_reset": (["Q_STACK", "RESET", "VDD", "VDD"], "core_pmos", "logic_pmos_width", "logic_length"),
     "q_p_hold": (["Q", "Q_B", "Q_STACK", "VDD"], "core_pmos", "logic_pmos_width", "logic_length"),
-    "q_b_n_set": (["Q_B", "SET", "VSS", "VSS"], "core_nmos", "logic_nmos_width", "logic_length"),
+    "q_b_n_set": (["Q_B", "SET", "SET_STACK", "VSS"], "core_nmos", "logic_nmos_width", "logic_length"),
+    "q_b_n_set_enable": (["SET_STACK", "SENSE_LARGE", "VSS", "VSS"], "core_nmos", "logic_nmos_width", "logic_length"),
+    "q_b_p_set_enable": (["Q_B_STACK", "SENSE_LARGE", "VDD", "VDD"], "core_pmos", "logic_pmos_width", "logic_length"),
     "q_b_n_hold": (["Q_B", "Q", "VSS", "VSS"], "core_nmos", "logic_nmos_width", "logic_length"),
     "q_b_p_set": (["Q_B_STACK", "SET", "VDD", "VDD"], "core_pmos", "logic_pmos_width", "logic_length"),
     "q_b_p_hold": (["Q_B", "Q", "Q_B_STACK", "VDD"], "core_pmos", "logic_pmos_width", "logic_length"),

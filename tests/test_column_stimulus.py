@@ -6,23 +6,19 @@ from pathlib import Path
 
 import pytest
 
-from benches.column_stimulus import (ROWS, SEQUENCES, Operation, StimulusError, hold, idle, load_cycle, ratio, read,
+from benches.column_stimulus import (CYCLE_FILE, ROWS, SEQUENCES, Operation, StimulusError, hold, idle, load_cycle, ratio, read,
                                      stimulus, write)
 from motif_ram import kits
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "column"
 KITS = ("sky130", "sg13g2")
-CORNERS = ("tt", "ss", "ff")
 TOKEN = re.compile(r"\{[^}]*\}|\S+")
 PLAIN_TIME = re.compile(r"([0-9.]+)n")
-SENSED_TIME = re.compile(r"\{([0-9.]+)n \+ sense_delay\}")
-SENSE_RULE = re.compile(r"^\.param sense_delay = \{vdd < ([0-9.]+) \? ([0-9.]+)n : "
-                        r"vdd > ([0-9.]+) \? ([0-9.]+)n : ([0-9.]+)n\}$", re.MULTILINE)
 
 
 def text_of(kit: str, bench: str) -> str:
-    return stimulus(kits.load(kit), load_cycle(), SEQUENCES[bench])
+    return stimulus(kits.load(kit), load_cycle(kit), SEQUENCES[bench])
 
 
 def parse(text: str) -> tuple[dict, dict]:
@@ -47,34 +43,32 @@ def parse(text: str) -> tuple[dict, dict]:
     return cards, dc
 
 
-def nanoseconds(time: str, delay: float) -> float:
+def nanoseconds(time: str) -> float:
     if time == "0":
         return 0.0
     if match := PLAIN_TIME.fullmatch(time):
         return float(match[1])
-    if match := SENSED_TIME.fullmatch(time):
-        return float(match[1]) + delay
     pytest.fail(f"unparsed time {time!r}")
 
 
-def pulses(points: list, low: str, delay: float) -> list[tuple[float, float]]:
+def pulses(points: list, low: str) -> list[tuple[float, float]]:
     """(leaves low, back at low) in ns for each stretch away from the low level."""
     found, began = [], None
     for (time, level), (next_time, next_level) in zip(points, points[1:]):
         if level == low and next_level != low:
-            began = nanoseconds(time, delay)
+            began = nanoseconds(time)
         if level != low and next_level == low:
             assert began is not None, f"{points} starts away from {low}"
-            found.append((began, nanoseconds(next_time, delay)))
+            found.append((began, nanoseconds(next_time)))
             began = None
     assert began is None, f"{points} ends away from {low}"
     return found
 
 
-def level_at(points: list, at: float, delay: float) -> str:
+def level_at(points: list, at: float) -> str:
     """The level held at a time, which must not lie on an edge."""
     for (time, level), (next_time, next_level) in zip(points, points[1:]):
-        if nanoseconds(time, delay) <= at <= nanoseconds(next_time, delay):
+        if nanoseconds(time) <= at <= nanoseconds(next_time):
             assert level == next_level, f"{at} ns lies on an edge"
             return level
     return points[-1][1]
@@ -93,35 +87,23 @@ def windows(text: str, operations: list[Operation]) -> list[tuple[Operation, flo
     return list(zip(operations, starts, starts[1:]))
 
 
-def assert_pulse_per_operation(points, low, delay, spans, wanted):
+def assert_pulse_per_operation(points, low, spans, wanted):
     """One pulse inside each wanted operation and none elsewhere."""
     count = {operation.label: 0 for operation, _, _ in spans}
-    for began, ended in pulses(points, low, delay):
+    for began, ended in pulses(points, low):
         owner = [operation for operation, start, stop in spans if start <= began and ended <= stop]
         assert len(owner) == 1 and wanted(owner[0]), f"pulse {began} to {ended} ns in {owner}"
         count[owner[0].label] += 1
     assert count == {operation.label: int(wanted(operation)) for operation, _, _ in spans}
 
 
-def edited_kit(case: Path, out: Path) -> Path:
-    """The case's base kit table with its [column] values replaced."""
-    edit = tomllib.loads(case.read_text())
-    text = (kits.KIT_DIR / f"{edit['base']}.toml").read_text()
-    for dotted, value in edit["replace"].items():
-        section, key = dotted.split(".")
-        assert section == "column"
-        text, count = re.subn(rf"^{key} = .*$", f"{key} = {value}", text, flags=re.MULTILINE)
-        assert count == 1, f"{dotted} is not once in the base table"
-    out.write_text(text)
-    return out
-
-
 # cycle file
 
-def test_real_cycle_file_loads():
-    cycle = load_cycle()
+@pytest.mark.parametrize("kit", KITS)
+def test_real_cycle_file_loads(kit):
+    cycle = load_cycle(kit)
     assert cycle.precharge_width_min <= cycle.precharge_width <= cycle.precharge_width_max
-    assert cycle.word_line_rise < cycle.word_line_fall < cycle.period
+    assert cycle.word_line_rise < cycle.word_line_half + cycle.sense_delay < cycle.word_line_fall < cycle.period
 
 
 @pytest.mark.parametrize("case, named", [
@@ -131,7 +113,7 @@ def test_real_cycle_file_loads():
     ("unknown_key", "unknown ['word_line_delay']"),
     ("zero_value", "edge is not a positive number: 0.0"),
     ("negative_value", "large_tail_delay is not a positive number: -1.0"),
-    ("text_value", "period is not a positive number: '30ns'"),
+    ("text_value", "period is not a positive number: '35ns'"),
     ("boolean_value", "word_line_edge is not a positive number: True"),
     ("precharge_below_minimum", "precharge_width lies outside"),
     ("precharge_above_maximum", "precharge_width lies outside"),
@@ -139,18 +121,41 @@ def test_real_cycle_file_loads():
     ("equalize_before_fall", "out of order"),
     ("dummy_before_equalize", "out of order"),
     ("period_before_dummy", "out of order"),
+    ("sense_delay_missing", "missing ['sense_delay']"),
+    ("sense_delay_one_value", "not a table of one delay per kit"),
+    ("sense_delay_zero", "sense_delay.sky130 is not a positive number: 0.0"),
+    ("sense_delay_text", "sense_delay.sky130 is not a positive number: '9ns'"),
+    ("sense_delay_late", "sense delay of 9.35 ns of kit sg13g2 leaves less than the restore time"),
 ])
 def test_bad_cycle_file_is_refused_with_the_problem_named(case, named):
     path = CASES / f"{case}.toml"
     assert path.exists() != (case == "absent")
     with pytest.raises(StimulusError) as error:
-        load_cycle(path)
+        load_cycle("sky130", path)
     assert named in str(error.value)
+
+
+def test_kit_without_a_sense_delay_is_refused():
+    with pytest.raises(StimulusError, match="no sense delay for kit 'nokit'"):
+        load_cycle("nokit")
 
 
 @pytest.mark.parametrize("case, width", [("precharge_at_minimum", 5.0), ("precharge_at_maximum", 8.0)])
 def test_precharge_at_its_bounds_is_accepted(case, width):
-    assert load_cycle(CASES / f"{case}.toml").precharge_width == width
+    assert load_cycle("sky130", CASES / f"{case}.toml").precharge_width == width
+
+
+@pytest.mark.parametrize("kit, delay", [("sky130", 9.0), ("sg13g2", 9.3)])
+def test_latest_sense_delay_is_accepted(kit, delay):
+    assert load_cycle(kit, CASES / "sense_delay_latest.toml").sense_delay == delay
+
+
+def test_each_kit_takes_its_own_sense_delay(tmp_path):
+    path = tmp_path / "cycle.toml"
+    text = re.sub(r"^sg13g2 = .*$", "sg13g2 = 7.5", CYCLE_FILE.read_text(), flags=re.MULTILINE)
+    text = re.sub(r"^sky130 = .*$", "sky130 = 8.5", text, flags=re.MULTILINE)
+    path.write_text(text)
+    assert (load_cycle("sky130", path).sense_delay, load_cycle("sg13g2", path).sense_delay) == (8.5, 7.5)
 
 
 # operations
@@ -172,62 +177,60 @@ def test_precharge_at_its_bounds_is_accepted(case, width):
 ])
 def test_bad_operation_is_refused(operations, named):
     with pytest.raises(StimulusError) as error:
-        stimulus(kits.load("sky130"), load_cycle(), operations)
+        stimulus(kits.load("sky130"), load_cycle("sky130"), operations)
     assert named in str(error.value)
 
 
 def test_hold_well_past_the_precharge_is_accepted():
-    text = stimulus(kits.load("sky130"), load_cycle(), [hold("left", 9.0, "short")])
+    text = stimulus(kits.load("sky130"), load_cycle("sky130"), [hold("left", 9.0, "short")])
     assert "t_short_end" in text
 
 
 # timing
 
-def assert_in_order(text: str, kit: kits.Kit):
-    """Every PWL card's times strictly increase at each of the kit's sense delays."""
+def assert_in_order(text: str):
+    """Every PWL card's times strictly increase."""
     cards, _ = parse(text)
     assert {"PRE", "EQ", "WE", "DIN", "SENSE_SMALL", "SENSE_LARGE", "VR", "DWR"} <= set(cards)
-    for corner in CORNERS:
-        delay = kit.column[f"sense_delay_{corner}"]
-        for node, points in cards.items():
-            times = [nanoseconds(time, delay) for time, _ in points]
-            assert times[0] == 0.0
-            assert all(later > earlier for earlier, later in zip(times, times[1:])), f"{node} at {corner}"
+    for node, points in cards.items():
+        times = [nanoseconds(time) for time, _ in points]
+        assert times[0] == 0.0
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), node
 
 
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("bench", sorted(SEQUENCES))
-def test_every_source_rises_in_time_at_every_sense_delay(kit, bench):
-    assert_in_order(text_of(kit, bench), kits.load(kit))
+def test_every_source_rises_in_time(kit, bench):
+    assert_in_order(text_of(kit, bench))
 
 
 @pytest.mark.parametrize("bench", sorted(SEQUENCES))
 def test_short_edges_keep_their_time_points(bench):
     kit = kits.load("sky130")
-    text = stimulus(kit, load_cycle(CASES / "short_edge.toml"), SEQUENCES[bench])
-    assert_in_order(text, kit)
+    text = stimulus(kit, load_cycle("sky130", CASES / "short_edge.toml"), SEQUENCES[bench])
+    assert_in_order(text)
     cards, _ = parse(text)
     times = event_times(text)
     last = [operation for operation in SEQUENCES[bench] if operation.kind in ("read", "write", "hold", "ratio", "window")][-1]
-    precharge_end = times[f"t_{last.label}_start"] + load_cycle().precharge_width + 0.05
-    assert nanoseconds(cards["PRE"][-1][0], 0.0) == pytest.approx(precharge_end, abs=1e-9)
+    precharge_end = times[f"t_{last.label}_start"] + load_cycle("sky130").precharge_width + 0.05
+    assert nanoseconds(cards["PRE"][-1][0]) == pytest.approx(precharge_end, abs=1e-9)
 
 
-@pytest.mark.parametrize("case, delay", [
-    ("kit_small_tail_after_fall", 12.0),
-    ("kit_typical_tail_late", 8.35),
-    ("kit_fast_tail_late", 8.35),
-])
-def test_late_sense_delay_is_refused(tmp_path, case, delay):
-    kit = kits.load("sky130", path=edited_kit(CASES / f"{case}.toml", tmp_path / "kit.toml"))
-    with pytest.raises(StimulusError) as error:
-        stimulus(kit, load_cycle(), SEQUENCES["read"])
-    assert f"sense delay of {delay} ns" in str(error.value)
-
-
-def test_latest_sense_delay_is_accepted(tmp_path):
-    kit = kits.load("sky130", path=edited_kit(CASES / "kit_slow_tail_latest.toml", tmp_path / "kit.toml"))
-    assert "8.25n" in stimulus(kit, load_cycle(), SEQUENCES["read"])
+@pytest.mark.parametrize("kit", KITS)
+def test_tails_fire_at_the_kit_sense_delay_and_leave_the_restore_time(kit):
+    cycle = load_cycle(kit)
+    text = text_of(kit, "read")
+    cards, _ = parse(text)
+    times = event_times(text)
+    reads = [operation for operation in SEQUENCES["read"] if operation.kind == "read"]
+    small, large = pulses(cards["SENSE_SMALL"], "0"), pulses(cards["SENSE_LARGE"], "0")
+    for operation in reads:
+        word, closed = times[f"t_{operation.label}_word"], times[f"t_{operation.label}_closed"]
+        assert times[f"t_{operation.label}_sense"] == pytest.approx(word + cycle.sense_delay)
+        assert [pulse for pulse in small if pulse[0] == pytest.approx(word + cycle.sense_delay)]
+        fired = [pulse for pulse in large if pulse[0] == pytest.approx(word + cycle.sense_delay + cycle.large_tail_delay)]
+        assert len(fired) == 1
+        assert closed - cycle.word_line_edge - (fired[0][0] + cycle.edge) >= cycle.restore_time - 1e-9
 
 
 # content
@@ -235,11 +238,10 @@ def test_latest_sense_delay_is_accepted(tmp_path):
 def test_read_sequence_word_lines():
     text = text_of("sky130", "read")
     cards, _ = parse(text)
-    delay = kits.load("sky130").column["sense_delay_tt"]
     for row, count in ((9, 5), (5, 6)):
         uses = [operation for operation in SEQUENCES["read"] if operation.side == "left" and operation.row == row]
         assert len(uses) == count
-        assert len(pulses(cards[f"WLL[{row}]"], "{vwll}", delay)) == count
+        assert len(pulses(cards[f"WLL[{row}]"], "{vwll}")) == count
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -247,7 +249,6 @@ def test_read_sequence_word_lines():
 def test_word_lines_pulse_in_their_own_operations(kit, bench):
     text = text_of(kit, bench)
     cards, dc = parse(text)
-    delay = kits.load(kit).column["sense_delay_tt"]
     spans = windows(text, SEQUENCES[bench])
     accesses = ("read", "write", "ratio", "window")
     for side, letter in (("left", "L"), ("right", "R")):
@@ -258,7 +259,7 @@ def test_word_lines_pulse_in_their_own_operations(kit, bench):
             if not used:
                 assert dc.pop(node) == "{vwll}"
                 continue
-            assert_pulse_per_operation(cards.pop(node), "{vwll}", delay, spans,
+            assert_pulse_per_operation(cards.pop(node), "{vwll}", spans,
                                        lambda operation: operation in used)
         # the dummy on the other side, in reads and writes only
         other = "R" if letter == "L" else "L"
@@ -268,7 +269,7 @@ def test_word_lines_pulse_in_their_own_operations(kit, bench):
         if not wanted:
             assert dc.pop(f"DW{other}") == "{vwll}"
             continue
-        assert_pulse_per_operation(points, "{vwll}", delay, spans, lambda operation: operation in wanted)
+        assert_pulse_per_operation(points, "{vwll}", spans, lambda operation: operation in wanted)
     assert not dc
     assert set(cards) == {"PRE", "EQ", "WE", "DIN", "SENSE_SMALL", "SENSE_LARGE", "VR"}
 
@@ -276,12 +277,11 @@ def test_word_lines_pulse_in_their_own_operations(kit, bench):
 def test_read_sequence_dummy_stays_low_in_ratio_probes():
     text = text_of("sky130", "read")
     cards, dc = parse(text)
-    delay = kits.load("sky130").column["sense_delay_tt"]
     probes = [(start, stop) for operation, start, stop in windows(text, SEQUENCES["read"])
               if operation.kind == "ratio"]
     assert len(probes) == 2
     assert dc["DWL"] == "{vwll}"
-    for began, ended in pulses(cards["DWR"], "{vwll}", delay):
+    for began, ended in pulses(cards["DWR"], "{vwll}"):
         assert all(ended <= start or began >= stop for start, stop in probes)
 
 
@@ -294,11 +294,11 @@ def test_reference_drops_to_zero_in_each_ratio_probe(kit, bench):
     for operation in SEQUENCES[bench]:
         if operation.kind == "ratio":
             for moment in ("before", "after"):
-                assert level_at(cards["VR"], times[f"t_{operation.label}_{moment}"], 0.0) == "0"
+                assert level_at(cards["VR"], times[f"t_{operation.label}_{moment}"]) == "0"
         elif operation.kind in ("read", "write"):
-            assert level_at(cards["VR"], times[f"t_{operation.label}_word"], 0.0) == "{reference_level}"
+            assert level_at(cards["VR"], times[f"t_{operation.label}_word"]) == "{reference_level}"
     assert sum(operation.kind == "ratio" for operation in SEQUENCES[bench]) == \
-        len(pulses(cards["VR"][2:], "{reference_level}", 0.0))
+        len(pulses(cards["VR"][2:], "{reference_level}"))
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -306,63 +306,52 @@ def test_reference_drops_to_zero_in_each_ratio_probe(kit, bench):
 def test_write_enable_and_data(kit, bench):
     text = text_of(kit, bench)
     cards, _ = parse(text)
-    delay = kits.load(kit).column["sense_delay_tt"]
     spans = windows(text, SEQUENCES[bench])
-    assert_pulse_per_operation(cards["WE"], "0", delay, spans,
+    assert_pulse_per_operation(cards["WE"], "0", spans,
                                lambda operation: operation.kind in ("write", "hold"))
 
     def left_high(operation):
         if operation.kind == "write":
             return operation.data == (1 if operation.side == "left" else 0)
         return operation.kind == "hold" and operation.side == "left"
-    assert_pulse_per_operation(cards["DIN"], "0", delay, spans, left_high)
+    assert_pulse_per_operation(cards["DIN"], "0", spans, left_high)
 
 
 def test_retention_sequence_data():
     text = text_of("sky130", "retention")
     cards, _ = parse(text)
     times = event_times(text)
-    assert len(pulses(cards["DIN"], "0", 0.0)) == 2
-    assert level_at(cards["DIN"], times["t_hold_zero_begin"], 0.0) == "{vdd}"
-    assert level_at(cards["DIN"], times["t_hold_one_begin"], 0.0) == "0"
+    assert len(pulses(cards["DIN"], "0")) == 2
+    assert level_at(cards["DIN"], times["t_hold_zero_begin"]) == "{vdd}"
+    assert level_at(cards["DIN"], times["t_hold_one_begin"]) == "0"
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_sense_delay_follows_the_supply(kit):
-    table = kits.load(kit)
-    nominal = table.supplies["vdd"]
-    rules = SENSE_RULE.findall(text_of(kit, "read"))
-    assert len(rules) == 1
-    low, slow, high, fast, typical = (float(value) for value in rules[0])
-    assert low == pytest.approx(0.95 * nominal, rel=1e-3)
-    assert high == pytest.approx(1.05 * nominal, rel=1e-3)
-    assert (slow, fast, typical) == tuple(table.column[f"sense_delay_{corner}"] for corner in ("ss", "ff", "tt"))
-    # each corner of the specification picks its own process's delay
-    spec = tomllib.loads((ROOT / "signoff" / f"ram_{kit}.limits.toml").read_text())
-    assert len(spec["corner"]) == 3
-    for corner in spec["corner"]:
-        chosen = slow if corner["vdd"] < low else fast if corner["vdd"] > high else typical
-        assert chosen == table.column[f"sense_delay_{corner['process']}"], corner["name"]
+@pytest.mark.parametrize("bench", sorted(SEQUENCES))
+def test_sense_delay_is_the_kit_own_at_every_corner(kit, bench):
+    text = text_of(kit, bench)
+    assert re.findall(r"^\.param sense_delay = (.*)$", text, re.MULTILINE) == [f"{load_cycle(kit).sense_delay:g}n"]
+    # no time of any source depends on a parameter, the supply least of all
+    cards, _ = parse(text)
+    assert all(PLAIN_TIME.fullmatch(time) or time == "0" for points in cards.values() for time, _ in points)
 
 
 # ngspice
 
-def test_ngspice_reads_the_typical_sense_delay(tmp_path):
+def test_ngspice_reads_the_sense_delay(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on the PATH"
-    kit = kits.load("sky130")
     text = text_of("sky130", "read")
-    assert ".param latch_only = 0" in text.splitlines()
+    times = event_times(text)
     (tmp_path / "read.spice").write_text(text)
     (tmp_path / "deck.spice").write_text("\n".join([
         "* column stimulus",
         ".include read.spice",
         ".param vdd=1.8 vpp=3.3 vwll=0",
         ".control",
-        "tran 1n 100n",
-        "meas tran sense find v(time_zero_sense) at=50n",
-        "meas tran pre_1 find v(PRE) at=1n",
-        "meas tran pre_20 find v(PRE) at=20n",
-        "meas tran pre_36 find v(PRE) at=36n",
+        f"tran 1n {times['t_one_start'] + 1:g}n",
+        f"meas tran sense find v(time_zero_sense) at={times['t_zero_start']:g}n",
+        f"meas tran pre_off find v(PRE) at={times['t_prime_word']:g}n",
+        f"meas tran pre_on find v(PRE) at={times['t_zero_start'] + 1:g}n",
         ".endc",
         ".end",
         "",
@@ -372,13 +361,11 @@ def test_ngspice_reads_the_typical_sense_delay(tmp_path):
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert not [line for line in output.splitlines() if line.startswith("Error")], output
-    found = dict(re.findall(r"^(sense|pre_\d+)\s+=\s+(\S+)", output, re.MULTILINE))
-    assert set(found) == {"sense", "pre_1", "pre_20", "pre_36"}, output
-    word = event_times(text)["t_zero_word"]
-    assert float(found["sense"]) * 1e9 - word == pytest.approx(kit.column["sense_delay_tt"], abs=1e-6)
-    assert float(found["pre_1"]) == pytest.approx(1.8)
-    assert float(found["pre_20"]) == pytest.approx(0.0, abs=1e-9)
-    assert float(found["pre_36"]) == pytest.approx(1.8)
+    found = dict(re.findall(r"^(sense|pre_on|pre_off)\s+=\s+(\S+)", output, re.MULTILINE))
+    assert set(found) == {"sense", "pre_on", "pre_off"}, output
+    assert float(found["sense"]) * 1e9 - times["t_zero_word"] == pytest.approx(load_cycle("sky130").sense_delay, abs=1e-6)
+    assert float(found["pre_on"]) == pytest.approx(1.8)
+    assert float(found["pre_off"]) == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("operations", [
@@ -388,16 +375,16 @@ def test_ngspice_reads_the_typical_sense_delay(tmp_path):
 ])
 def test_sequence_must_start_with_a_precharging_cycle(operations):
     with pytest.raises(StimulusError, match="starts with"):
-        stimulus(kits.load("sky130"), load_cycle(), operations)
+        stimulus(kits.load("sky130"), load_cycle("sky130"), operations)
 
 
 def test_write_data_must_be_an_integer():
     with pytest.raises(StimulusError, match="0 or 1"):
-        stimulus(kits.load("sky130"), load_cycle(), [write("left", 5, True, "flag")])
+        stimulus(kits.load("sky130"), load_cycle("sky130"), [write("left", 5, True, "flag")])
 
 
 def test_hold_must_reach_both_tails():
-    cycle = load_cycle()
+    cycle = load_cycle("sky130")
     shortest = cycle.word_line_rise + cycle.large_tail_delay + 2 * cycle.edge
     with pytest.raises(StimulusError, match="outlast"):
         stimulus(kits.load("sky130"), cycle, [hold("left", shortest, "short")])

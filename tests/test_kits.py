@@ -66,7 +66,6 @@ def test_unknown_kit_is_refused_with_the_known_ones():
     ("unknown_capacitor_oxide", "storage_cell.capacitor_oxide"),
     ("missing_sense_size", "sense_amp.latch_width"),
     ("negative_sense_size", "transfer_width"),
-    ("missing_sense_delay", "column.sense_delay_ss"),
     ("missing_array_wire", "column.array_wire_capacitance"),
 ])
 def test_bad_table_is_refused_with_the_key_named(tmp_path, case, named):

@@ -39,8 +39,7 @@ SENSE_AMP = (
     # area of one amplifier in um2 (design note Column, section Bitline budget)
     "area_budget", "slots",
 )
-COLUMN = ("reference_voltage", "sense_delay_tt", "sense_delay_ss", "sense_delay_ff", "array_wire_capacitance",
-          "bitline_wire_capacitance", "required_signal")
+COLUMN = ("reference_voltage", "array_wire_capacitance", "bitline_wire_capacitance", "required_signal")
 # device role that each capacitor oxide names
 CAPACITOR_OXIDE = {"thin": "core_nmos", "thick": "thick_nmos"}
 CUT_RULES = ("size", "space", "enclosure_below", "enclosure_below_end", "enclosure_above", "enclosure_above_end")

@@ -55,10 +55,11 @@ C {data_io.sym} 500 450 0 0 {name=xdata_io}
 C {lab_pin.sym} 400 410 0 0 {name=l_xdata_io_0 lab=DIN}
 C {lab_pin.sym} 400 430 0 0 {name=l_xdata_io_1 lab=RESET}
 C {lab_pin.sym} 400 450 0 0 {name=l_xdata_io_2 lab=SET}
-C {lab_pin.sym} 400 470 0 0 {name=l_xdata_io_3 lab=VDD}
-C {lab_pin.sym} 400 490 0 0 {name=l_xdata_io_4 lab=VSS}
-C {lab_pin.sym} 600 410 0 1 {name=l_xdata_io_5 lab=DIN_B}
-C {lab_pin.sym} 600 430 0 1 {name=l_xdata_io_6 lab=DOUT}
+C {lab_pin.sym} 400 470 0 0 {name=l_xdata_io_3 lab=SENSE_LARGE}
+C {lab_pin.sym} 400 490 0 0 {name=l_xdata_io_4 lab=VDD}
+C {lab_pin.sym} 400 510 0 0 {name=l_xdata_io_5 lab=VSS}
+C {lab_pin.sym} 600 410 0 1 {name=l_xdata_io_6 lab=DIN_B}
+C {lab_pin.sym} 600 430 0 1 {name=l_xdata_io_7 lab=DOUT}
 C {storage_cell.sym} 1000 300 0 0 {name=xright_dummy}
 C {lab_pin.sym} 940 260 0 0 {name=l_xright_dummy_0 lab=BLR}
 C {lab_pin.sym} 940 280 0 0 {name=l_xright_dummy_1 lab=DWR}

@@ -51,7 +51,7 @@ C {code_shown.sym} -600 450 0 0 {name=figures only_toplevel=false value=".includ
 run
 let difference = v(xdut.xsense.latch_right) - v(xdut.xsense.latch_left)
 let half = v(VDD)[0] / 2
-* read of a 0 (zero)
+* read of a 0 (zero), and the 0 it leaves in the cell once the word line is low
 let word = v(time_zero_word)[0]
 let sense = v(time_zero_sense)[0]
 meas tran difference_zero find difference at=$&sense
@@ -68,6 +68,10 @@ let settled = v(time_zero_equalized)[0] + 0.5e-9
 meas tran dummy_zero find v(xdut.xright_dummy.sn0) at=$&settled
 let dummy_zero_mv = dummy_zero * 1000
 print dummy_zero_mv
+let closed = v(time_zero_closed)[0]
+meas tran restored_zero find v(xdut.xleft[4].sn1) at=$&closed
+let restored_zero_mv = restored_zero * 1000
+print restored_zero_mv
 * read of a 1 (one)
 let word = v(time_one_word)[0]
 let sense = v(time_one_sense)[0]
@@ -102,6 +106,10 @@ let settled = v(time_idle_zero_read_equalized)[0] + 0.5e-9
 meas tran dummy_idle_zero_read find v(xdut.xright_dummy.sn0) at=$&settled
 let dummy_idle_zero_read_mv = dummy_idle_zero_read * 1000
 print dummy_idle_zero_read_mv
+let closed = v(time_idle_zero_read_closed)[0]
+meas tran restored_idle_zero_read find v(xdut.xleft[4].sn1) at=$&closed
+let restored_zero_mv = restored_idle_zero_read * 1000
+print restored_zero_mv
 * read of a 1 (idle_one_read)
 let word = v(time_idle_one_read_word)[0]
 let sense = v(time_idle_one_read_sense)[0]

@@ -1,5 +1,5 @@
 # Column cycle whose word line falls as it starts to rise
-period = 30.0
+period = 35.0
 # control edges (PRE, EQ, WE, DIN, sense enables) and word-line edges
 edge = 0.2
 word_line_edge = 1.0
@@ -10,9 +10,16 @@ precharge_width_max = 8.0
 word_line_gap = 1.0
 # small tail to large tail
 large_tail_delay = 1.0
+# large tail fully on to the word line falling, at least, at the longest PRE and every kit's delay
+restore_time = 4.0
 # word line and both tails fall together
 word_line_fall = 7.0
 # EQ stays high from here through any idle time until the next precharge, which it overlaps by one edge
-equalize_start = 20.5
+equalize_start = 25.5
 # the dummy word line falls while EQ is high and keeps the half level
-dummy_fall = 24.0
+dummy_fall = 29.0
+
+# small tail after the word line crosses half its swing, one value per kit for every corner
+[sense_delay]
+sky130 = 9.0
+sg13g2 = 9.0
