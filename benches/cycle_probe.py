@@ -147,24 +147,48 @@ def probe(kit: kits.Kit, corner_name: str, work: Path, width: float | None = Non
     return figures(log, work / "probe.out")
 
 
+def row(label: str, found: dict[str, list[float]]) -> str:
+    """One table row: the signals of the four reads, the weakest of them, the worst access and the restored 0."""
+    reads = {"a 0": found["signal_zero_mv"][0], "a 1": found["signal_one_mv"][0],
+             "first 0 after idle": found["signal_idle_zero_read_mv"][0],
+             "first 1 after idle": found["signal_idle_one_read_mv"][0]}
+    weakest = min(reads, key=reads.get)
+    return (f"| {label} | {reads['a 0']:.0f} / {reads['a 1']:.0f} mV | {reads['first 0 after idle']:.0f} / "
+            f"{reads['first 1 after idle']:.0f} mV | {reads[weakest]:.0f} mV ({weakest}) | "
+            f"{max(found['access_ns']):.2f} ns | {max(found['restored_zero_mv']):.0f} mV |")
+
+
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--kit", required=True)
     parser.add_argument("--corner", required=True)
-    parser.add_argument("--width", type=float, help="PRE width, ns")
-    parser.add_argument("--sense-delay", type=float, help="small tail after the word line's half point, ns")
+    parser.add_argument("--width", type=float, nargs="+", help="PRE widths, ns, one run each")
+    parser.add_argument("--sense-delay", type=float, nargs="+",
+                        help="small tail after the word line's half point, ns, one run each")
     parser.add_argument("--restore", type=float, help="large tail fully on to the word line falling, at the nominal PRE, ns")
     parser.add_argument("--extracted", type=Path, help="extracted sense_amp netlist to use in place of its schematic")
     parser.add_argument("--work", required=True, type=Path)
     args = parser.parse_args(argv)
+    if args.width and args.sense_delay and len(args.width) > 1 and len(args.sense_delay) > 1:
+        parser.error("sweep either the PRE width or the sense delay")
+    points = [(width, delay) for width in args.width or [None] for delay in args.sense_delay or [None]]
+    rows = []
     try:
-        found = probe(kits.load(args.kit), args.corner, args.work, args.width, args.sense_delay, args.restore,
-                      args.extracted)
+        kit = kits.load(args.kit)
+        for width, delay in points:
+            name = "_".join(f"{key}_{value:g}" for key, value in (("width", width), ("delay", delay)) if value is not None)
+            found = probe(kit, args.corner, args.work / (name or "cycle"), width, delay, args.restore, args.extracted)
+            for figure, values in found.items():
+                print(f"{name or 'cycle'} {figure} = {' '.join(f'{value:.4g}' for value in values)}")
+            label = " ".join(f"{value:g} ns" for value in (width, delay) if value is not None) or "cycle file"
+            rows.append(row(label, found))
     except (kits.KitError, column_stimulus.StimulusError, BenchError) as error:
         print(f"cycle_probe.py: {error}", file=sys.stderr)
         return 1
-    for name, values in found.items():
-        print(f"{name} = {' '.join(f'{value:.4g}' for value in values)}")
+    print(f"\n{args.kit} {args.corner}\n")
+    print("| point | signal of a 0 / a 1 | first 0 / 1 after idle | weakest | access, worst | restored 0 |")
+    print("| --- | --- | --- | --- | --- | --- |")
+    print("\n".join(rows))
     return 0
 
 

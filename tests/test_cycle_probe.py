@@ -5,7 +5,7 @@ import tomllib
 import pytest
 
 from benches.column_stimulus import CYCLE_FILE, StimulusError, load_cycle
-from benches.cycle_probe import FIGURES, LATER, corner, cycle_text, delayed, figures, restored, stretched
+from benches.cycle_probe import FIGURES, LATER, corner, cycle_text, delayed, figures, restored, row, stretched
 from motif_ram import kits
 
 
@@ -101,3 +101,12 @@ def test_figures_read_each_name_as_often_as_printed(tmp_path):
 def test_figures_fail_on_missing_or_garbled(text, tmp_path):
     with pytest.raises(StimulusError, match="not"):
         figures(text, tmp_path / "probe.out")
+
+
+def test_row_names_the_weakest_read_and_the_worst_access():
+    found = {"signal_zero_mv": [150.0], "signal_one_mv": [120.0], "signal_idle_zero_read_mv": [90.0],
+             "signal_idle_one_read_mv": [95.0], "access_ns": [10.1, 11.6, 10.2, 9.9], "restored_zero_mv": [-40.0, -31.0]}
+    assert row("9 ns", found) == ("| 9 ns | 150 / 120 mV | 90 / 95 mV | 90 mV (first 0 after idle) | 11.60 ns | "
+                                  "-31 mV |")
+    found["signal_idle_zero_read_mv"], found["signal_idle_one_read_mv"] = [95.0], [90.0]
+    assert "90 mV (first 1 after idle)" in row("9 ns", found)
