@@ -365,9 +365,9 @@ simulated. A trial of CACE 2.13.0 on a copy of the column's read bench (both
 kits, schematic source, three corners) gave K1 to K3 for the datasheets of
 step 8. The figures of M1 to M7 are those reported with the cases, and only the
 capacitances and the 40-sample margin at tt are also in the design note Sense
-amplifier with the runs that made them. The sense delay and the restore are
-tracked on the project tracker as Read timing at the signal's peak, and a
-margin sample in one transient. No requirement was eased in this round.
+amplifier with the runs that made them. The sense delay and the restore are now
+in the cycle (design note Column, section Sense delay and restore). No
+requirement was eased in this round.
 
 .. list-table::
    :header-rows: 1
@@ -452,8 +452,12 @@ margin sample in one transient. No requirement was eased in this round.
        word line held until a 0 is back at 50 mV or less (below ground is
        fine). The read bench prints the restored level.
      - read bench at every corner, with the restored level
-     - planned, sense delay and restore (issue Read timing at the signal's
-       peak, and a margin sample in one transient)
+     - fixed in the cycle. The small tail fires 9 ns after the word line on
+       SKY130 and 10 ns on SG13G2, the word line stays high at least 2.5 ns
+       after the large tail, and the output latch is clocked by the large
+       tail. tests/test_column_checks.py holds the restored 0 to 50 mV and
+       DOUT to move after sense at every corner (design note Column, section
+       Sense delay and restore)
    * - M6
      - medium
      - The deck picks the sense delay from VDD, so ss at -40 C with a high
@@ -461,8 +465,9 @@ margin sample in one transient. No requirement was eased in this round.
        then dropped to 47 mV (schematic).
      - One fixed delay per kit, until the replica sets it.
      - crossing study
-     - planned, the fixed delay with M5, and the crossing study in step 8
-       (load sweep, crossing study and CACE datasheets)
+     - partly. The decks take one delay per kit from the cycle file and no
+       longer read VDD. The crossing study is planned in step 8 (load sweep,
+       crossing study and CACE datasheets)
    * - M7
      - medium
      - On SG13G2 at fs, 85 C and low supply the signal of a 0 peaks at 81 mV

@@ -40,11 +40,11 @@ The column places sense_amp and beside it data_io (xschem/cells/data_io.sch), wh
 | write_enable and write_data, each side | series NMOS from a latch node, gates on WE and on DIN or DIN_B | write |
 | data inverter (data_io) | DIN to DIN_B | inverse write data |
 | reset and set buffers | LATCH_LEFT to RESET, LATCH_RIGHT to SET | buffers of the latch nodes |
-| two NOR gates and the output inverter (data_io) | RESET and SET to DOUT | output latch |
+| two NOR gates, clocked by SENSE_LARGE, and the output inverter (data_io) | RESET and SET to DOUT | output latch |
 
 A stored 0 on the left pulls BLL down when its word line rises. transfer_left conducts until BLL is back near VR - VT, and takes that charge from LATCH_LEFT. The dummy on the right holds about half the precharge level, so it takes about half as much from LATCH_RIGHT. The small tail then lets the latch pull the lower node down slowly, the large tail finishes it, and the low node pulls its bitline to 0 through the transfer device, which restores the 0. A stored 1 takes no charge, so the right node falls and the left bitline stays at VR - VT, which restores the 1. A write pulls one latch node down through its write stack while WE is high, before the tails fire, and the latch and the bitlines follow as in a restore.
 
-The latch nodes drive two equal inverters, whose outputs RESET and SET reset or set the latch of two NOR gates in data_io, and the output inverter drives DOUT from that latch. We first connected the latch nodes to the inputs of a NAND latch directly. The state of that latch then changed the load on the latch nodes. A sweep of the input of one SKY130 mismatch sample showed the decision flip back and forth between -40 and -10 mV, following the state the output latch had taken at the operating point, and two bisections of that sample gave -31.5 and -15.6 mV. With the buffers the decision is monotonic in the input and the output latch keeps DOUT through precharge and idle, which also makes DOUT move on every read whose data differs from the last.
+The latch nodes drive two equal inverters, whose outputs RESET and SET reset or set the latch of two NOR gates in data_io, and the output inverter drives DOUT from that latch. RESET and SET reach the latch only while SENSE_LARGE is high, through an NMOS in series with each set or reset device and a PMOS across each of their PMOS. The latch nodes sag toward the bitline level during the transfer, and with the sense delays of this cycle the lower node of a strong 0 passes the inverter's threshold before the tails fire (4.5 ns after the word line on SKY130 at tt, schematic, for the first 0 after idle), so an unclocked latch would show the data before the amplifier has decided. We first connected the latch nodes to the inputs of a NAND latch directly. The state of that latch then changed the load on the latch nodes. A sweep of the input of one SKY130 mismatch sample showed the decision flip back and forth between -40 and -10 mV, following the state the output latch had taken at the operating point, and two bisections of that sample gave -31.5 and -15.6 mV. With the buffers the decision is monotonic in the input and the output latch keeps DOUT through precharge and idle, which also makes DOUT move on every read whose data differs from the last.
 
 ## Cycle
 
@@ -58,12 +58,14 @@ One cycle is used by both kits and by every bench. Its times live once, in bench
 | word line at half its swing | PRE falling + 1.5 |
 | SENSE_SMALL rises | word line at half swing + sense delay |
 | SENSE_LARGE rises | SENSE_SMALL + 1 |
-| word line falls, both tails fall | 19 |
-| EQ rises | 20.5 |
-| dummy word line falls | 24 |
-| next cycle, or idle with EQ high | 30 |
+| word line falls, both tails fall | 23.5 |
+| EQ rises | 25 |
+| dummy word line falls | 28.5 |
+| next cycle, or idle with EQ high | 34.5 |
 
-Control edges take 0.2 ns and word-line edges 1 ns. The word line swings from VWLL to VDD. Until the replica exists, SENSE_SMALL fires at a fixed delay after the word line crosses half its swing, one value per process corner: 4 ns at tt, 6 ns at ss and 3 ns at ff, on both kits (kit tables, [column]). A deck learns its corner only through its supply and the corner parameters, so the stimulus chooses the delay from VDD (below 0.95 or above 1.05 of the kit's nominal VDD).
+Control edges take 0.2 ns and word-line edges 1 ns. The word line swings from VWLL to VDD. Until the replica exists, SENSE_SMALL fires at a fixed delay after the word line crosses half its swing, one value per kit for every corner: 9 ns on SKY130 and 10 ns on SG13G2 (section Sense delay and restore). The stimulus writes the event times as plain numbers, so a deck never chooses its delay from its supply.
+
+The word line stays high after the large tail is fully on for at least the cycle file's restore time, 2.5 ns, which brings a 0 back to a few millivolts before the word line falls. The cycle file is refused if any kit's delay leaves less than that at the longest PRE.
 
 In idle, PRE is low and EQ stays high, so the bitlines stay shorted at the half level with the transfer gates off. The plan had EQ low in idle with VR on the transfer gates all the time. We changed that after the first simulations, for two reasons measured on SKY130 at tt:
 
@@ -107,7 +109,7 @@ We sized the column from its schematic on both kits with the read and margin ben
 | write devices | 0.6 / 0.15 um | 0.6 / 0.13 um |
 | logic NMOS and PMOS, output inverter (sense_amp and data_io) | 0.42 and 0.84 / 0.15, 0.84 and 1.68 / 0.15 um | 0.3 and 0.6 / 0.13, 0.6 and 1.2 / 0.13 um |
 | VR | 1.4 V | 1.0 V |
-| sense delay at tt, ss, ff | 4, 6, 3 ns | 4, 6, 3 ns |
+| sense delay, every corner | 9 ns | 10 ns |
 | required signal (retention bench) | 40 mV | 67 mV |
 | bitline wire added by the benches (bitline_wire_capacitance) | 75.0 fF | 86.8 fF |
 
@@ -143,20 +145,17 @@ On SKY130 the capacitor leaves inversion above about VDD minus its threshold, ne
 
 ### Transfer window and PRE width
 
-During precharge the transfer devices charge the bitlines from the half level toward VR - VT, and they keep conducting after PRE falls, more and more weakly. The latch nodes then sag together, and a stored 0 or the dummy adds its charge on one side. The longer PRE lasts, the deeper the transfer devices are in subthreshold when the word line rises, and the more slowly the charge of a 0 moves to the latch node. We measured the signal at sense enable against the PRE width with benches/precharge_probe.py, which runs the built read bench with every PRE of the sequence at one width and the later edges moved along (`python3 benches/precharge_probe.py --kit KIT --corner CORNER --width NS --work DIR`, run on 2026-12-21 on the design of commit 84a6527 with the script as committed next):
+During precharge the transfer devices charge the bitlines from the half level toward VR - VT, and they keep conducting after PRE falls, more and more weakly. The latch nodes then sag together, and a stored 0 or the dummy adds its charge on one side. The longer PRE lasts, the deeper the transfer devices are in subthreshold when the word line rises, and the more slowly the charge of a 0 moves to the latch node. benches/cycle_probe.py runs the built read bench with every PRE of the sequence at one width, both bounds included, and the later edges moved along. We ran it on the schematic column with this cycle, `python3 benches/cycle_probe.py --kit KIT --corner CORNER --width 4 5 6 8 10 --work DIR`, on 2026-12-21 with the cycle of commit b8f698f. The table gives the weakest of the four reads, which is the first 1 after idle in every run, and the worst access:
 
-| PRE width | SKY130 tt, a 0 / a 1 | SKY130 ff_hot, first 1 after idle | SG13G2 tt, a 0 / a 1 | SG13G2 ff_hot, first 1 after idle |
-| --- | --- | --- | --- | --- |
-| 4 ns | 117 / 117 mV | 78 mV | 279 / 177 mV | 206 mV |
-| 5 ns | 111 / 106 mV | 71 mV | 204 / 135 mV | 145 mV |
-| 6 ns | 106 / 98 mV | 65 mV | 157 / 122 mV | 115 mV |
-| 8 ns | 96 / 84 mV | 56 mV | 122 / 107 mV | 87 mV |
-| 10 ns | 88 / 74 mV | 49 mV | 111 / 97 mV | 77 mV |
-| 20 ns | 63 / 46 mV | | | |
-| 200 ns | 13 / 6 mV | | | |
-| 2 us | 1.3 / 0.1 mV | | | |
+| PRE width | SKY130 tt | SKY130 ss_cold | SKY130 ff_hot | SG13G2 tt | SG13G2 ss_cold | SG13G2 ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| 4 ns | 422 mV, 10.34 ns | 138 mV, 11.60 ns | 723 mV, 10.28 ns | 458 mV, 11.36 ns | 247 mV, 11.54 ns | 555 mV, 11.28 ns |
+| 5 ns | 243 mV, 10.33 ns | 142 mV, 11.58 ns | 594 mV, 10.28 ns | 394 mV, 11.36 ns | 213 mV, 11.54 ns | 499 mV, 11.28 ns |
+| 6 ns | 174 mV, 10.33 ns | 141 mV, 10.98 ns | 418 mV, 10.28 ns | 384 mV, 11.36 ns | 176 mV, 11.54 ns | 447 mV, 11.28 ns |
+| 8 ns | 148 mV, 10.33 ns | 133 mV, 10.47 ns | 213 mV, 10.28 ns | 362 mV, 11.36 ns | 135 mV, 11.54 ns | 365 mV, 11.28 ns |
+| 10 ns | 137 mV, 10.33 ns | 125 mV, 10.47 ns | 162 mV, 10.28 ns | 281 mV, 11.36 ns | 105 mV, 11.54 ns | 331 mV, 11.28 ns |
 
-These figures were taken with the 1.0 um (SKY130) and 1.8 um (SG13G2) capacitors and the array wire alone, and have not been rerun. A long PRE is the hazard that the plan found: after 2 us of precharge a read still resolves, but with nothing left to resolve against the offset. The weakest read of every width is the first 1 after idle at ff_hot on SKY130, which falls to 49 mV at 10 ns, about the 20 mV plus three sigma of offset (29 mV) that a read needs. The cycle therefore allows PRE up to 8 ns. Every width down to 4 ns, the shortest we probed, gives more signal at every corner of both kits, and below that the latch nodes and the bitlines have less and less time to precharge, so the cycle's minimum is 5 ns. The read bench takes the first read after each idle at one of the two bounds (the 0 at 5 ns, the 1 at 8 ns), at every corner.
+Every width down to 5 ns gives more signal than the next longer one at every corner of both kits, and 4 ns more again everywhere but on SKY130 at ss_cold (138 against 142 mV). A long PRE is the hazard that the plan found. An earlier run of this probe (then benches/precharge_probe.py, at commit 84a6527, with the 1.0 um capacitor and the early sense delay) took a read of 0 and 1 on SKY130 at tt from 117 / 117 mV at a 4 ns PRE down to 13 / 6 mV after 200 ns and 1.3 / 0.1 mV after 2 us. Below 4 ns the latch nodes and the bitlines have less and less time to precharge, and on SKY130 at ss_cold the reads at 4 and 5 ns already take 11.6 ns to DOUT against 10.5 ns at 8 ns, because the latch nodes start lower. The bounds stay at 5 and 8 ns. The read bench takes the first read after each idle at one of the two bounds (the 0 at 5 ns, the 1 at 8 ns), at every corner.
 
 The read bench also runs two reads with both tails held off and prints the signal 1 to 12 ns after the word line (window_zero_mv and window_one_mv). Each is followed by a write, because a read with no sense leaves the bitlines, and so the dummy, at the precharge level. Signal of a 0 / a 1, in mV, after the word line crosses half its swing, from the sign-off of section Results:
 
@@ -170,6 +169,52 @@ The read bench also runs two reads with both tails held off and prints the signa
 | SG13G2 | ff_hot | 163 / 87 | 345 / 254 | 434 / 331 | 492 / 390 | 583 / 491 |
 
 The signal is still growing when the small tail fires (4, 6 and 3 ns after the word line), because the transfer devices leave the precharge in weak inversion and pass the charge of a 0 slowly. At tt the 0 passes the hand value V1 Cs / (2 C0) of section Hand checks 7 to 8 ns after the word line on SKY130 and 6 to 7 ns after it on SG13G2, and the 1 stays under it through 12 ns on both kits. Past that point the 0 goes on rising on SKY130 to twice the hand value, which the transfer alone does not explain, and we have not looked into it yet. Sensing later would buy signal at the cost of access time, which has room to 15 ns. We kept the early sense delays, because the margin row holds with 103 mV to spare on both kits and the replica will set the real sense time.
+
+### Sense delay and restore
+
+The charge of a 0 and the dummy's half share reach the latch nodes slowly, so the signal at sense enable grows with the delay of the small tail. At every corner and delay the weakest of the read bench's four reads is the first 1 after idle, which takes the longest PRE. We swept the delay with the extracted sense amplifier in the column schematic, using benches/cycle_probe.py, which runs the built read bench with the kit's delay at each value and the word line's fall and every later edge moved along by the same amount. The runs were `python3 benches/cycle_probe.py --kit KIT --corner CORNER --sense-delay 3 4 5 6 7 8 9 10 11 12 --extracted build/lead/extract_KIT/net/sense_amp.spice --work DIR` on 2026-12-21 at commit b8f698f, with the amplifier extracted by `signoff extract` at that commit. The table gives the weakest signal and the worst access of each run.
+
+| sense delay | SKY130 tt | SKY130 ss_cold | SKY130 ff_hot | SG13G2 tt | SG13G2 ss_cold | SG13G2 ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| 3 ns | 41 mV, 4.33 ns | 36 mV, 4.47 ns | 42 mV, 4.28 ns | 34 mV, 4.36 ns | 21 mV, 4.54 ns | 46 mV, 4.28 ns |
+| 4 ns | 53 mV, 5.34 ns | 47 mV, 5.47 ns | 54 mV, 5.28 ns | 45 mV, 5.36 ns | 31 mV, 5.53 ns | 75 mV, 5.28 ns |
+| 5 ns | 62 mV, 6.34 ns | 56 mV, 6.47 ns | 64 mV, 6.28 ns | 56 mV, 6.36 ns | 38 mV, 6.53 ns | 118 mV, 6.28 ns |
+| 6 ns | 70 mV, 7.34 ns | 64 mV, 7.47 ns | 73 mV, 7.28 ns | 71 mV, 7.36 ns | 45 mV, 7.54 ns | 173 mV, 7.28 ns |
+| 7 ns | 77 mV, 8.33 ns | 71 mV, 8.48 ns | 80 mV, 8.28 ns | 90 mV, 8.36 ns | 50 mV, 8.51 ns | 226 mV, 8.28 ns |
+| 8 ns | 83 mV, 9.33 ns | 77 mV, 9.49 ns | 88 mV, 9.28 ns | 115 mV, 9.36 ns | 55 mV, 9.52 ns | 257 mV, 9.28 ns |
+| 9 ns | 88 mV, 10.33 ns | 82 mV, 10.52 ns | 95 mV, 10.28 ns | 148 mV, 10.36 ns | 59 mV, 10.53 ns | 288 mV, 10.28 ns |
+| 10 ns | 93 mV, 11.33 ns | 86 mV, 11.62 ns | 101 mV, 11.28 ns | 187 mV, 11.36 ns | 63 mV, 11.51 ns | 306 mV, 11.28 ns |
+| 11 ns | 97 mV, 12.34 ns | 90 mV, 12.83 ns | 108 mV, 12.28 ns | 230 mV, 12.36 ns | 68 mV, 12.52 ns | 316 mV, 12.28 ns |
+| 12 ns | 100 mV, 13.33 ns | 94 mV, 14.60 ns | 117 mV, 13.28 ns | 267 mV, 13.36 ns | 76 mV, 13.54 ns | 323 mV, 13.28 ns |
+
+The weakest signal has no peak inside the access row. It still grows at 12 ns, but only by 4 to 5 mV a nanosecond at ss_cold on both kits, which is the corner that limits it. We took the latest whole nanosecond at which a sense enable one quarter late, our allowance for the replica's spread until it is built, still meets the specification's 15 ns at every corner, both with the extracted amplifier and on the schematic column that the sign-off simulates today. That is 10 ns on SG13G2 (11.51 ns worst, 14.0 ns a quarter late). On SKY130 10 ns passes with the extracted amplifier (11.62 ns), but not on the schematic, where the first 0 after idle at ss_cold, which takes the shortest PRE, reaches DOUT 12.58 ns after the word line, so SKY130 senses at 9 ns. The schematic figures come from `python3 benches/cycle_probe.py --kit KIT --corner ss_cold --sense-delay D1 D2 --work DIR` at the same commit:
+
+| worst access on the schematic, ss_cold | SKY130 | SG13G2 |
+| --- | --- | --- |
+| 9 ns | 11.58 ns | |
+| 10 ns | 12.58 ns | 11.54 ns |
+| 11 ns | | 12.54 ns |
+
+The weakest signal against the delays that the decks chose from VDD before:
+
+| corner | SKY130 before | SKY130 at 9 ns | SG13G2 before | SG13G2 at 10 ns |
+| --- | --- | --- | --- | --- |
+| tt (before 4 ns) | 53 mV | 88 mV | 45 mV | 187 mV |
+| ss_cold (before 6 ns) | 64 mV | 82 mV | 45 mV | 63 mV |
+| ff_hot (before 3 ns) | 42 mV | 95 mV | 46 mV | 306 mV |
+
+The word line must stay high long enough after the large tail for the low latch node to pull the cell of a 0 back down through the transfer device and the bitline. The same runs print the cell of the first read of a 0 every half nanosecond after the large tail is fully on, with the word line still high:
+
+| after the large tail | 0.5 ns | 1 ns | 1.5 ns | 2 ns | 2.5 ns | 3 ns |
+| --- | --- | --- | --- | --- | --- | --- |
+| SKY130 tt, 9 ns | 209 mV | 78 mV | 26 mV | 7.3 mV | 2.1 mV | 0.3 mV |
+| SKY130 ss_cold, 9 ns | 464 mV | 242 mV | 92 mV | 30 mV | 6.6 mV | 1.5 mV |
+| SKY130 ff_hot, 9 ns | 186 mV | 64 mV | 20 mV | 5.8 mV | 2.1 mV | 0.6 mV |
+| SG13G2 tt, 10 ns | 187 mV | 72 mV | 27 mV | 8.9 mV | 2.6 mV | 0.6 mV |
+| SG13G2 ss_cold, 10 ns | 229 mV | 89 mV | 29 mV | 8.8 mV | 2.7 mV | 0.8 mV |
+| SG13G2 ff_hot, 10 ns | 226 mV | 98 mV | 38 mV | 14 mV | 4.4 mV | 1.9 mV |
+
+The cell is under 50 mV 2 ns after the large tail at every corner, so the cycle keeps the word line up for at least 2.5 ns after it, at the longest PRE and the later of the two delays. The word line's falling edge then takes the cell below ground, to -31 to -37 mV on SKY130 and -48 to -55 mV on SG13G2 in these runs. The read bench prints that level for each read of a 0 (restored_zero_mv), and tests/test_column_checks.py holds it to 50 mV at every corner after each sign-off.
 
 ### Dummy level
 
