@@ -17,10 +17,37 @@ CYCLE_FILE = Path(__file__).with_name("column_cycle.toml")
 ROWS = 64
 SIDES = {"left": "L", "right": "R"}
 CONTROLS = ("PRE", "EQ", "WE", "DIN", "SENSE_SMALL", "SENSE_LARGE")
-# the window at the start of every sequence in which the margin bench runs its latch-only steps
-LATCH_WINDOW = 3.0
 # hold time of the retention bench, ns
 RETENTION_HOLD = 10000.0
+
+# Offset steps of the margin bench, times in ns from the start of a step. VR is raised at the start of a
+# step, so that the transfer devices pass the levels the bench forces on the bitlines to the latch nodes.
+# CLEAR first has the bench force the left bitline to VSS, which takes the left latch node low and leaves
+# the output latch of data_io at DOUT low before every decision, as the operating point of the old
+# latch-only steps did on most SG13G2 samples: there the state of the output latch moves the offset by 0.3 to
+# 0.4 mV. PRE then resets the latch nodes and the tail.
+OFFSET_CLEAR_END = 0.4
+OFFSET_PRECHARGE = 0.4
+OFFSET_PRECHARGE_END = 0.8
+# VR falls and EQ rises together, which takes the transfer gates to VSS as in an idle column.
+OFFSET_RELEASE = 1.4
+# VR has a point of its own just before each release. The simulator then crosses the release in the same
+# small steps every time: without it the charge the release left on the nodes of SG13G2 changed by up to
+# 1 mV in their difference and 20 mV in their common level from step to step with the same forced levels.
+OFFSET_RELEASE_LEAD = 0.02
+# the latch nodes hold the step's input once the transfer gates are off
+OFFSET_SET = 1.8
+# the tails fire 0.2 and 0.7 ns after the input is set, as in the old latch-only steps
+OFFSET_SMALL_TAIL = 2.0
+OFFSET_LARGE_TAIL = 2.5
+# An input 10 uV from the offset takes 1.3 ns after the small tail to reach 0.4 V on SKY130, so a step
+# must last at least that long.
+OFFSET_STEP_MIN = OFFSET_SMALL_TAIL + 1.3
+OFFSET_STEP = 3.5
+OFFSET_STEPS_MAX = 16
+OFFSET_EDGE_MAX = 0.2
+# the search ends a little after the last decision, so that a transient runs past it
+OFFSET_END = 1.0
 
 
 class StimulusError(ValueError):
@@ -89,6 +116,8 @@ class Operation:
     duration: float = 0.0
     # PRE width of the cycle: the cycle file's nominal, minimum or maximum
     precharge: str = "nominal"
+    # decision steps of an offset search
+    steps: int = 0
 
 
 def read(side, row, label, precharge="nominal"):
@@ -117,6 +146,15 @@ def hold(side_high, duration, label):
     return Operation("hold", side_high, None, None, label, duration)
 
 
+def offset(steps, label, step=OFFSET_STEP):
+    """A first step that sets the forcing, then one decision of the latch per step, with every word line low.
+
+    Each step takes the left latch node low, precharges the latch and sets its nodes through the transfer devices
+    from the bitlines, which the bench forces to levels it chooses between steps, then fires the tails as the old
+    latch-only steps did."""
+    return Operation("offset", label=label, duration=step, steps=steps)
+
+
 class Signal:
     """A piecewise-linear source built from pulses, with times in ns that may add the corner's sense delay."""
 
@@ -134,15 +172,25 @@ class Signal:
             times = [0.0]
             for start, stop, edge, sensed in self.pulses:
                 shift = delay if sensed else 0.0
-                times += [start + shift, start + shift + edge, stop, stop + edge]
+                rise = [] if self.from_start(start, sensed) else [start + shift, start + shift + edge]
+                times += [*rise, stop, stop + edge]
             if any(later <= earlier for earlier, later in zip(times, times[1:])):
                 raise StimulusError(f"pulses overlap at a sense delay of {delay} ns: {self.pulses}")
         found = [("0", self.low)]
         for start, stop, edge, sensed in self.pulses:
-            rise = f"{{{start:.12g}n + sense_delay}}" if sensed else f"{start:.12g}n"
-            top = f"{{{start + edge:.12g}n + sense_delay}}" if sensed else f"{start + edge:.12g}n"
-            found += [(rise, self.low), (top, self.high), (f"{stop:.12g}n", self.high), (f"{stop + edge:.12g}n", self.low)]
+            if self.from_start(start, sensed):
+                found = [("0", self.high)]
+            else:
+                rise = f"{{{start:.12g}n + sense_delay}}" if sensed else f"{start:.12g}n"
+                top = f"{{{start + edge:.12g}n + sense_delay}}" if sensed else f"{start + edge:.12g}n"
+                found += [(rise, self.low), (top, self.high)]
+            found += [(f"{stop:.12g}n", self.high), (f"{stop + edge:.12g}n", self.low)]
         return found
+
+    @staticmethod
+    def from_start(start: float, sensed: bool) -> bool:
+        """A pulse that starts with the sequence is already high at the operating point."""
+        return start == 0 and not sensed
 
 
 def card(name: str, node: str, points: list[tuple[str, str]]) -> str:
@@ -161,14 +209,15 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
     reference_dips = []
     events = []
 
-    # the first cycle precharges from the end of the latch-only window
+    # the first cycle precharges from the operating point
     first = next((operation.kind for operation in operations), None)
     if first not in ("read", "write", "hold", "window"):
         raise StimulusError(f"a sequence starts with a read, write, window or hold, not {first!r}")
 
-    # latch-only window, then the sequence
-    start = LATCH_WINDOW
+    start = 0.0
     equalize_from = None
+    raises = []
+    force, clear = Signal("0", "1"), Signal("0", "1")
     sensed = []
     labels = set()
     for operation in operations:
@@ -181,6 +230,12 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
             if operation.duration <= 0:
                 raise StimulusError("an idle time must be positive")
             start += operation.duration
+            continue
+        if operation.kind == "offset":
+            if equalize_from is not None:
+                logic["EQ"].pulse(equalize_from, start, cycle.edge)
+            start = offset_steps(operation, start, cycle.edge, logic, raises, force, clear, events)
+            equalize_from = None
             continue
         if operation.kind not in ("read", "write", "ratio", "hold", "window"):
             raise StimulusError(f"unknown operation {operation.kind!r}")
@@ -255,18 +310,28 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
         logic["EQ"].pulse(equalize_from, start, cycle.edge)
     lines = [f"* stimulus for kit {kit.name}, written by benches/column_stimulus.py from benches/column_cycle.toml",
              *parameters(kit, cycle)]
+    searches = [operation for operation in operations if operation.kind == "offset"]
+    if searches:
+        # VR while a step sets the latch nodes: the transfer devices must pass the forced level, which the
+        # turn-off of their gates later takes down by about 0.15 V
+        lines.append(".param offset_reference = {vdd + 0.8}")
+        lines += [f".param {operation.label}_steps = {operation.steps}" for operation in searches]
     lines += [f".param {name} = {time:.12g}n" for name, time in events]
     lines.append(f".param t_stop = {start:.12g}n")
     # A control script cannot read a .param, so each event time also comes in as the level of a source of its own.
     lines += [f"v_time_{name[2:]} time_{name[2:]} 0 {{{name}}}" for name, _ in events]
     lines += [f"v_time_{label}_sense time_{label}_sense 0 {{t_{label}_word + sense_delay}}" for label in sensed]
+    lines += [f"v_{operation.label}_steps {operation.label}_steps 0 {{{operation.label}_steps}}" for operation in searches]
     lines.append("v_time_period time_period 0 {period}")
     lines.append("v_required_signal required_signal 0 {required_signal}")
     delays = (min(kit.column[f"sense_delay_{corner}"] for corner in ("tt", "ss", "ff")),
               max(kit.column[f"sense_delay_{corner}"] for corner in ("tt", "ss", "ff")))
     for name, signal in logic.items():
-        lines.append(card(f"v_{name.lower()}", name, latch_window(name, signal.points(delays))))
-    lines.append(card("v_reference", "VR", reference_points(reference_dips, cycle.edge)))
+        lines.append(card(f"v_{name.lower()}", name, signal.points(delays)))
+    lines.append(card("v_reference", "VR", reference_points(reference_dips, raises, cycle.edge)))
+    if searches:
+        lines.append(card("v_force", "FORCE", force.points(delays)))
+        lines.append(card("v_clear", "CLEAR", clear.points(delays)))
     for name, signal in word.items():
         node = name
         source = "v_" + name.lower().replace("[", "_").replace("]", "")
@@ -277,29 +342,62 @@ def stimulus(kit: kits.Kit, cycle: Cycle, operations: list[Operation]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def reference_points(dips: list[tuple[float, float]], edge: float) -> list[tuple[str, str]]:
-    """VR at its level but in the latch-only window and in the ratio probes, where it is at 0."""
-    level, off = "{reference_level}", "{reference_level * (1 - latch_only)}"
-    points = [("0", off), (f"{LATCH_WINDOW:.12g}n", off), (f"{LATCH_WINDOW + edge:.12g}n", level)]
-    last = LATCH_WINDOW + edge
+def offset_steps(operation: Operation, start: float, edge: float, logic: dict, raises: list, force: "Signal",
+                 clear: "Signal", events: list) -> float:
+    """Pulses of an offset search from start; returns its end."""
+    if type(operation.steps) is not int or not 1 <= operation.steps <= OFFSET_STEPS_MAX:
+        raise StimulusError(f"an offset search takes 1 to {OFFSET_STEPS_MAX} steps, not {operation.steps!r}")
+    if not operation.label:
+        raise StimulusError("an offset search needs a label")
+    if not OFFSET_STEP_MIN <= operation.duration:
+        raise StimulusError(f"an offset step of {operation.duration} ns is shorter than {OFFSET_STEP_MIN:g} ns")
+    if edge > OFFSET_EDGE_MAX:
+        raise StimulusError(f"a control edge of {edge} ns is longer than the {OFFSET_EDGE_MAX:g} ns the offset steps allow")
+    step = operation.duration
+    # the first step only shows the level that the forcing leaves on the latch nodes
+    for index in range(operation.steps + 1):
+        begin = start + index * step
+        if index:
+            logic["EQ"].pulse(begin - step + OFFSET_RELEASE, begin, edge)
+            logic["SENSE_SMALL"].pulse(begin + OFFSET_SMALL_TAIL, begin + step, edge)
+            logic["SENSE_LARGE"].pulse(begin + OFFSET_LARGE_TAIL, begin + step, edge)
+        clear.pulse(begin, begin + OFFSET_CLEAR_END, edge)
+        logic["PRE"].pulse(begin + OFFSET_PRECHARGE, begin + OFFSET_PRECHARGE_END, edge)
+    last = start + operation.steps * step
+    end = last + step + OFFSET_END
+    for index in range(operation.steps + 1):
+        begin = start + index * step
+        raises.append((begin, begin + OFFSET_RELEASE, end if index == operation.steps else None))
+    # EQ rises at the last release as at the others, and stays high through the end of the search
+    logic["EQ"].pulse(last + OFFSET_RELEASE, end, edge)
+    force.pulse(start, end, edge)
+    events += [(f"t_{operation.label}_set", start + OFFSET_SET), (f"t_{operation.label}_step", step)]
+    return end
+
+
+def reference_points(dips: list[tuple[float, float]], raises: list[tuple[float, float, float | None]],
+                     edge: float) -> list[tuple[str, str]]:
+    """VR at its level, at 0 in the ratio probes, and at offset_reference from each offset step's start to its release."""
+    level = "{reference_level}"
+    changes = []
     for start, stop in dips:
-        if start <= last:
-            raise StimulusError(f"a ratio probe at {start} ns comes before VR has settled at {last} ns")
-        last = stop + edge
-        points += [(f"{start:.12g}n", level), (f"{start + edge:.12g}n", "0"), (f"{stop:.12g}n", "0"), (f"{stop + edge:.12g}n", level)]
-    return points
-
-
-def latch_window(name: str, points: list[tuple[str, str]]) -> list[tuple[str, str]]:
-    """Sources that the latch-only steps of the margin bench set differently at the start of a sequence."""
-    if name == "PRE":
-        # high from 0 in a sequence, low in a latch-only step
-        off = "{vdd * (1 - latch_only)}"
-        return [("0", off), (points[1][0], off), *points[2:]]
-    if name in ("SENSE_SMALL", "SENSE_LARGE"):
-        delay = 0.2 if name == "SENSE_SMALL" else 0.2 + 0.5
-        return [("0", "0"), (f"{delay:g}n", "0"), (f"{delay + 0.2:g}n", "{vdd * latch_only}"),
-                (f"{LATCH_WINDOW - 0.4:g}n", "{vdd * latch_only}"), (f"{LATCH_WINDOW - 0.2:g}n", "0"), *points[1:]]
+        changes += [(start, "0"), (stop, level)]
+    # an offset step leaves VR at 0 from its release, and the last one returns it to its level at the search's end
+    for start, release, end in raises:
+        changes += [(start, "{offset_reference}"), (release, "0")]
+        if end is not None:
+            changes.append((end, level))
+    changes.sort(key=lambda change: change[0])
+    points = [("0", level)]
+    last = 0.0
+    releases = {release for _, release, _ in raises}
+    for time, new in changes:
+        if time <= last:
+            raise StimulusError(f"VR changes at {time} ns before it has settled at {last} ns")
+        if time in releases:
+            points.append((f"{time - OFFSET_RELEASE_LEAD:.12g}n", points[-1][1]))
+        points += [(f"{time:.12g}n", points[-1][1]), (f"{time + edge:.12g}n", new)]
+        last = time + edge
     return points
 
 
@@ -313,7 +411,6 @@ def parameters(kit: kits.Kit, cycle: Cycle) -> list[str]:
     return [
         # defaults for a run by hand; the sign-off tool sets the corner's own after these
         f".param vdd = {supplies['vdd']:g} vpp = {supplies['vpp']:g} vwll = {supplies['vwll']:g}",
-        ".param latch_only = 0",
         f".param reference_level = {column['reference_voltage']:g}",
         f".param plate_level = {plate}",
         f".param sense_delay = {{vdd < {0.95 * nominal:.4g} ? {column['sense_delay_ss']:g}n : "
@@ -346,6 +443,8 @@ SEQUENCES = {
         write("left", 5, 1, "prime"),
         read("left", 9, "zero"),
         read("left", 5, "one"),
+        # bisection of the latch offset over -100 to +100 mV down to 0.39 mV, in eight steps and at most ten
+        offset(10, "offset"),
     ],
     "retention": [
         write("left", 9, 0, "write_zero"),

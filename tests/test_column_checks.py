@@ -452,7 +452,7 @@ def test_check_point_fails_on_another_corner(deck, log, message):
     (".param bitline_wire = {half:g}f\n", "kit table now gives {table:g} fF"),
     (".param bitline_wire = {double:g}f\n", "kit table now gives {table:g} fF"),
     (".param bitline_wire = {{wire}}f\n", "no number"),
-    (".param latch_only = 0\n", "0 times"),
+    (".param reference_level = 1.4\n", "0 times"),
     (".param bitline_wire = {table:g}f\n.param bitline_wire = {table:g}f\n", "2 times"),
 ])
 def test_bench_wire(deck, message):

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -6,8 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from benches.column_stimulus import (ROWS, SEQUENCES, Operation, StimulusError, hold, idle, load_cycle, ratio, read,
-                                     stimulus, write)
+from benches.column_stimulus import (OFFSET_CLEAR_END, OFFSET_LARGE_TAIL, OFFSET_PRECHARGE, OFFSET_PRECHARGE_END,
+                                     OFFSET_RELEASE, OFFSET_RELEASE_LEAD, OFFSET_SET, OFFSET_SMALL_TAIL, OFFSET_STEP,
+                                     OFFSET_STEP_MIN, OFFSET_STEPS_MAX, ROWS, SEQUENCES, Operation, StimulusError, hold,
+                                     idle, load_cycle, offset, ratio, read, stimulus, write)
 from motif_ram import kits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,8 +61,8 @@ def nanoseconds(time: str, delay: float) -> float:
 
 
 def pulses(points: list, low: str, delay: float) -> list[tuple[float, float]]:
-    """(leaves low, back at low) in ns for each stretch away from the low level."""
-    found, began = [], None
+    """(leaves low, back at low) in ns for each stretch away from the low level, from 0 for a source that starts away."""
+    found, began = [], (0.0 if points[0][1] != low else None)
     for (time, level), (next_time, next_level) in zip(points, points[1:]):
         if level == low and next_level != low:
             began = nanoseconds(time, delay)
@@ -208,8 +211,12 @@ def test_short_edges_keep_their_time_points(bench):
     assert_in_order(text, kit)
     cards, _ = parse(text)
     times = event_times(text)
-    last = [operation for operation in SEQUENCES[bench] if operation.kind in ("read", "write", "hold", "ratio", "window")][-1]
-    precharge_end = times[f"t_{last.label}_start"] + load_cycle().precharge_width + 0.05
+    last = [operation for operation in SEQUENCES[bench]
+            if operation.kind in ("read", "write", "hold", "ratio", "window", "offset")][-1]
+    if last.kind == "offset":
+        precharge_end = times[f"t_{last.label}_start"] + last.steps * last.duration + OFFSET_PRECHARGE_END + 0.05
+    else:
+        precharge_end = times[f"t_{last.label}_start"] + load_cycle().precharge_width + 0.05
     assert nanoseconds(cards["PRE"][-1][0], 0.0) == pytest.approx(precharge_end, abs=1e-9)
 
 
@@ -270,7 +277,8 @@ def test_word_lines_pulse_in_their_own_operations(kit, bench):
             continue
         assert_pulse_per_operation(points, "{vwll}", delay, spans, lambda operation: operation in wanted)
     assert not dc
-    assert set(cards) == {"PRE", "EQ", "WE", "DIN", "SENSE_SMALL", "SENSE_LARGE", "VR"}
+    searches = any(operation.kind == "offset" for operation in SEQUENCES[bench])
+    assert set(cards) == {"PRE", "EQ", "WE", "DIN", "SENSE_SMALL", "SENSE_LARGE", "VR"} | ({"FORCE", "CLEAR"} if searches else set())
 
 
 def test_read_sequence_dummy_stays_low_in_ratio_probes():
@@ -297,8 +305,9 @@ def test_reference_drops_to_zero_in_each_ratio_probe(kit, bench):
                 assert level_at(cards["VR"], times[f"t_{operation.label}_{moment}"], 0.0) == "0"
         elif operation.kind in ("read", "write"):
             assert level_at(cards["VR"], times[f"t_{operation.label}_word"], 0.0) == "{reference_level}"
-    assert sum(operation.kind == "ratio" for operation in SEQUENCES[bench]) == \
-        len(pulses(cards["VR"][2:], "{reference_level}", 0.0))
+    # an offset search leaves the level once and comes back at its end
+    assert sum(operation.kind in ("ratio", "offset") for operation in SEQUENCES[bench]) == \
+        len(pulses(cards["VR"], "{reference_level}", 0.0))
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -351,7 +360,6 @@ def test_ngspice_reads_the_typical_sense_delay(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on the PATH"
     kit = kits.load("sky130")
     text = text_of("sky130", "read")
-    assert ".param latch_only = 0" in text.splitlines()
     (tmp_path / "read.spice").write_text(text)
     (tmp_path / "deck.spice").write_text("\n".join([
         "* column stimulus",
@@ -402,3 +410,149 @@ def test_hold_must_reach_both_tails():
     with pytest.raises(StimulusError, match="outlast"):
         stimulus(kits.load("sky130"), cycle, [hold("left", shortest, "short")])
     stimulus(kits.load("sky130"), cycle, [hold("left", shortest + 0.1, "long")])
+
+
+# offset search
+
+def search_of(text: str, steps: int, step: float) -> list[float]:
+    """Start of each step of the search labelled offset, from its event times."""
+    times = event_times(text)
+    assert times["t_offset_step"] == pytest.approx(step)
+    assert times["t_offset_set"] == pytest.approx(times["t_offset_start"] + OFFSET_SET)
+    assert times["t_stop"] > times["t_offset_start"] + (steps + 1) * step
+    return [times["t_offset_start"] + index * step for index in range(steps + 1)]
+
+
+@pytest.mark.parametrize("steps", [0, -1, OFFSET_STEPS_MAX + 1, 2.0, True, "9", None])
+def test_bad_step_count_is_refused(steps):
+    with pytest.raises(StimulusError, match="takes 1 to"):
+        stimulus(kits.load("sky130"), load_cycle(), [read("left", 5, "one"), offset(steps, "offset")])
+
+
+@pytest.mark.parametrize("steps", [1, OFFSET_STEPS_MAX])
+def test_step_count_at_its_bounds_is_accepted(steps):
+    text = stimulus(kits.load("sky130"), load_cycle(), [read("left", 5, "one"), offset(steps, "offset")])
+    assert f".param offset_steps = {steps}" in text.splitlines()
+
+
+def test_step_too_short_is_refused():
+    with pytest.raises(StimulusError, match="shorter than"):
+        stimulus(kits.load("sky130"), load_cycle(), [read("left", 5, "one"), offset(9, "offset", OFFSET_STEP_MIN - 0.01)])
+    stimulus(kits.load("sky130"), load_cycle(), [read("left", 5, "one"), offset(9, "offset", OFFSET_STEP_MIN)])
+
+
+def test_search_without_label_is_refused():
+    with pytest.raises(StimulusError, match="needs a label"):
+        stimulus(kits.load("sky130"), load_cycle(), [read("left", 5, "one"), offset(9, "")])
+
+
+def test_long_control_edge_is_refused_by_the_search():
+    cycle = dataclasses.replace(load_cycle(), edge=0.25)
+    with pytest.raises(StimulusError, match="offset steps allow"):
+        stimulus(kits.load("sky130"), cycle, [read("left", 5, "one"), offset(9, "offset")])
+
+
+def test_search_starts_at_its_own_operation():
+    with pytest.raises(StimulusError, match="starts with"):
+        stimulus(kits.load("sky130"), load_cycle(), [offset(9, "offset")])
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_search_steps_in_order(kit):
+    operation = SEQUENCES["margin"][-1]
+    assert operation.kind == "offset"
+    text = text_of(kit, "margin")
+    cards, dc = parse(text)
+    starts = search_of(text, operation.steps, operation.duration)
+    step = operation.duration
+    delay = kits.load(kit).column["sense_delay_tt"]
+    edge = load_cycle().edge
+    end = starts[-1] + step + 1.0
+
+    def in_search(name, low):
+        return [(began, ended) for began, ended in pulses(cards[name], low, delay) if began >= starts[0]]
+
+    # CLEAR at the start of each step, then PRE, with VR at offset_reference from the start to the release and at 0
+    # until the next step
+    assert in_search("CLEAR", "0") == [(pytest.approx(start), pytest.approx(start + OFFSET_CLEAR_END + edge))
+                                       for start in starts]
+    assert in_search("PRE", "0") == [(pytest.approx(start + OFFSET_PRECHARGE), pytest.approx(start + OFFSET_PRECHARGE_END + edge))
+                                     for start in starts]
+    for start in starts:
+        assert level_at(cards["VR"], start + edge + 0.01, 0.0) == "{offset_reference}"
+        assert level_at(cards["VR"], start + OFFSET_RELEASE - OFFSET_RELEASE_LEAD / 2, 0.0) == "{offset_reference}"
+        # a point of its own just before the release
+        assert (f"{start + OFFSET_RELEASE - OFFSET_RELEASE_LEAD:.12g}n", "{offset_reference}") in cards["VR"]
+        assert level_at(cards["VR"], start + OFFSET_SET, 0.0) == "0"
+    assert level_at(cards["VR"], starts[0] - 0.01, 0.0) == "{reference_level}"
+    assert level_at(cards["VR"], end + edge + 0.01, 0.0) == "{reference_level}"
+    # EQ low while a step sets the nodes, high from each release to the next step
+    assert in_search("EQ", "0") == [(pytest.approx(start + OFFSET_RELEASE), pytest.approx(stop + edge))
+                                    for start, stop in zip(starts, starts[1:] + [end])]
+    # tails: none in the first step, then small and large tail once in each step until its end
+    for name, at in (("SENSE_SMALL", OFFSET_SMALL_TAIL), ("SENSE_LARGE", OFFSET_LARGE_TAIL)):
+        assert in_search(name, "0") == [(pytest.approx(start + at), pytest.approx(start + step + edge)) for start in starts[1:]]
+    # no write
+    for name in ("WE", "DIN"):
+        assert in_search(name, "0") == []
+    # the phases of a step in order, and the decision after the large tail
+    assert edge < OFFSET_CLEAR_END <= OFFSET_PRECHARGE < OFFSET_PRECHARGE + edge < OFFSET_PRECHARGE_END
+    assert OFFSET_PRECHARGE_END + edge < OFFSET_RELEASE - OFFSET_RELEASE_LEAD < OFFSET_RELEASE + edge < OFFSET_SET
+    assert OFFSET_SET < OFFSET_SMALL_TAIL < OFFSET_SMALL_TAIL + edge < OFFSET_LARGE_TAIL < OFFSET_LARGE_TAIL + edge
+    assert OFFSET_LARGE_TAIL + edge < OFFSET_STEP_MIN <= step
+    # FORCE on over the whole search only, and every word line low
+    assert pulses(cards["FORCE"], "0", delay) == [(pytest.approx(starts[0]), pytest.approx(end + edge))]
+    assert {level for _, level in cards["FORCE"]} == {level for _, level in cards["CLEAR"]} == {"0", "1"}
+    for name, points in cards.items():
+        if name.startswith(("WL", "DW")):
+            assert all(level_at(points, start + OFFSET_SET, delay) == "{vwll}" for start in starts)
+    # what the control script reads
+    for source in ("v_time_offset_start", "v_time_offset_set", "v_time_offset_step", "v_offset_steps"):
+        assert re.search(rf"^{source} ", text, re.MULTILINE), source
+    assert ".param offset_reference = {vdd + 0.8}" in text.splitlines()
+
+
+def test_other_benches_have_no_search():
+    for bench in ("read", "retention"):
+        text = text_of("sky130", bench)
+        assert "offset" not in text and "FORCE" not in text
+
+
+def test_first_precharge_starts_at_the_operating_point():
+    cards, _ = parse(text_of("sky130", "read"))
+    assert cards["PRE"][0] == ("0", "{vdd}")
+    assert nanoseconds(cards["PRE"][1][0], 0.0) == pytest.approx(load_cycle().precharge_width)
+
+
+def test_ngspice_runs_the_search_steps(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    text = text_of("sky130", "margin")
+    starts = search_of(text, SEQUENCES["margin"][-1].steps, OFFSET_STEP)
+    (tmp_path / "margin.spice").write_text(text)
+    # a measure takes the name it is given, so none is named like a node it reads later
+    probes = {"clearing": (starts[1] + 0.3, "CLEAR"), "pre": (starts[1] + OFFSET_PRECHARGE + 0.3, "PRE"),
+              "reference": (starts[1] + OFFSET_PRECHARGE + 0.5, "VR"), "released": (starts[1] + OFFSET_SET, "VR"),
+              "equalized": (starts[1] + OFFSET_SET, "EQ"), "small": (starts[1] + OFFSET_LARGE_TAIL, "SENSE_SMALL"),
+              "large": (starts[2] - 0.05, "SENSE_LARGE"), "forcing": (starts[1], "FORCE"),
+              "idle": (starts[0] - 1, "FORCE")}
+    (tmp_path / "deck.spice").write_text("\n".join([
+        "* offset steps",
+        ".include margin.spice",
+        ".param vdd=1.8 vpp=3.3 vwll=0",
+        ".control",
+        f"tran 0.1n {starts[-1] + OFFSET_STEP:g}n",
+        *[f"meas tran {name} find v({node}) at={time:g}n" for name, (time, node) in probes.items()],
+        ".endc",
+        ".end",
+        "",
+    ]))
+    run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not [line for line in output.splitlines() if line.startswith("Error")], output
+    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", output, re.MULTILINE)
+             if name in probes}
+    assert set(found) == set(probes), output
+    assert found == {"clearing": pytest.approx(1.0), "pre": pytest.approx(1.8), "reference": pytest.approx(2.6),
+                     "released": pytest.approx(0.0, abs=1e-9), "equalized": pytest.approx(1.8), "small": pytest.approx(1.8),
+                     "large": pytest.approx(1.8), "forcing": pytest.approx(1.0), "idle": pytest.approx(0.0, abs=1e-9)}
