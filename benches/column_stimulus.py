@@ -25,7 +25,8 @@ RETENTION_HOLD = 10000.0
 # CLEAR first has the bench force the left bitline to VSS, which takes the left latch node low and leaves
 # the output latch of data_io at DOUT low before every decision, as the operating point of the old
 # latch-only steps did on most SG13G2 samples: there the state of the output latch moves the offset by 0.3 to
-# 0.4 mV. PRE then resets the latch nodes and the tail.
+# 0.4 mV. The output latch follows RESET only while SENSE_LARGE is high, so the tails of the last decision
+# stay on until CLEAR ends. PRE then resets the latch nodes and the tail.
 OFFSET_CLEAR_END = 0.4
 OFFSET_PRECHARGE = 0.4
 OFFSET_PRECHARGE_END = 0.8
@@ -372,8 +373,9 @@ def offset_steps(operation: Operation, start: float, edge: float, logic: dict, r
         begin = start + index * step
         if index:
             logic["EQ"].pulse(begin - step + OFFSET_RELEASE, begin, edge)
-            logic["SENSE_SMALL"].pulse(begin + OFFSET_SMALL_TAIL, begin + step, edge)
-            logic["SENSE_LARGE"].pulse(begin + OFFSET_LARGE_TAIL, begin + step, edge)
+            tails_off = begin + step + (OFFSET_CLEAR_END - edge if index < operation.steps else 0.0)
+            logic["SENSE_SMALL"].pulse(begin + OFFSET_SMALL_TAIL, tails_off, edge)
+            logic["SENSE_LARGE"].pulse(begin + OFFSET_LARGE_TAIL, tails_off, edge)
         clear.pulse(begin, begin + OFFSET_CLEAR_END, edge)
         logic["PRE"].pulse(begin + OFFSET_PRECHARGE, begin + OFFSET_PRECHARGE_END, edge)
     last = start + operation.steps * step

@@ -477,9 +477,13 @@ def test_search_steps_in_order(kit):
     # EQ low while a step sets the nodes, high from each release to the next step
     assert in_search("EQ", "0") == [(pytest.approx(start + OFFSET_RELEASE), pytest.approx(stop + edge))
                                     for start, stop in zip(starts, starts[1:] + [end])]
-    # tails: none in the first step, then small and large tail once in each step until its end
+    # tails: none in the first step, then small and large tail once in each step, on through the next CLEAR
+    # so that the output latch takes DOUT low, and off with the end of the last step
     for name, at in (("SENSE_SMALL", OFFSET_SMALL_TAIL), ("SENSE_LARGE", OFFSET_LARGE_TAIL)):
-        assert in_search(name, "0") == [(pytest.approx(start + at), pytest.approx(start + step + edge)) for start in starts[1:]]
+        offs = [start + step + OFFSET_CLEAR_END for start in starts[1:-1]] + [starts[-1] + step + edge]
+        assert in_search(name, "0") == [(pytest.approx(start + at), pytest.approx(off)) for start, off in zip(starts[1:], offs)]
+        # off before PRE rises
+        assert all(off <= start + step + OFFSET_PRECHARGE for start, off in zip(starts[1:], offs))
     # no write
     for name in ("WE", "DIN"):
         assert in_search(name, "0") == []
