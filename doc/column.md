@@ -180,14 +180,52 @@ The dummy takes the level of the shorted bitlines when its word line falls durin
 | bench | sequence | figures |
 | --- | --- | --- |
 | read | write a 1, read a 0, read a 1, 10 us idle, read the 0 (PRE 5 ns), 10 us idle, read the 1 (PRE 8 ns), a read of the 0 with the tails off, rewrite the 0, a read of the 1 with the tails off, ratio probe of the 0, rewrite the 1, ratio probe of the 1 | access_ns (each read), bitline_ratio, energy_fj (a read of 0 and of 1), signals, dummy levels, transfer window |
-| margin | priming write of a 1 with equalize, read a 0, read a 1 in one transient, then nine latch-only steps | margin_mv, offset_mv, signals, dummy_mv |
+| margin | priming write of a 1 with equalize, read a 0, read a 1, then the offset search, all in one transient | margin_mv, offset_mv, signals, dummy_mv |
 | retention | write a 0, hold 10 us, read it, write a 1, hold 10 us, read it, at 85 C | differences, signals, and from benches/retention.py retention_us |
 
 Access time runs from the word line at half its swing to DOUT at half of VDD, for every read, and the row takes the worst. DOUT changes on each read because the reads alternate their data.
 
 The bitline ratio comes from two charge-sharing probes onto the floating left bitline with VR at 0, so that the transfer devices are off. One probe shares a 0 and the other a 1, each from the bitline's precharge level, with VR taken to 0 as PRE falls. The word line's coupling onto the bitline is the same in both and drops out of the difference: with the bitline moving by d0 and d1 and the cells at c0 and c1 against bitline levels b0 and b1, the share is (d1 - d0) / ((c1 - b1) - (c0 - b0)), and the ratio is (1 - share) / share.
 
-The margin bench runs one transient per sample with the priming write, a read of 0 and a read of 1, and then searches the latch offset in nine latch-only steps of 2.5 ns in the same ngspice start, with the sample's mismatch. Each step sets the latch nodes by .ic around the common level that the reads had at sense enable, with VR at 0 and PRE low, fires the tails and bisects on the input between -100 and +100 mV (0.4 mV resolution, against an offset sigma of about 9 mV on both kits). The margin is the worse of the 0's signal less the offset and the 1's signal plus the offset. The plan asks for the offset search inside the one transient. We run it as short transients after alterparam and reset, because a control script cannot feed a decision back into a running transient. The CPU cost is in the note Simulation budget.
+The margin bench runs one transient per sample, with the sample's mismatch: the priming write, the read of 0, the read of 1, and then the search for the latch offset. The margin is the worse of the 0's signal less the offset and the 1's signal plus the offset. The CPU cost is in the note Simulation budget, section Column benches.
+
+During the search FORCE ties each bitline through 10 mS to a source of its own, whose level the control script sets between steps. A step of 3.5 ns raises VR to VDD + 0.8 V and ties the left bitline to VSS for 0.4 ns (CLEAR), which takes the left latch node low and DOUT with it. PRE then resets the latch nodes and the tail, and the transfer devices set the latch nodes to the forced levels. VR falls to 0 while EQ rises, which turns the transfer gates off, and the tails fire 0.2 and 0.7 ns after the nodes are set, as in the latch-only steps of the old bench. The decision is the difference of the latch nodes 1.5 ns after the small tail fires. The turn-off takes the nodes down by about 0.15 V and changes their difference by up to a few mV, so the script reads the difference and the common level where each step set the nodes, bisects on that difference, and corrects the forced levels from step to step until the nodes sit at the common level that the reads had at sense enable. A first step without tails calibrates the forcing. The second decision tests 20 mV on the side the first one found, which holds the offset of nearly every sample, and the later ones halve the interval until it is at most 200/512 mV (0.39 mV), as wide as that of the old bisection over -100 to +100 mV. That takes eight decisions for an offset within 20 mV and at most ten otherwise. A run prints no offset, and fails, if the interval ends wider than 0.78 mV or the last step set the nodes more than 5 mV from the reads' common level.
+
+VR goes above VDD during a step because the nodes must be set some 0.15 V above the common level they should keep, and with VR at VDD + 0.5 V the transfer devices of SKY130 did not pass that level within the step. At VDD + 0.8 V the source-to-well junction of gate_pass conducts about 9 uA from VR on SKY130. VR has a point of its own 20 ps before each release: without it the simulator crossed the release in steps that depended on the steps before, and the charge left on the nodes of SG13G2 changed by up to 1 mV in their difference and 20 mV in their common level from step to step with the same forced levels.
+
+The state of the output latch in data_io moves the offset. With DOUT high in place of low before each decision, the decision of the same sample flips at an input 0.31 to 0.55 mV lower on SG13G2 and -0.13 to +0.07 mV away on SKY130 (table below), and a search that left the output latch as the last decision had set it gave decisions that were not monotonic in the input. The search therefore takes DOUT low before every decision. The old bench set the latch nodes by .ic at an operating point that left the output latch where the solver found it, in most of a sample's steps low on SG13G2 samples 1 and 2 and SKY130 sample 4, high on SG13G2 samples 3 and 4, and halfway on the others (0.61 of 1.2 V on SG13G2, 0.86 to 0.89 of 1.8 V on SKY130). The old steps ran in a latch-only window in the first 3 ns of every sequence. That window is gone, and every bench now starts its first precharge at the operating point with PRE high, 3 ns earlier than before. The dummy levels and signals of the margin runs below moved by at most 0.37 mV with it.
+
+We compared the new search with the old bench of commit a300a41 on the first five samples of each kit, with the same design, cycle and seeds, by `signoff sim signoff/ram_<kit>.toml margin --schematic --samples 5 -j 1` on both trees on 2026-12-21. The new runs used the bench of commit 4d50c6a, from the working tree just before that commit. Offsets in mV:
+
+| kit | sample | old bench | new search | new less old |
+| --- | --- | --- | --- | --- |
+| SKY130 | 1 | -11.133 | -10.964 | +0.169 |
+| SKY130 | 2 | 5.664 | 5.781 | +0.117 |
+| SKY130 | 3 | 4.102 | 4.097 | -0.004 |
+| SKY130 | 4 | 2.539 | 2.756 | +0.217 |
+| SKY130 | 5 | 15.430 | 15.690 | +0.260 |
+| SG13G2 | 1 | 2.930 | 3.117 | +0.187 |
+| SG13G2 | 2 | 8.789 | 8.552 | -0.237 |
+| SG13G2 | 3 | -1.367 | -1.148 | +0.219 |
+| SG13G2 | 4 | -0.977 | -0.345 | +0.632 |
+| SG13G2 | 5 | -0.977 | -0.656 | +0.321 |
+
+Every search took eight decisions. Nine of the ten offsets lie within the old bisection's 0.39 mV, and SG13G2 sample 4 lies 0.63 mV away. Each figure is the middle of an interval of up to 0.39 mV, so two runs that agree on where the decision flips may still differ by up to 0.39 mV. To see where the decisions flip we narrowed each search to about 0.01 mV with fifteen decisions, in the old bench and in copies of the new run with DOUT low (as the bench has it) and with DOUT high, on the same day, from decks that are not committed. Flip points in mV:
+
+| kit | sample | old bench | output latch in the old bench | new, DOUT low | new, DOUT high |
+| --- | --- | --- | --- | --- | --- |
+| SKY130 | 1 | -11.105 | halfway | -11.180 | -11.289 |
+| SKY130 | 2 | 5.722 | halfway | 5.693 | 5.566 |
+| SKY130 | 3 | 4.208 | halfway | 4.107 | 4.180 |
+| SKY130 | 4 | 2.658 | low | 2.688 | 2.558 |
+| SKY130 | 5 | 15.610 | halfway | 15.658 | 15.612 |
+| SG13G2 | 1 | 2.945 | low | 3.046 | 2.663 |
+| SG13G2 | 2 | 8.658 | low | 8.619 | 8.305 |
+| SG13G2 | 3 | -1.559 | high | -1.168 | -1.718 |
+| SG13G2 | 4 | -0.839 | high | -0.472 | -0.906 |
+| SG13G2 | 5 | -1.089 | halfway | -0.710 | -1.104 |
+
+Where the old operating point left the output latch low or high (SKY130 sample 4, SG13G2 samples 1 to 4), the new search with the latch in the same state flips within 0.16 mV of the old bench. Where it was halfway, the old flip point lies within 0.08 mV of the nearer of the two new ones. SG13G2 sample 4 is off because its old operating point had DOUT high. We keep DOUT low rather than follow the solver's choice, so the offsets of SG13G2 samples that the old bench took with DOUT high or halfway move by about 0.4 mV.
 
 The retention bench holds the latch with the write devices and both tails on for 10 us, which keeps one bitline at VR - VT and the other at 0 with every word line on VWLL. For the 0 the left bitline is high, which charges the 0, and the right bitline is low, which drains the dummy. For the 1 it is the other way round. The post script benches/retention.py takes the difference between cell and dummy at the start and end of the hold and the read's signal after it, and extrapolates linearly to the time at which the difference has shrunk so far that the read's signal, taken as proportional to it, falls to the required signal. The required signal is 20 mV plus three sigma of the margin row's figure, as the plan's timing section defines it, without the half level-trim step until the trim exists. The kit tables' required_signal (section Sizing) comes from the 40-sample margin runs of section Results, whose three sigma are 19.2 mV on SKY130 and 46.2 mV on SG13G2, which makes it 40 and 67 mV. The retention figures of section Results were taken again with these values (below).
 
