@@ -23,9 +23,9 @@ RETENTION_HOLD = 10000.0
 # Offset steps of the margin bench, times in ns from the start of a step. VR is raised at the start of a
 # step, so that the transfer devices pass the levels the bench forces on the bitlines to the latch nodes.
 # CLEAR first has the bench force the left bitline to VSS, which takes the left latch node low and leaves
-# the output latch of data_io at DOUT low before every decision, as the operating point of the old
-# latch-only steps did on most SG13G2 samples: there the state of the output latch moves the offset by 0.3 to
-# 0.4 mV. PRE then resets the latch nodes and the tail.
+# the output latch of data_io at DOUT low before every decision. The state of that latch moves the offset
+# by 0.3 to 0.4 mV on SG13G2, and the operating point of the old latch-only steps left it wherever the
+# solver found it. PRE then resets the latch nodes and the tail.
 OFFSET_CLEAR_END = 0.4
 OFFSET_PRECHARGE = 0.4
 OFFSET_PRECHARGE_END = 0.8
