@@ -396,7 +396,7 @@ requirement was eased in this round.
      - partly, step 3a. The compact core carries 1.53 times its devices'
        capacitance on SKY130 and 1.66 on SG13G2 at every corner, short of
        1.4, and the test stands in signoff/pending as a miss. The margin row
-       with the extracted amplifier is 70.4 mV and 59.9 mV (design note
+       with the extracted amplifier is 126.7 mV and 323.1 mV (design note
        Sense amplifier, section Targets)
    * - M2
      - high
@@ -412,7 +412,7 @@ requirement was eased in this round.
      - capacitance bench, and the margin bench without mismatch at every
        corner
      - fixed in the layout, step 3a. The summed coupling is +0.011 fF on
-       SKY130 and -0.0004 fF on SG13G2, the systematic offset 1.8 to 2.5 mV
+       SKY130 and -0.0004 fF on SG13G2, the systematic offset 1.8 to 2.4 mV
        at every corner (design note Sense amplifier, section Targets)
    * - M3
      - high

@@ -14,7 +14,7 @@ Of those checks, the sense amplifier's targets take most of the time: the capaci
 
 ## Column benches
 
-The column benches of the schematic column are the first real benches. Their cycles are counted from the sequences in benches/column_stimulus.py, and a cycle is the 30 ns of benches/column_cycle.toml.
+The column benches of the schematic column are the first real benches. Their cycles are counted from the sequences in benches/column_stimulus.py, and a cycle is the 34.5 ns of benches/column_cycle.toml.
 
 | bench | one run | runs a kit |
 | --- | --- | --- |
@@ -22,25 +22,25 @@ The column benches of the schematic column are the first real benches. Their cyc
 | retention | 4 cycles and two holds of 10 us, at 85 C | 3 corners |
 | margin | 3 cycles (a priming write and two reads), then in the same transient the offset search: a first step and eight to ten decision steps of 3.5 ns | 40 samples at tt |
 
-We timed each run's deck, on 2026-12-21, from the sign-off run started on 2026-12-20 at commit 84a6527, as signoff wrote it (run.sp, with its own start-up file), once each, one run per kit at a time, pinned with `taskset -c 6` (SKY130) and `taskset -c 7` (SG13G2), CPU time from `/usr/bin/time` (user plus system). Probes of the PRE width were running on the other cores at the same time, so the figures may read high.
+We timed each run's deck of the `make test` sign-off at commit 0664ce4 on 2026-12-21, as signoff wrote it (run.sp, with the sign-off's .spiceinit), in copies of the run folders, pinned with `taskset -c 4` (SKY130) and `taskset -c 5` (SG13G2), CPU time from `/usr/bin/time` (user plus system), with little else running on the machine. The margin samples ran twice each, and the reads alone are a copy of sample 1 of the same cycle stopped before its offset search.
 
 | CPU seconds | SKY130 | SG13G2 |
 | --- | --- | --- |
-| read at tt, ss_cold, ff_hot | 17.3, 14.9, 15.1 | 31.3, 65.9, 20.8 |
-| retention at tt, ss_cold, ff_hot | 10.3, 12.9, 12.6 | 25.0, 17.7, 18.1 |
-| margin with the old latch-only steps, samples 1 to 3 | 16.0, 17.8, 17.5 | 16.9, 17.0, 16.6 |
-| margin, the main transient alone (a copy of sample 1 with no latch-only step, deck of commit f75f519) | 3.9 | 4.6 |
+| read at tt, ss_cold, ff_hot | 23.9, 24.2, 24.8 | 32.3, 89.9, 35.8 |
+| retention at tt, ss_cold, ff_hot | 22.0, 21.8, 21.2 | 37.1, 37.2, 34.4 |
+| margin, samples 1 to 3, two runs each | 11.8 and 11.3, 10.7 and 12.2, 12.5 and 11.8 | 17.8 and 16.0, 15.3 and 18.0, 17.4 and 17.1 |
+| margin, the reads alone | 5.3 | 6.8 |
+| all column benches of a kit, with 40 margin samples at the mean of the six | 10.1 minutes | 15.7 minutes |
 
-The margin sample then cost about 17 CPU seconds on both kits, of which about 4 s were its three cycles and about 1.4 s each of the nine latch-only steps. The SG13G2 read at ss_cold is the slowest run, at twice its tt time; we have not found out which part of its idle or hold makes it so.
+A margin sample costs 11.7 CPU seconds on SKY130 and 16.9 on SG13G2 on the mean, against the 6 s that the plan's budget allows, which it misses on both kits. Its three cycles alone take 5.3 and 6.8 s, so even a free search would leave SG13G2 over 6 s. In a run with `rusage all` the SG13G2 reads took 1366 transient iterations over 402 time points, most of the CPU in loading the device models, and 1.7 s went into reading and expanding the netlist before the transient. Each step of the search needs some 80 time points of its own for its reset, forcing, release and decision. The read and retention runs cost more than in the previous version of this table (17 and 12 CPU seconds on SKY130, timed at commit 84a6527 on a busier machine), with the longer cycle and the later tails. We have not separated those causes. The SG13G2 read at ss_cold is the slowest run, at about three times its tt time, and we have not found out which part of its idle or hold makes it so.
 
-The offset search now runs inside the sample's transient (design note Column, section Benches). We timed it on 2026-12-21 against the old bench of commit a300a41 on the same samples, from the run.sp of `signoff sim signoff/ram_<kit>.toml margin --schematic --samples 5 -j 1` on each tree (the new one at commit 4d50c6a), rerun by hand in copies of the run folders with the sign-off's .spiceinit, with `taskset -c 6 /usr/bin/time ngspice -b run.sp` for SKY130 and `taskset -c 7` for SG13G2, CPU time user plus system. Each deck ran five times, in turn with the others (old, new and the reads alone, sample after sample). Other simulations ran on the remaining cores all along, and the times of one deck spread by up to 40 %, so the table gives the median of the five runs and, in brackets, the least.
+The search in the transient was first compared with the old latch-only steps on the design of commit a300a41 (30 ns cycle, early sense delays). We timed both on 2026-12-21 against the old bench of commit a300a41 on the same samples, from the run.sp of `signoff sim signoff/ram_<kit>.toml margin --schematic --samples 5 -j 1` on each tree (the new one at commit 4d50c6a), rerun by hand in copies of the run folders with the sign-off's .spiceinit, with `taskset -c 6 /usr/bin/time ngspice -b run.sp` for SKY130 and `taskset -c 7` for SG13G2, CPU time user plus system. Each deck ran five times, in turn with the others (old, new and the reads alone, sample after sample). Other simulations ran on the remaining cores all along, and the times of one deck spread by up to 40 %, so the table gives the median of the five runs and, in brackets, the least.
 
 | CPU seconds, samples 1 to 3 | SKY130 | SG13G2 |
 | --- | --- | --- |
 | old bench, commit a300a41 | 13.1 (11.8), 11.9 (11.4), 12.9 (9.8) | 23.2 (18.7), 22.8 (19.1), 24.8 (22.2) |
 | new search, commit 4d50c6a | 12.7 (11.7), 11.6 (11.2), 12.3 (10.1) | 17.1 (14.4), 17.4 (16.2), 17.7 (12.3) |
 | the reads alone: the new deck stopped where its search begins | 4.7 (4.3), 4.0 (3.5), 4.5 (3.1) | 6.5 (4.3), 6.5 (4.9), 6.3 (4.4) |
-| all column benches of a kit, with 40 margin samples at the mean of the new medians and the read and retention runs above | 9.5 minutes | 14.6 minutes |
 
 A margin sample now costs about 12 CPU seconds on SKY130 and 17 on SG13G2: as much as the old bench on SKY130, and a quarter less on SG13G2. Its reads take about 4.4 and 6.4 s, and each of the nine steps of its search (the first step and eight decisions) about 0.9 s on SKY130 and 1.2 s on SG13G2, where an old latch-only step, with its reset and operating point, took about 0.9 and 1.9 s. A step in the transient needs no operating point, but it simulates its own reset, forcing and release besides the decision, some 80 time points in 3.5 ns. The 6 CPU seconds a sample that the plan's budget needs are out of reach that way: the reads alone leave 1.6 s for the search on SKY130, and nothing on SG13G2. The old bench took 23.6 s on SG13G2 in these runs, against 16.8 s in the table before, which timed the design of commit 84a6527; we have not looked into what made the SG13G2 sample dearer since.
 
@@ -100,15 +100,15 @@ The projection takes the estimates of motif-ram architecture, section Budgets, f
 | item, CPU minutes | SKY130 | SG13G2 | source |
 | --- | --- | --- | --- |
 | DRC, LVS and extraction of 11 cells | 10.0 | 10.0 | architecture estimate |
-| read, retention and margin | 9.5 | 14.6 | measured |
-| timing, decoder, trim and load-sweep benches | 3.5 | 6.3 | scaled |
-| cap_halved and latch_skew | 16.3 | 23.2 | scaled |
+| read, retention and margin | 10.1 | 15.7 | measured |
+| timing, decoder, trim and load-sweep benches | 4.8 | 6.5 | scaled |
+| cap_halved and latch_skew | 15.6 | 22.6 | scaled |
 | other faults, one check on a rebuilt copy each | 8.0 | 8.0 | architecture estimate |
 | pattern short form | 8.3 | 15.3 | stand-in |
-| total | 55.6 | 77.4 | |
+| total | 56.8 | 78.1 | |
 
 | both kits | CPU minutes | minutes on two cores | target | limit |
 | --- | --- | --- | --- | --- |
-| projection | 133.0 | 66.5 | 45 | 60 |
+| projection | 134.9 | 67.5 | 45 | 60 |
 
-The projection takes the margin sample of the new search, 12.2 CPU seconds on SKY130 and 17.4 on SG13G2 (the means of the medians above), and the read and retention runs of the table before, which we did not time again. It is past the 60-minute limit on two cores, and well past the 45-minute target, even if the runs pack perfectly on both cores. The Monte Carlo samples are the cost: 120 a kit are 59 of the 133 CPU minutes. Against the old bench in the same runs, the search in the transient saves about 0.4 CPU seconds a sample on SKY130 and 6 on SG13G2, not the 12 that we had hoped for, because a step costs about as much as it did before (section Column benches). What is left to win back lies in the number of steps, eight decisions a sample now, and in the reads of SG13G2, whose median time alone is past the 6 s a sample. Until then the CI time of the real configuration, at the top of this note, is what counts, and it is inside the limit because only the margin row runs samples today.
+The projection takes the column benches of the present design as timed above, 11.7 and 16.9 CPU seconds a margin sample. It is past the 60-minute limit on two cores, and well past the 45-minute target, even if the runs pack perfectly on both cores. The Monte Carlo samples are the cost: 120 a kit are 57 of the 135 CPU minutes. The search in the transient saved about 0.4 CPU seconds a sample on SKY130 and 6 on SG13G2 against the old steps (section Column benches), not the 12 that we had hoped for, because a step costs about as much as before. What is left to win back lies in the number of steps, eight decisions a sample now, and in the three cycles of a sample, which alone take 6.8 s on SG13G2. Until then the CI time of the real configuration, at the top of this note, is what counts, and it is inside the limit because only the margin row runs samples today.

@@ -44,7 +44,7 @@ The column places sense_amp and beside it data_io (xschem/cells/data_io.sch), wh
 
 A stored 0 on the left pulls BLL down when its word line rises. transfer_left conducts until BLL is back near VR - VT, and takes that charge from LATCH_LEFT. The dummy on the right holds about half the precharge level, so it takes about half as much from LATCH_RIGHT. The small tail then lets the latch pull the lower node down slowly, the large tail finishes it, and the low node pulls its bitline to 0 through the transfer device, which restores the 0. A stored 1 takes no charge, so the right node falls and the left bitline stays at VR - VT, which restores the 1. A write pulls one latch node down through its write stack while WE is high, before the tails fire, and the latch and the bitlines follow as in a restore.
 
-The latch nodes drive two equal inverters, whose outputs RESET and SET reset or set the latch of two NOR gates in data_io, and the output inverter drives DOUT from that latch. RESET and SET reach the latch only while SENSE_LARGE is high, through an NMOS in series with each set or reset device and a PMOS across each of their PMOS. The latch nodes sag toward the bitline level during the transfer, and with the sense delays of this cycle the lower node of a strong 0 passes the inverter's threshold before the tails fire (4.5 ns after the word line on SKY130 at tt, schematic, for the first 0 after idle), so an unclocked latch would show the data before the amplifier has decided. We first connected the latch nodes to the inputs of a NAND latch directly. The state of that latch then changed the load on the latch nodes. A sweep of the input of one SKY130 mismatch sample showed the decision flip back and forth between -40 and -10 mV, following the state the output latch had taken at the operating point, and two bisections of that sample gave -31.5 and -15.6 mV. With the buffers the decision is monotonic in the input and the output latch keeps DOUT through precharge and idle, which also makes DOUT move on every read whose data differs from the last.
+The latch nodes drive two equal inverters, whose outputs RESET and SET reset or set the latch of two NOR gates in data_io, and the output inverter drives DOUT from that latch. RESET and SET reach the latch only while SENSE_LARGE is high, through an NMOS in series with each set or reset device and a PMOS across each of their PMOS. The latch nodes sag toward the bitline level during the transfer, and with the sense delays of this cycle the lower node of a strong 0 passes the inverter's threshold before the tails fire. In a schematic run of the read bench with these delays and the latch unclocked, DOUT crossed half VDD before the small tail on SKY130 at tt and ss_cold and on SG13G2 at ff_hot, as early as 3.8 ns after the word line (`signoff sim signoff/ram_KIT.toml read --schematic` on 2026-12-21, on the working tree before commit 9c21d4a). The data was right, but it came from the inverters' threshold and not from the amplifier. tests/test_column_checks.py now checks after each sign-off that DOUT of every read crosses half VDD after the small tail. We first connected the latch nodes to the inputs of a NAND latch directly. The state of that latch then changed the load on the latch nodes. A sweep of the input of one SKY130 mismatch sample showed the decision flip back and forth between -40 and -10 mV, following the state the output latch had taken at the operating point, and two bisections of that sample gave -31.5 and -15.6 mV. With the buffers the decision is monotonic in the input and the output latch keeps DOUT through precharge and idle, which also makes DOUT move on every read whose data differs from the last.
 
 ## Cycle
 
@@ -110,7 +110,7 @@ We sized the column from its schematic on both kits with the read and margin ben
 | logic NMOS and PMOS, output inverter (sense_amp and data_io) | 0.42 and 0.84 / 0.15, 0.84 and 1.68 / 0.15 um | 0.3 and 0.6 / 0.13, 0.6 and 1.2 / 0.13 um |
 | VR | 1.4 V | 1.0 V |
 | sense delay, every corner | 9 ns | 10 ns |
-| required signal (retention bench) | 40 mV | 67 mV |
+| required signal (retention bench) | 57 mV | 48 mV |
 | bitline wire added by the benches (bitline_wire_capacitance) | 75.0 fF | 86.8 fF |
 
 ### Signal
@@ -159,16 +159,16 @@ Every width down to 5 ns gives more signal than the next longer one at every cor
 
 The read bench also runs two reads with both tails held off and prints the signal 1 to 12 ns after the word line (window_zero_mv and window_one_mv). Each is followed by a write, because a read with no sense leaves the bitlines, and so the dummy, at the precharge level. Signal of a 0 / a 1, in mV, after the word line crosses half its swing, from the sign-off of section Results:
 
-| kit | corner | 2 ns | 4 ns | 6 ns | 8 ns | 12 ns |
-| --- | --- | --- | --- | --- | --- | --- |
-| SKY130 | tt | 95 / 60 | 148 / 99 | 223 / 128 | 366 / 155 | 764 / 250 |
-| SKY130 | ss_cold | 81 / 49 | 121 / 89 | 142 / 111 | 148 / 127 | 162 / 144 |
-| SKY130 | ff_hot | 104 / 63 | 234 / 110 | 476 / 201 | 599 / 329 | 765 / 690 |
-| SG13G2 | tt | 89 / 56 | 252 / 147 | 390 / 249 | 432 / 343 | 510 / 386 |
-| SG13G2 | ss_cold | 66 / 35 | 109 / 67 | 152 / 97 | 198 / 130 | 305 / 216 |
-| SG13G2 | ff_hot | 163 / 87 | 345 / 254 | 434 / 331 | 492 / 390 | 583 / 491 |
+| kit | corner | 2 ns | 4 ns | 6 ns | 8 ns | 10 ns | 12 ns |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| SKY130 | tt | 95 / 60 | 149 / 100 | 222 / 129 | 345 / 156 | 507 / 217 | 670 / 318 |
+| SKY130 | ss_cold | 82 / 49 | 122 / 89 | 143 / 112 | 150 / 127 | 158 / 135 | 177 / 144 |
+| SKY130 | ff_hot | 105 / 63 | 234 / 110 | 474 / 200 | 590 / 329 | 688 / 449 | 787 / 546 |
+| SG13G2 | tt | 89 / 56 | 252 / 146 | 390 / 248 | 432 / 341 | 472 / 391 | 505 / 415 |
+| SG13G2 | ss_cold | 66 / 34 | 109 / 66 | 150 / 96 | 197 / 129 | 250 / 169 | 302 / 214 |
+| SG13G2 | ff_hot | 163 / 88 | 345 / 255 | 433 / 331 | 492 / 390 | 550 / 437 | 574 / 485 |
 
-The signal is still growing when the small tail fires (4, 6 and 3 ns after the word line), because the transfer devices leave the precharge in weak inversion and pass the charge of a 0 slowly. At tt the 0 passes the hand value V1 Cs / (2 C0) of section Hand checks 7 to 8 ns after the word line on SKY130 and 6 to 7 ns after it on SG13G2, and the 1 stays under it through 12 ns on both kits. Past that point the 0 goes on rising on SKY130 to twice the hand value, which the transfer alone does not explain, and we have not looked into it yet. Sensing later would buy signal at the cost of access time, which has room to 15 ns. We kept the early sense delays, because the margin row holds with 103 mV to spare on both kits and the replica will set the real sense time.
+The transfer devices leave the precharge in weak inversion and pass the charge of a 0 slowly, so the signal still grows at the sense delays of 9 and 10 ns. At tt the 0 passes the hand value V1 Cs / (2 C0) of section Hand checks 7 to 8 ns after the word line on SKY130 and 6 to 7 ns after it on SG13G2, and the 1 stays under it through 12 ns on both kits. Past that point the 0 goes on rising on SKY130 to twice the hand value, which the transfer alone does not explain, and we have not looked into it yet.
 
 ### Sense delay and restore
 
@@ -195,14 +195,6 @@ The weakest signal has no peak inside the access row. It still grows at 12 ns, b
 | 10 ns | 12.58 ns | 11.54 ns |
 | 11 ns | | 12.54 ns |
 
-The weakest signal against the delays that the decks chose from VDD before:
-
-| corner | SKY130 before | SKY130 at 9 ns | SG13G2 before | SG13G2 at 10 ns |
-| --- | --- | --- | --- | --- |
-| tt (before 4 ns) | 53 mV | 88 mV | 45 mV | 187 mV |
-| ss_cold (before 6 ns) | 64 mV | 82 mV | 45 mV | 63 mV |
-| ff_hot (before 3 ns) | 42 mV | 95 mV | 46 mV | 306 mV |
-
 The word line must stay high long enough after the large tail for the low latch node to pull the cell of a 0 back down through the transfer device and the bitline. The same runs print the cell of the first read of a 0 every half nanosecond after the large tail is fully on, with the word line still high:
 
 | after the large tail | 0.5 ns | 1 ns | 1.5 ns | 2 ns | 2.5 ns | 3 ns |
@@ -218,7 +210,7 @@ The cell is under 50 mV 2 ns after the large tail at every corner, so the cycle 
 
 ### Dummy level
 
-The dummy takes the level of the shorted bitlines when its word line falls during EQ, less the coupling of its own word line's falling edge. The margin bench prints the level after the priming write's equalize (dummy_mv in the margin tables of section Results). It lies 58 mV above half the read bench's precharge level at tt on SKY130, and 23 mV above it on SG13G2. The read bench prints it after each read, and there it is 15 to 21 mV higher after a read of 0 than after a read of 1 on both kits. We have not yet separated the causes, and the level trim will centre it.
+The dummy takes the level of the shorted bitlines when its word line falls during EQ, less the coupling of its own word line's falling edge. The margin bench prints the level after the priming write's equalize (dummy_mv in the margin tables of section Results). It lies 58 mV above half the read bench's precharge level at tt on SKY130, and 23 mV above it on SG13G2. The read bench prints it after each read, and there it is 16 to 22 mV higher after a read of 0 than after a read of 1 on both kits. We have not yet separated the causes, and the level trim will centre it.
 
 ## Benches
 
@@ -234,7 +226,7 @@ The bitline ratio comes from two charge-sharing probes onto the floating left bi
 
 The margin bench runs one transient per sample, with the sample's mismatch: the priming write, the read of 0, the read of 1, and then the search for the latch offset. The margin is the worse of the 0's signal less the offset and the 1's signal plus the offset. The CPU cost is in the note Simulation budget, section Column benches.
 
-During the search FORCE ties each bitline through 10 mS to a source of its own, whose level the control script sets between steps. A step of 3.5 ns raises VR to VDD + 0.8 V and ties the left bitline to VSS for 0.4 ns (CLEAR), which takes the left latch node low and DOUT with it. PRE then resets the latch nodes and the tail, and the transfer devices set the latch nodes to the forced levels. VR falls to 0 while EQ rises, which turns the transfer gates off, and the tails fire 0.2 and 0.7 ns after the nodes are set, as in the latch-only steps of the old bench. The decision is the difference of the latch nodes 1.5 ns after the small tail fires. The turn-off takes the nodes down by about 0.15 V and changes their difference by up to a few mV, so the script reads the difference and the common level where each step set the nodes, bisects on that difference, and corrects the forced levels from step to step until the nodes sit at the common level that the reads had at sense enable. A first step without tails calibrates the forcing. The second decision tests 20 mV on the side the first one found, which holds the offset of nearly every sample, and the later ones halve the interval until it is at most 200/512 mV (0.39 mV), as wide as that of the old bisection over -100 to +100 mV. That takes eight decisions for an offset within 20 mV and at most ten otherwise. A run prints no offset, and fails, if the interval ends wider than 0.78 mV or the last step set the nodes more than 5 mV from the reads' common level.
+During the search FORCE ties each bitline through 10 mS to a source of its own, whose level the control script sets between steps. A step of 3.5 ns raises VR to VDD + 0.8 V and ties the left bitline to VSS for 0.4 ns (CLEAR), which takes the left latch node low and DOUT with it. The tails of the last decision stay on through CLEAR, because the output latch follows RESET only while SENSE_LARGE is high. PRE then resets the latch nodes and the tail, and the transfer devices set the latch nodes to the forced levels. VR falls to 0 while EQ rises, which turns the transfer gates off, and the tails fire 0.2 and 0.7 ns after the nodes are set, as in the latch-only steps of the old bench. The decision is the difference of the latch nodes 1.5 ns after the small tail fires. The turn-off takes the nodes down by about 0.15 V and changes their difference by up to a few mV, so the script reads the difference and the common level where each step set the nodes, bisects on that difference, and corrects the forced levels from step to step until the nodes sit at the common level that the reads had at sense enable. A first step without tails calibrates the forcing. The second decision tests 20 mV on the side the first one found, which holds the offset of nearly every sample, and the later ones halve the interval until it is at most 200/512 mV (0.39 mV), as wide as that of the old bisection over -100 to +100 mV. That takes eight decisions for an offset within 20 mV and at most ten otherwise. A run prints no offset, and fails, if the interval ends wider than 0.78 mV or the last step set the nodes more than 5 mV from the reads' common level.
 
 VR goes above VDD during a step because the nodes must be set some 0.15 V above the common level they should keep, and with VR at VDD + 0.5 V the transfer devices of SKY130 did not pass that level within the step. At VDD + 0.8 V the source-to-well junction of gate_pass conducts about 9 uA from VR on SKY130. VR has a point of its own 20 ps before each release: without it the simulator crossed the release in steps that depended on the steps before, and the charge left on the nodes of SG13G2 changed by up to 1 mV in their difference and 20 mV in their common level from step to step with the same forced levels.
 
@@ -272,67 +264,71 @@ Every search took eight decisions. Nine of the ten offsets lie within the old bi
 
 Where the old operating point left the output latch low or high (SKY130 sample 4, SG13G2 samples 1 to 4), the new search with the latch in the same state flips within 0.16 mV of the old bench. Where it was halfway, the old flip point lies within 0.08 mV of the nearer of the two new ones. SG13G2 sample 4 is off because its old operating point had DOUT high. We keep DOUT low rather than follow the solver's choice, so the offsets of SG13G2 samples that the old bench took with DOUT high or halfway move by about 0.4 mV.
 
-The retention bench holds the latch with the write devices and both tails on for 10 us, which keeps one bitline at VR - VT and the other at 0 with every word line on VWLL. For the 0 the left bitline is high, which charges the 0, and the right bitline is low, which drains the dummy. For the 1 it is the other way round. The post script benches/retention.py takes the difference between cell and dummy at the start and end of the hold and the read's signal after it, and extrapolates linearly to the time at which the difference has shrunk so far that the read's signal, taken as proportional to it, falls to the required signal. The required signal is 20 mV plus three sigma of the margin row's figure, as the plan's timing section defines it, without the half level-trim step until the trim exists. The kit tables' required_signal (section Sizing) comes from the 40-sample margin runs of section Results, whose three sigma are 19.2 mV on SKY130 and 46.2 mV on SG13G2, which makes it 40 and 67 mV. The retention figures of section Results were taken again with these values (below).
+That comparison was made on the design of commit a300a41, whose output latch was not yet clocked. With the clocked latch of section Sense amplifier, CLEAR alone left DOUT at the last decision, and in the first sign-off of the present cycle SG13G2 sample 30 ended its search with the nodes 6.4 mV off the common level and printed no offset. The tails now stay on through CLEAR, and a rerun of that sample's deck with the stimulus of commit 0664ce4 held every step within 0.2 mV of the common level and found -26.11 mV.
+
+The retention bench holds the latch with the write devices and both tails on for 10 us, which keeps one bitline at VR - VT and the other at 0 with every word line on VWLL. For the 0 the left bitline is high, which charges the 0, and the right bitline is low, which drains the dummy. For the 1 it is the other way round. The post script benches/retention.py takes the difference between cell and dummy at the start and end of the hold and the read's signal after it, and extrapolates linearly to the time at which the difference has shrunk so far that the read's signal, taken as proportional to it, falls to the required signal. The required signal is 20 mV plus three sigma of the margin row's figure, as the plan's timing section defines it, without the half level-trim step until the trim exists. The kit tables' required_signal (section Sizing) comes from the 40-sample margin runs of section Results, whose three sigma are 37.2 mV on SKY130 and 27.9 mV on SG13G2, which makes it 57 and 48 mV. The retention figures of section Results were taken again with these values.
 
 ## Results
 
-The figures come from the `make test` run on 2026-12-21 on the working tree on top of commit 947a12c, whose sign-off steps were `signoff run signoff/ram_sky130.toml` and `signoff run signoff/ram_sg13g2.toml`, on the schematic, and the tables were printed from those runs by `python3 benches/column_report.py build/signoff/ram_<kit>`. Access time is the worst of the four reads at each corner, read energy the worse of the read of 0 and of 1 (the stretch row, which both kits miss), and retention the post script's figure at 85 C with the process and supply of each corner. The retention column comes from a later run of the retention bench alone with the required signals of 40 and 67 mV, `signoff sim signoff/ram_<kit>.toml retention --schematic` on 2026-12-21 on the working tree on top of commit 2aa62d0, because the sign-off above still used 41 and 51 mV.
+The figures come from the `make test` run on 2026-12-21 at commit 0664ce4, whose sign-off steps were `signoff run signoff/ram_sky130.toml` and `signoff run signoff/ram_sg13g2.toml`, on the schematic, and the tables were printed from those runs by `python3 benches/column_report.py build/signoff/ram_<kit>`. Access time is the worst of the four reads at each corner, read energy the worse of the read of 0 and of 1 (the stretch row, which both kits miss), and retention the post script's figure at 85 C with the process and supply of each corner. The retention column comes from a later run of the retention bench alone with the required signals of 57 and 48 mV that this sign-off's margin runs give (section Benches), `signoff sim signoff/ram_<kit>.toml retention --schematic` on the same day with those values in the kit tables.
 
 ### SKY130
 
 | corner | access time, worst | bitline ratio | read energy, worst | signal of a 0 / a 1 | first 0 / 1 after idle | dummy after a read of 0 / 1 | precharged bitline | stored 1 | retention at 85 C (0 / 1) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 4.64 ns | 13.74 | 235 fJ | 153 / 150 mV | 152 / 94 mV | 313 / 295 mV | 639 mV | 663 mV | 630 / 979 us |
-| ss_cold | 7.04 ns | 13.97 | 190 fJ | 158 / 161 mV | 142 / 108 mV | 272 / 256 mV | 573 mV | 597 mV | 1271 / 1376 us |
-| ff_hot | 3.47 ns | 13.42 | 328 fJ | 151 / 130 mV | 166 / 81 mV | 343 / 323 mV | 695 mV | 723 mV | 169 / 329 us |
+| tt | 10.33 ns | 13.72 | 302 fJ | 380 / 237 mV | 673 / 146 mV | 317 / 298 mV | 639 mV | 670 mV | 728 / 1254 us |
+| ss_cold | 11.58 ns | 13.98 | 189 fJ | 168 / 194 mV | 159 / 132 mV | 276 / 259 mV | 574 mV | 603 mV | 1348 / 1445 us |
+| ff_hot | 10.28 ns | 13.41 | 670 fJ | 742 / 457 mV | 802 / 190 mV | 348 / 326 mV | 695 mV | 731 mV | 203 / 478 us |
 
 | margin run at tt, 40 samples | mean | sigma |
 | --- | --- | --- |
-| margin_mv | 141.9 | 6.4 |
-| offset_mv | -0.1 | 9.4 |
-| signal_zero_mv | 153.1 | 7.2 |
-| signal_one_mv | 149.0 | 3.1 |
-| dummy_mv | 377.2 | 4.2 |
-| margin, mean less 3 sigma (the row's figure) | 122.7 | |
+| margin_mv | 233.9 | 12.4 |
+| offset_mv | -0.7 | 10.0 |
+| signal_zero_mv | 385.2 | 42.6 |
+| signal_one_mv | 234.6 | 6.0 |
+| dummy_mv | 377.4 | 3.9 |
+| margin, mean less 3 sigma (the row's figure) | 196.8 | |
 
 ### SG13G2
 
 | corner | access time, worst | bitline ratio | read energy, worst | signal of a 0 / a 1 | first 0 / 1 after idle | dummy after a read of 0 / 1 | precharged bitline | stored 1 | retention at 85 C (0 / 1) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 4.52 ns | 13.63 | 169 fJ | 250 / 169 mV | 340 / 93 mV | 264 / 247 mV | 619 mV | 602 mV | 357 / 997 us |
-| ss_cold | 6.87 ns | 14.08 | 127 fJ | 151 / 103 mV | 155 / 84 mV | 211 / 196 mV | 528 mV | 497 mV | 4888 / 7433 us |
-| ff_hot | 3.43 ns | 13.15 | 224 fJ | 296 / 229 mV | 335 / 113 mV | 319 / 300 mV | 703 mV | 694 mV | 67 / 132 us |
+| tt | 11.36 ns | 13.64 | 187 fJ | 442 / 386 mV | 508 / 362 mV | 267 / 250 mV | 618 mV | 608 mV | 407 / 1354 us |
+| ss_cold | 11.54 ns | 14.09 | 128 fJ | 238 / 181 mV | 272 / 135 mV | 214 / 198 mV | 528 mV | 502 mV | 6905 / 15400 us |
+| ff_hot | 11.28 ns | 13.15 | 315 fJ | 548 / 463 mV | 587 / 365 mV | 323 / 303 mV | 704 mV | 701 mV | 77 / 184 us |
 
 | margin run at tt, 40 samples | mean | sigma |
 | --- | --- | --- |
-| margin_mv | 169.5 | 15.4 |
-| offset_mv | 1.3 | 9.2 |
-| signal_zero_mv | 251.1 | 16.6 |
-| signal_one_mv | 168.3 | 9.6 |
-| dummy_mv | 332.7 | 2.2 |
-| margin, mean less 3 sigma (the row's figure) | 123.2 | |
+| margin_mv | 390.4 | 9.3 |
+| offset_mv | 1.6 | 9.8 |
+| signal_zero_mv | 438.7 | 11.1 |
+| signal_one_mv | 389.1 | 8.9 |
+| dummy_mv | 332.5 | 2.2 |
+| margin, mean less 3 sigma (the row's figure) | 362.4 | |
+
+Every read of a 0 leaves its cell at -30 to -37 mV on SKY130 and -49 to -55 mV on SG13G2, and DOUT crosses half VDD 1.2 to 2.6 ns after the small tail on SKY130 and 1.2 to 1.5 ns after it on SG13G2. The slowest read is the first 0 after idle on SKY130 at ss_cold, which takes the shortest PRE.
 
 | row | SKY130 | SG13G2 | limit |
 | --- | --- | --- | --- |
-| sense_margin/schematic (mean less 3 sigma, 40 samples at tt) | 122.7 mV | 123.2 mV | at least 20 mV |
-| access_time/schematic, worst corner | 7.04 ns (ss_cold) | 6.87 ns (ss_cold) | at most 15 ns |
-| bitline_ratio/schematic, worst corner | 13.97 (ss_cold) | 14.08 (ss_cold) | at most 15 |
-| retention/schematic, worst corner | 169.0 us (ff_hot, a 0) | 66.8 us (ff_hot, a 0) | at least 10 us |
-| read_energy/schematic (stretch), worst corner | 328 fJ (ff_hot) | 224 fJ (ff_hot) | at most 100 and 50 fJ, missed |
+| sense_margin/schematic (mean less 3 sigma, 40 samples at tt) | 196.8 mV | 362.4 mV | at least 20 mV |
+| access_time/schematic, worst corner | 11.58 ns (ss_cold) | 11.54 ns (ss_cold) | at most 15 ns |
+| bitline_ratio/schematic, worst corner | 13.98 (ss_cold) | 14.09 (ss_cold) | at most 15 |
+| retention/schematic, worst corner | 203.2 us (ff_hot, a 0) | 76.7 us (ff_hot, a 0) | at least 10 us |
+| read_energy/schematic (stretch), worst corner | 670 fJ (ff_hot) | 315 fJ (ff_hot) | at most 100 and 50 fJ, missed |
 
 The rows themselves stay open in signoff/pending until the extracted column holds them (step 4). The read energy misses its stretch limit on both kits. By hand, a bitline pulled to 0 and charged back to the precharge level from VDD costs C_BL V1 VDD, about 113 fJ on SKY130 (98 fF, 0.64 V, 1.8 V), and each latch node that swings costs about C0 VDD squared, some 20 fJ. We have not broken the simulated figure down further, nor tried to lower it.
 
 ## Hand checks
 
-tests/test_column_checks.py compares one figure of each kind that signoff does not re-simulate with a second simulation of the schematic cells, after each sign-off run (`python3 -m pytest -m after_signoff`, which `make test` runs after signoff). The figures below come from `python3 -m pytest -q -m after_signoff tests/test_column_checks.py -s`, run on 2026-12-21 at commit 11771a6 on the sign-off runs of section Results and the netlists they checked.
+tests/test_column_checks.py compares one figure of each kind that signoff does not re-simulate with a second simulation of the schematic cells, after each sign-off run (`python3 -m pytest -m after_signoff`, which `make test` runs after signoff). It also holds the restored 0 to 50 mV and DOUT to move after the small tail at every corner (section Sense delay and restore). The figures below come from `python3 -m pytest -q -m after_signoff tests/test_column_checks.py -s`, run on 2026-12-21 at commit 0664ce4 on the sign-off runs of section Results and the netlists they checked.
 
 | check | SKY130 | SG13G2 | test's limit |
 | --- | --- | --- | --- |
-| bitline ratio: bench against C_BL / Cs from small-signal capacitances (bitline at the precharge level with the word lines on VWLL and the transfer gates off, plus the wire; storage node averaged over 0, the precharge level and the stored 1) | 13.74 against 14.01 (0.980) | 13.63 against 13.80 (0.988) | within 20 % |
-| signal at sense enable against V1 Cs / (2 C0), a 0 and a 1, at tt | 153 and 150 mV against 344 mV (0.44, 0.44) | 250 and 169 mV against 411 mV (0.61, 0.41) | 0.55 to 1.5, missed on SKY130 and by the 1 on SG13G2 |
-| retention droop at ff_hot and 85 C: bench against I / Cs from the leakage of one storage node with its bitline at the held level, a 0 and a 1 | 1.68 against 1.82 mV/us (0.92), -0.86 against -0.87 mV/us (0.99) | 4.10 against 4.34 mV/us (0.94), -1.87 against -1.87 mV/us (1.00) | within a factor 1.5, same sign |
+| bitline ratio: bench against C_BL / Cs from small-signal capacitances (bitline at the precharge level with the word lines on VWLL and the transfer gates off, plus the wire; storage node averaged over 0, the precharge level and the stored 1) | 13.72 against 14.02 (0.978) | 13.64 against 13.81 (0.988) | within 20 % |
+| signal at sense enable against V1 Cs / (2 C0), a 0 and a 1, at tt | 380 and 237 mV against 344 mV (1.11, 0.69) | 442 and 386 mV against 411 mV (1.07, 0.94) | 0.55 to 1.5 |
+| retention droop at ff_hot and 85 C: bench against I / Cs from the leakage of one storage node with its bitline at the held level, a 0 and a 1 | 1.68 against 1.82 mV/us (0.92), -0.88 against -0.88 mV/us (0.99) | 4.10 against 4.35 mV/us (0.94), -1.90 against -1.90 mV/us (1.00) | within a factor 1.5, same sign |
 
-C0 is the small-signal capacitance of one latch node with the nodes at VDD, the tails off and the transfer gate at VR: 6.6 fF on SKY130 and 7.4 fF on SG13G2. The signal check fails on SKY130 for both reads and on SG13G2 for the 1, and stands in signoff/pending as a miss of each kit. The hand value assumes that the transfer has finished, and at sense enable it has not (section Transfer window and PRE width). On SG13G2 the stored 1 also sits below the precharged bitline (section VR and the stored 1), which shrinks the signal of a 1 further. We keep the check as written, because it is the comparison the plan asks for, and the transfer window explains the gap.
+C0 is the small-signal capacitance of one latch node with the nodes at VDD, the tails off and the transfer gate at VR: 6.6 fF on SKY130 and 7.4 fF on SG13G2. The hand value assumes that the transfer has finished. At the sense delays of 9 and 10 ns the 0 has passed it and the 1 has not, and on SG13G2 the stored 1 also sits below the precharged bitline (section VR and the stored 1), which shrinks the signal of a 1.
 
 ## Hazards of the lumped probe
 
@@ -340,7 +336,7 @@ C0 is the small-signal capacitance of one latch node with the nodes at VDD, the 
 | --- | --- |
 | a precharge held for microseconds stops the transfer | PRE has a maximum of 8 ns; the bitlines idle shorted with the transfer gates off, and the first read after 10 us of idle is checked at every corner |
 | a stored 1 lies below the bitline level while the dummy sits at half of it | VR below VDD brings the precharge level under the stored 1 on SKY130 and close to it on SG13G2 (section VR and the stored 1). With the transfer gates off during EQ the dummy takes about half the precharge level in the read bench (section Dummy level) |
-| SG13G2 at ss_cold is the slowest read | it is not, because SKY130 at ss_cold is slower, and both are well inside 15 ns (section Results). SG13G2's weakest read at ss_cold is the first 1 after idle at the longest PRE |
+| SG13G2 at ss_cold is the slowest read | it is as slow as SKY130 at ss_cold (11.54 against 11.58 ns), and both leave 3.4 ns of the 15 ns row (section Results). SG13G2's weakest read at ss_cold is the first 1 after idle at the longest PRE |
 | SKY130 with VR at VDD takes a stored 1 out of inversion at ff_hot | VR is 1.4 V, and the stored 1 stays below the level where the capacitor leaves inversion (section VR and the stored 1) |
 
 ## Bitline budget

@@ -76,7 +76,7 @@ The controls end inside the amplifier. Carrying them to the strip's edge, and th
 
 `make sense-amp-caps KIT=...` extracts the amplifier with signoff and measures both latch nodes by an AC source at 1 MHz in the state of the transfer, as extracted and with the wiring capacitors removed (devices alone), at tt, ss_cold and ff_hot. The couplings come from the extracted netlist's capacitors. `make sense-amp-extracted KIT=...` reruns the column's read bench and its margin bench without mismatch at the three corners with the extracted amplifier in place of its schematic. tests/test_sense_amp_targets.py holds each target after the sign-off.
 
-The figures below come from runs on 2026-12-21 with the storage capacitors of the kit tables (1.65 um on SKY130, 2.0 um on SG13G2) and the bitline wire that includes the run over the strip. The capacitances and couplings come from `make sense-amp-caps KIT=sky130` and the same for sg13g2 on the working tree on top of commit aa04863, with the bitlines at the precharge levels of design note Column, section Results. The offsets and the column benches come from `make sense-amp-extracted KIT=...` on the working tree on top of commit 94eeec3 (SKY130) and 11771a6 (SG13G2).
+The figures below come from runs on 2026-12-21 with the storage capacitors of the kit tables (1.65 um on SKY130, 2.0 um on SG13G2) and the bitline wire that includes the run over the strip. The capacitances and couplings come from `make sense-amp-caps KIT=sky130` and the same for sg13g2 on the working tree on top of commit aa04863, with the bitlines at the precharge levels of design note Column, section Results. The offsets and the column benches come from `make sense-amp-extracted KIT=... BUILD=...` on 2026-12-21 at commit 0664ce4, with the sense delay, restore and offset search of that commit (design note Column, sections Sense delay and restore, and Benches).
 
 | target, at tt / ss_cold / ff_hot | SKY130 | SG13G2 | plan |
 | --- | --- | --- | --- |
@@ -84,7 +84,7 @@ The figures below come from runs on 2026-12-21 with the storage capacitors of th
 | ratio, worse node | 1.53, 1.52, 1.54 | 1.66, 1.66, 1.67 | at most 1.4, missed |
 | the two latch nodes apart | 0.71, 0.35, 0.35 % | 0.36, 0.36, 0.33 % | within 2 % |
 | summed coupling of TAIL, SENSE_SMALL, SENSE_LARGE, PRE_B, EQ and WE, left less right | +0.011 fF | -0.0004 fF | within 0.025 fF |
-| systematic offset, margin bench without mismatch | 2.5, 2.1, 2.5 mV | 1.8, 1.8, 1.8 mV | at most 3 mV |
+| systematic offset, margin bench without mismatch | 2.4, 2.1, 2.4 mV | 2.0, 1.8, 1.9 mV | at most 3 mV |
 | area of one amplifier | 136.52 um2 | 153.77 um2 | within the budget, 154.7 and 160 um2 |
 
 The couplings come from the wiring alone and so are the same at every corner. Per net, into the left and the right node, in fF:
@@ -104,25 +104,24 @@ With the extracted amplifier in the column schematic, a margin run without misma
 
 | figure, at tt / ss_cold / ff_hot | SKY130 schematic | SKY130 extracted | SG13G2 schematic | SG13G2 extracted |
 | --- | --- | --- | --- | --- |
-| signal of a 0 | 152.7, 157.6, 151.1 mV | 132.7, 140.8, 126.0 mV | 252.3, 151.2, 292.9 mV | 186.1, 141.9, 251.4 mV |
-| signal of a 1 | 150.2, 161.2, 130.2 mV | 96.3, 106.0, 78.5 mV | 169.0, 102.9, 229.2 mV | 84.4, 52.9, 106.1 mV |
-| margin | 150.3, 157.4, 130.4 mV | 98.9, 108.1, 81.1 mV | 168.8, 102.7, 229.4 mV | 86.2, 54.7, 107.9 mV |
-| dummy level after equalize | 377, 327, 418 mV | 369, 318, 409 mV | 332, 288, 371 mV | 323, 278, 363 mV |
+| signal of a 0 | 380.3, 168.4, 742.5 mV | 189.8, 159.5, 363.0 mV | 441.6, 237.8, 547.7 mV | 416.1, 213.1, 483.6 mV |
+| signal of a 1 | 236.8, 193.8, 456.5 mV | 152.4, 132.2, 175.1 mV | 386.0, 180.7, 462.8 mV | 349.3, 101.1, 352.4 mV |
+| margin | 237.0, 168.5, 456.7 mV | 154.8, 134.3, 177.5 mV | 386.2, 180.3, 463.0 mV | 351.3, 102.9, 354.3 mV |
+| dummy level after equalize | 377, 327, 418 mV | 369, 318, 409 mV | 332, 287, 371 mV | 322, 278, 363 mV |
 
-The extracted amplifier still reads a 1 with about half the signal of the schematic, while a 0 keeps most of its signal. The small tail fires at the fixed sense delay, early in the transfer, where the heavier latch nodes and the bitline terminal slow the dummy's share more than the cell's. Moving sense enable to the signal's peak is the issue Read timing at the signal's peak, and a margin sample in one transient.
+The extracted amplifier reads with less signal than the schematic at every corner, most of all the 0 on SKY130 at tt and ff_hot, where the schematic's 0 has grown past the hand value by the sense delay (design note Column, section Transfer window and PRE width). The weaker of a 0 and a 1 is the 1 at every corner on both kits.
 
-The specification's margin row over 40 samples at tt, mean less three sigma, with the extracted amplifier in place of its schematic: we ran `signoff sim signoff/ram_KIT.toml margin --schematic --corner tt --samples 40` and then `benches/extracted_sense_amp.py --points` on the 40 runs in five groups, on 2026-12-21 on the same tree.
+The specification's margin row over 40 samples at tt, mean less three sigma, with the extracted amplifier in place of its schematic: we took the 40 margin runs of the `make test` sign-off at commit 0664ce4 and reran them with `benches/extracted_sense_amp.py --points` in four groups on 2026-12-21.
 
 | margin over 40 samples at tt | SKY130 schematic | SKY130 extracted | SG13G2 schematic | SG13G2 extracted |
 | --- | --- | --- | --- | --- |
-| mean | 141.9 mV | 98.9 mV | 169.5 mV | 85.6 mV |
-| sigma | 6.4 mV | 9.5 mV | 15.4 mV | 8.6 mV |
-| mean less 3 sigma | 122.7 mV | 70.4 mV | 123.2 mV | 59.9 mV |
-| smallest sample | 129.3 mV | 78.0 mV | 126.0 mV | 64.2 mV |
-| offset, mean and sigma | -0.1 and 9.4 mV | 2.7 and 10.1 mV | 1.3 and 9.2 mV | 1.6 and 8.4 mV |
+| mean | 233.9 mV | 155.3 mV | 390.4 mV | 354.6 mV |
+| sigma | 12.4 mV | 9.5 mV | 9.3 mV | 10.5 mV |
+| mean less 3 sigma | 196.8 mV | 126.7 mV | 362.4 mV | 323.1 mV |
+| smallest sample | 207.0 mV | 135.9 mV | 373.4 mV | 326.1 mV |
+| offset, mean and sigma | -0.7 and 10.0 mV | 3.1 and 9.8 mV | 1.6 and 9.8 mV | 1.8 and 9.5 mV |
 
-The schematic columns equal the figures that signoff prints for the row (122.74 and 123.19 mV). The first layout held the row by 1.6 and 4.7 mV. The compact core holds it by 50 and 40 mV, and its mean offset over the samples is within 3 mV, which is the systematic offset found without mismatch.
-
+The schematic columns equal the figures that signoff prints for the row. The first layout held the row by 1.6 and 4.7 mV. The compact core, with the sense delays of 9 and 10 ns, holds it by 107 and 303 mV, and its mean offset over the samples is within 3.1 mV, close to the systematic offset found without mismatch.
 
 ## The first layout
 
