@@ -6,9 +6,9 @@ CI builds and signs off both kits on two cores (taskset -c 0,1). It must finish 
 
 | run | wall time on two cores |
 | --- | --- |
-| .ci/run on a fresh clone, with an empty HOME, under taskset -c 0,1 | 30 min 31 s |
+| .ci/run on a fresh clone, with an empty HOME, under taskset -c 0,1 | 22 min 35 s |
 
-That run (on 2026-12-21, at commit 2aa62d0, with the sense amplifier in its sense strip) installs the Python packages, builds storage_cell, its three tiles, the sense-amplifier primitives, sense_amp, sense_strip, sense_strip_stacked, sense_column_piece and the column schematics and benches on both kits, runs pytest (33 s), signs off both kits side by side and then runs the checks that follow the sign-off (6 min 14 s). It took 51 min of user CPU time. The spec check took 1007 s on SKY130 and 1328 s on SG13G2, side by side on the two cores, almost all of it the 40 margin samples of each kit. DRC of the eleven laid-out cells took 87 s on SKY130 and 118 s on SG13G2, LVS and extraction 99 s and 76 s, and the two faults (cell_spacing and no_guard_ring) 70 s and 59 s. The previous run of this kind (commit 2cc344b, before the sense strip) took 16 min 12 s. Most of the growth is the spec check, which is slower per sample now that each bitline carries the run over the sense strip, and the checks after the sign-off.
+That run (on 2026-12-21, at commit fbe935b, with the sense delays of 9 and 10 ns and the offset search in the transient) installs the Python packages, builds storage_cell, its three tiles, the sense-amplifier primitives, sense_amp, sense_strip, sense_strip_stacked, sense_column_piece and the column schematics and benches on both kits, runs pytest (34 s), signs off both kits side by side and then runs the checks that follow the sign-off (4 min 8 s). The spec check took 800 s on SKY130 and 994 s on SG13G2, side by side on the two cores, almost all of it the 40 margin samples of each kit. DRC of the eleven laid-out cells took 72 s on SKY130 and 163 s on SG13G2, LVS and extraction 93 s and 60 s, and the two faults (cell_spacing and no_guard_ring) 67 s and 45 s. The run before (commit 2aa62d0, the latch-only steps and the early sense delays) took 30 min 31 s, with spec checks of 1007 s and 1328 s.
 
 Of those checks, the sense amplifier's targets take most of the time: the capacitance deck at three corners on each kit, and for the offset the margin bench without mismatch at three corners on each kit, run once as the schematic and once with the extracted amplifier. The two make targets that measure the same outside CI, `make sense-amp-caps` and `make sense-amp-extracted` (the read and margin benches at three corners, each twice), took 4 to 5 minutes on SKY130 and about 9 minutes on SG13G2, one corner after another on one core. The 40-sample margin with the extracted amplifier (design note Sense amplifier, section Targets) runs outside CI. Its 40 schematic runs took about 11 minutes on SKY130 and 19 minutes on SG13G2 on two cores, and the 40 reruns with the extracted amplifier about 4 and 6 minutes on five, read from the times of the run folders on a machine shared with other runs.
 
