@@ -25,7 +25,7 @@ The supplies come first in the port list. ngspice mistakes a late port named lik
 
 ## Sense amplifier
 
-The column places sense_amp and beside it data_io (xschem/cells/data_io.sch), which holds the output latch and the data inverter outside the sense strip. The circuit is the one sense_amp used to hold alone. The rows marked data_io below are in that cell, and all others are in sense_amp.
+The column places sense_amp and beside it data_io (xschem/cells/data_io.sch), which holds the output latch and the data inverter outside the sense strip. The circuit is the one sense_amp used to hold alone, with the output latch now clocked by SENSE_LARGE. The rows marked data_io below are in that cell, and all others are in sense_amp.
 
 | device | connection | role |
 | --- | --- | --- |
@@ -216,7 +216,7 @@ The dummy takes the level of the shorted bitlines when its word line falls durin
 
 | bench | sequence | figures |
 | --- | --- | --- |
-| read | write a 1, read a 0, read a 1, 10 us idle, read the 0 (PRE 5 ns), 10 us idle, read the 1 (PRE 8 ns), a read of the 0 with the tails off, rewrite the 0, a read of the 1 with the tails off, ratio probe of the 0, rewrite the 1, ratio probe of the 1 | access_ns (each read), bitline_ratio, energy_fj (a read of 0 and of 1), signals, dummy levels, transfer window |
+| read | write a 1, read a 0, read a 1, 10 us idle, read the 0 (PRE 5 ns), 10 us idle, read the 1 (PRE 8 ns), a read of the 0 with the tails off, rewrite the 0, a read of the 1 with the tails off, ratio probe of the 0, rewrite the 1, ratio probe of the 1 | access_ns (each read), bitline_ratio, energy_fj (a read of 0 and of 1), signals, dummy levels, restored_zero_mv (each read of 0), transfer window |
 | margin | priming write of a 1 with equalize, read a 0, read a 1, then the offset search, all in one transient | margin_mv, offset_mv, signals, dummy_mv |
 | retention | write a 0, hold 10 us, read it, write a 1, hold 10 us, read it, at 85 C | differences, signals, and from benches/retention.py retention_us |
 
