@@ -59,20 +59,6 @@ def delayed(table: dict, kit: str, delay: float) -> dict:
     return dict(cycle, sense_delay={kit: delay})
 
 
-def restored(table: dict, kit: str, restore: float) -> dict:
-    """The cycle with the word line falling restore ns after the large tail is fully on at the nominal PRE,
-    and the later edges moved along."""
-    if restore <= 0:
-        raise column_stimulus.StimulusError(f"restore time {restore} ns is not positive")
-    if kit not in table["sense_delay"]:
-        raise column_stimulus.StimulusError(f"the cycle has no sense delay for kit {kit!r}")
-    on = (table["precharge_width"] + table["word_line_gap"] + table["word_line_edge"] / 2 + table["sense_delay"][kit]
-          + table["large_tail_delay"] + table["edge"])
-    cycle = moved(table, on + restore - table["word_line_fall"])
-    # the cycle file's own check takes the longest PRE, which the probe's reads of a 0 do not use
-    return dict(cycle, restore_time=min(table["restore_time"], restore - (table["precharge_width_max"] - table["precharge_width"])))
-
-
 def cycle_text(table: dict) -> str:
     scalars = [f"{key} = {value}" for key, value in table.items() if not isinstance(value, dict)]
     tables = [f"\n[{key}]\n" + "".join(f"{name} = {value}\n" for name, value in value.items())
@@ -99,15 +85,13 @@ def figures(log: str, source: Path) -> dict[str, list[float]]:
 
 
 def probe(kit: kits.Kit, corner_name: str, work: Path, width: float | None = None, delay: float | None = None,
-          restore: float | None = None, extracted: Path | None = None) -> dict[str, list[float]]:
+          extracted: Path | None = None) -> dict[str, list[float]]:
     work.mkdir(parents=True, exist_ok=True)
     table = tomllib.loads(column_stimulus.CYCLE_FILE.read_text())
     if width is not None:
         table = stretched(table, width)
     if delay is not None:
         table = delayed(table, kit.name, delay)
-    if restore is not None:
-        table = restored(table, kit.name, restore)
     (work / "cycle.toml").write_text(cycle_text(table))
     stimulus = column_stimulus.stimulus(kit, column_stimulus.load_cycle(kit.name, work / "cycle.toml"),
                                         column_stimulus.SEQUENCES["read"])
@@ -165,7 +149,6 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--width", type=float, nargs="+", help="PRE widths, ns, one run each")
     parser.add_argument("--sense-delay", type=float, nargs="+",
                         help="small tail after the word line's half point, ns, one run each")
-    parser.add_argument("--restore", type=float, help="large tail fully on to the word line falling, at the nominal PRE, ns")
     parser.add_argument("--extracted", type=Path, help="extracted sense_amp netlist to use in place of its schematic")
     parser.add_argument("--work", required=True, type=Path)
     args = parser.parse_args(argv)
@@ -177,7 +160,7 @@ def main(argv: list[str]) -> int:
         kit = kits.load(args.kit)
         for width, delay in points:
             name = "_".join(f"{key}_{value:g}" for key, value in (("width", width), ("delay", delay)) if value is not None)
-            found = probe(kit, args.corner, args.work / (name or "cycle"), width, delay, args.restore, args.extracted)
+            found = probe(kit, args.corner, args.work / (name or "cycle"), width, delay, args.extracted)
             for figure, values in found.items():
                 print(f"{name or 'cycle'} {figure} = {' '.join(f'{value:.4g}' for value in values)}")
             label = " ".join(f"{value:g} ns" for value in (width, delay) if value is not None) or "cycle file"

@@ -5,7 +5,7 @@ import tomllib
 import pytest
 
 from benches.column_stimulus import CYCLE_FILE, StimulusError, load_cycle
-from benches.cycle_probe import FIGURES, LATER, corner, cycle_text, delayed, figures, restored, row, stretched
+from benches.cycle_probe import FIGURES, LATER, corner, cycle_text, delayed, figures, row, stretched
 from motif_ram import kits
 
 
@@ -57,22 +57,6 @@ def test_sense_delay_must_be_positive(delay, message):
 def test_unknown_kit_has_no_sense_delay():
     with pytest.raises(StimulusError, match="no sense delay for kit 'nokit'"):
         delayed(table(), "nokit", 9.0)
-    with pytest.raises(StimulusError, match="no sense delay for kit 'nokit'"):
-        restored(table(), "nokit", 3.0)
-
-
-@pytest.mark.parametrize("restore", [2.5, 6.0])
-def test_word_line_falls_the_restore_time_after_the_large_tail(restore, tmp_path):
-    base = table()
-    cycle = loads(restored(base, "sg13g2", restore), "sg13g2", tmp_path)
-    on = cycle.word_line_half + cycle.sense_delay + cycle.large_tail_delay + cycle.edge
-    assert cycle.word_line_fall - on == pytest.approx(restore)
-    assert cycle.period - cycle.word_line_fall == pytest.approx(base["period"] - base["word_line_fall"])
-
-
-def test_restore_must_be_positive():
-    with pytest.raises(StimulusError, match="not positive"):
-        restored(table(), "sky130", 0.0)
 
 
 def test_unknown_corner_is_refused():

@@ -34,7 +34,7 @@ We timed each run's deck of the `make test` sign-off at commit 0664ce4 on 2026-1
 
 A margin sample costs 11.7 CPU seconds on SKY130 and 16.9 on SG13G2 on the mean, against the 6 s that the plan's budget allows, which it misses on both kits. Its three cycles alone take 5.3 and 6.8 s, so even a free search would leave SG13G2 over 6 s. In a run with `rusage all` the SG13G2 reads took 1366 transient iterations over 402 time points, most of the CPU in loading the device models, and 1.7 s went into reading and expanding the netlist before the transient. Each step of the search needs some 80 time points of its own for its reset, forcing, release and decision. The read and retention runs cost more than in the previous version of this table (17 and 12 CPU seconds on SKY130, timed at commit 84a6527 on a busier machine), with the longer cycle and the later tails. We have not separated those causes. The SG13G2 read at ss_cold is the slowest run, at about three times its tt time, and we have not found out which part of its idle or hold makes it so.
 
-The search in the transient was first compared with the old latch-only steps on the design of commit a300a41 (30 ns cycle, early sense delays). We timed both on 2026-12-21 against the old bench of commit a300a41 on the same samples, from the run.sp of `signoff sim signoff/ram_<kit>.toml margin --schematic --samples 5 -j 1` on each tree (the new one at commit 4d50c6a), rerun by hand in copies of the run folders with the sign-off's .spiceinit, with `taskset -c 6 /usr/bin/time ngspice -b run.sp` for SKY130 and `taskset -c 7` for SG13G2, CPU time user plus system. Each deck ran five times, in turn with the others (old, new and the reads alone, sample after sample). Other simulations ran on the remaining cores all along, and the times of one deck spread by up to 40 %, so the table gives the median of the five runs and, in brackets, the least.
+The search in the transient was first compared with the old latch-only steps on the design of commit a300a41 (30 ns cycle, early sense delays). We timed both on 2026-12-21 on the same samples, from the run.sp of `signoff sim signoff/ram_<kit>.toml margin --schematic --samples 5 -j 1` on each tree (the new one at commit 4d50c6a), rerun by hand in copies of the run folders with the sign-off's .spiceinit, with `taskset -c 6 /usr/bin/time ngspice -b run.sp` for SKY130 and `taskset -c 7` for SG13G2, CPU time user plus system. Each deck ran five times, in turn with the others (old, new and the reads alone, sample after sample). Other simulations ran on the remaining cores all along, and the times of one deck spread by up to 40 %, so the table gives the median of the five runs and, in brackets, the least.
 
 | CPU seconds, samples 1 to 3 | SKY130 | SG13G2 |
 | --- | --- | --- |

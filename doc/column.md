@@ -172,7 +172,7 @@ The transfer devices leave the precharge in weak inversion and pass the charge o
 
 ### Sense delay and restore
 
-The charge of a 0 and the dummy's half share reach the latch nodes slowly, so the signal at sense enable grows with the delay of the small tail. At every corner and delay the weakest of the read bench's four reads is the first 1 after idle, which takes the longest PRE. We swept the delay with the extracted sense amplifier in the column schematic, using benches/cycle_probe.py, which runs the built read bench with the kit's delay at each value and the word line's fall and every later edge moved along by the same amount. The runs were `python3 benches/cycle_probe.py --kit KIT --corner CORNER --sense-delay 3 4 5 6 7 8 9 10 11 12 --extracted build/lead/extract_KIT/net/sense_amp.spice --work DIR` on 2026-12-21 at commit b8f698f, with the amplifier extracted by `signoff extract` at that commit. The table gives the weakest signal and the worst access of each run.
+The charge of a 0 and the dummy's half share reach the latch nodes slowly, so the signal at sense enable grows with the delay of the small tail. At every corner and delay the weakest of the read bench's four reads is the first 1 after idle, which takes the longest PRE. We swept the delay with the extracted sense amplifier in the column schematic, using benches/cycle_probe.py, which runs the built read bench with the kit's delay at each value and the word line's fall and every later edge moved along by the same amount. The runs were `python3 benches/cycle_probe.py --kit KIT --corner CORNER --sense-delay 3 4 5 6 7 8 9 10 11 12 --extracted build/KIT/sense_amp_caps/net/sense_amp.spice --work DIR` on 2026-12-21 at commit b8f698f, with the amplifier as `make sense-amp-caps` extracts it with `signoff extract` (its layout has not changed since commit a300a41, where we extracted it). The table gives the weakest signal and the worst access of each run.
 
 | sense delay | SKY130 tt | SKY130 ss_cold | SKY130 ff_hot | SG13G2 tt | SG13G2 ss_cold | SG13G2 ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
