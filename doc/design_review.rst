@@ -558,9 +558,10 @@ requirement was eased in this round.
 Found while building
 --------------------
 
-These came out of the first measurements of the drawn storage cell (C2) and
-out of a reuse check of the storage cell kept apart from the project (C3).
-Both are in the design note Storage cell.
+These came out of the first measurements of the drawn storage cell (C2), out
+of a reuse check of the storage cell kept apart from the project (C3) and out
+of a review of the SKY130 column benches (C4). C2 and C3 are in the design
+note Storage cell.
 
 .. list-table::
    :header-rows: 1
@@ -594,3 +595,10 @@ Both are in the design note Storage cell.
      - tiles storage_tile, storage_tile_mirrored and storage_row_mirrored,
        signed off on both kits, and the label and pitch tests
      - fixed
+   * - C4
+     - medium
+     - SKY130 benches read a first-cycle 1, stored higher than later writes
+       leave it; stored levels follow VDD.
+     - None; the row holds. The notes and README say both.
+     - design notes Sense amplifier and Column
+     - open as a caveat

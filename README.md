@@ -2,7 +2,7 @@
 
 motif-ram is a Python library of layout primitives and blocks for a small one-transistor dynamic RAM in plain logic processes. One source builds the same column-sliced macro on SKY130 at 1.8 V and on SG13G2 at 1.2 V. The circuit follows Cherry and Roylance, A One Transistor RAM for MPC Projects (Caltech Conference on VLSI, 1981).
 
-Each bit is a core NMOS pass device and an NMOS storage capacitor. The capacitor's diffusion is the storage node and its gate is the plate, so the channel stays inverted for every stored level from 0 V up to the stored 1 of VR - VT. On SKY130 the capacitor is a core device with its plate on VDD. On SG13G2 it is a thick-oxide device with its plate on VPP, because the core oxide there tunnels a stored 0 away within a microsecond at the hot corner. Two mirrored bits share one bitline contact and one substrate tap, and that pair, storage_cell, is the cell the array places. A column slice puts one charge-transfer sense amplifier between two open bitlines of 64 cells and a dummy each. The word lines come from a bootstrapped NOR decoder on thick-oxide devices.
+Each bit is a core NMOS pass device and an NMOS storage capacitor. The capacitor's diffusion is the storage node and its gate is the plate, so the channel stays inverted for every stored level from 0 V up to the stored 1 of VR - VT. On SKY130 the capacitor is a core device with its plate on VDD. A stored level therefore follows VDD, which must be held from a write to its read (design note Column, section Ports). On SG13G2 it is a thick-oxide device with its plate on VPP, because the core oxide there tunnels a stored 0 away within a microsecond at the hot corner. Two mirrored bits share one bitline contact and one substrate tap, and that pair, storage_cell, is the cell the array places. A column slice puts one charge-transfer sense amplifier between two open bitlines of 64 cells and a dummy each. The word lines come from a bootstrapped NOR decoder on thick-oxide devices.
 
 Layouts are drawn with klayout.db from one table per kit (motif_ram/kits/), which holds the layers, the design rules the generators use, the device of each role and the device sizes. Schematics are kit-neutral xschem sheets with a symbol folder per kit.
 

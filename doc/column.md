@@ -21,6 +21,8 @@ A read of a cell on the left side raises the right dummy word line, and the othe
 | VR | in | charge-transfer gate reference |
 | DOUT | out | read data, held from one sense to the next |
 
+On SKY130 the plate is on VDD, so a stored level follows VDD. VDD must stay at one level from a write, or the read that last restored a cell, to that cell's next read. A move across the supply range (1.62 to 1.98 V, or back) in between fails the specification's sense margin.
+
 The supplies come first in the port list. ngspice mistakes a late port named like a parameter (VDD, VWLL) on a very long .subckt line for that parameter, which left the sense amplifier without a supply in the first simulations.
 
 ## Sense amplifier
@@ -273,6 +275,8 @@ The retention bench holds the latch with the write devices and both tails on for
 The figures come from the `make test` run on 2026-12-21 at commit 0664ce4, whose sign-off steps were `signoff run signoff/ram_sky130.toml` and `signoff run signoff/ram_sg13g2.toml`, on the schematic, and the tables were printed from those runs by `python3 benches/column_report.py build/signoff/ram_<kit>`. Access time is the worst of the four reads at each corner, read energy the worse of the read of 0 and of 1 (the stretch row, which both kits miss), and retention the post script's figure at 85 C with the process and supply of each corner. The retention column comes from a later run of the retention bench alone with the required signals of 57 and 48 mV that this sign-off's margin runs give (section Benches), `signoff sim signoff/ram_<kit>.toml retention --schematic` on the same day with those values in the kit tables.
 
 ### SKY130
+
+The signal of a 1 and the margin below are those of a 1 written in the first cycle from the operating point (design note Sense amplifier, section Targets).
 
 | corner | access time, worst | bitline ratio | read energy, worst | signal of a 0 / a 1 | first 0 / 1 after idle | dummy after a read of 0 / 1 | precharged bitline | stored 1 | retention at 85 C (0 / 1) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |

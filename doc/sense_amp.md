@@ -111,7 +111,7 @@ With the extracted amplifier in the column schematic, a margin run without misma
 
 The extracted amplifier reads with less signal than the schematic at every corner, most of all the 0 on SKY130 at tt and ff_hot, where the schematic's 0 has grown past the hand value by the sense delay (design note Column, section Transfer window and PRE width). The weaker of a 0 and a 1 is the 1 at every corner on both kits.
 
-The specification's margin row over 40 samples at tt, mean less three sigma, with the extracted amplifier in place of its schematic: we took the 40 margin runs of the `make test` sign-off at commit 0664ce4 and reran them with `benches/extracted_sense_amp.py --points` in four groups on 2026-12-21.
+The specification's margin row over 40 samples at tt, mean less three sigma, with the extracted amplifier in place of its schematic: we took the 40 margin runs of the `make test` sign-off at commit 0664ce4 and reran them with `benches/extracted_sense_amp.py --points` in four groups on 2026-12-21. On SKY130 the margin and read benches write their 1 in the first cycle from the operating point, where both bitlines start above their precharged level, so that 1 is stored higher than any later write or restore leaves it. A 1 written or restored by a later cycle reads with less signal, so these margins overstate the row.
 
 | margin over 40 samples at tt | SKY130 schematic | SKY130 extracted | SG13G2 schematic | SG13G2 extracted |
 | --- | --- | --- | --- | --- |
