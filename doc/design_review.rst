@@ -599,6 +599,6 @@ note Storage cell.
      - medium
      - SKY130 benches read a first-cycle 1, stored higher than later writes
        leave it; stored levels follow VDD.
-     - None; the row holds. The notes and README say both.
+     - None; the row holds. The notes say both, the README the VDD hold.
      - design notes Sense amplifier and Column
      - open as a caveat
